@@ -1,0 +1,1 @@
+"""MBAR's measurements: the definitions that the benches share, as code."""
