@@ -1,0 +1,110 @@
+* bias_dc: DC headroom of mbar_iref, mbar_pgood and mbar_div at VOUT = 1.0 V
+*
+* Run outside CI, once per corner, by hand:
+*   signoff sim signoff/mbar.toml bias_dc --corner slow   (and fast, tt)
+* Its figures are recorded in the header comments of spice/mbar_iref.spice,
+* spice/mbar_pgood.spice and spice/mbar_div.spice. No row reads them.
+*
+* mbar_iref feeds mbar_gbias (IBG), an NMOS diode standing for the clamp's bias input
+* (IBC, through ammeter VMC) and mbar_pgood (IBP, ammeter VMP). mbar_pgood's FBP is
+* driven by VF (swept for the trip); mbar_div has its own HYS source VH.
+* Figures:
+*   ref_i12_na, ref_i10_na   IBP current at VOUT = 1.2 V and 1.0 V
+*   ref_i09_pct              IBP at 0.9 V over IBP at 1.2 V, per cent
+*   ref_vn_v, ref_vp_v       the mirror gates at 1.0 V
+*   ref_mn2_vds_v            VP - V(R): MN2's drain-source voltage at 1.0 V
+*   ref_mp4_vsd_v            VOUT - VN: MP4's source-drain voltage at 1.0 V
+*   ref_ibc_vsd_v            VOUT - V(IBC): the IBC leg's source-drain voltage at 1.0 V
+*   pg_trip_mv               FBP at the trip minus VREFP's 0.875 V, mV, at 1.0 V
+*   pg_trip09_mv             the same at VOUT = 0.9 V
+*   pg_tail_v, pg_pair_vds_v the tail node and D1 - T at the trip, 1.0 V
+*   div_lo, div_hi, div_c    FBP/VOUT with HYS low and high, FBC/VOUT, at 1.0 V
+*   fbp_corner_mhz           FBP's -3 dB frequency from VOUT (HYS high, 1.2 V)
+*   fbp_27m_db               FBP/VOUT at 27.12 MHz, dB (the ripple's frequency)
+*   fbc_ph04_lo_deg, _hi_deg FBC's phase from VOUT at 0.4 MHz, Cin 0.1 and 0.3 pF
+.include "benches/common.sp"
+
+VS VOUT 0 1.2 ac 1
+XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
+XREF VOUT IBG IBC IBP 0 mbar_iref
+XGB IBG G1 G2 0 mbar_gbias
+VMC IBC IBCD 0
+XDC IBCD IBCD 0 0 sg13_hv_nmos w=10u l=2u ng=1
+VMP IBP IBPD 0
+VF FBP 0 0.8
+XPG FBP VREFP IBPD PG HYS VOUT 0 mbar_pgood
+XDIV VOUT FBC FBD HYSD 0 mbar_div
+VH HYSD 0 0
+* Two more dividers for the AC figures, HYS high, FBC loaded by 0.1 pF and 0.3 pF (the
+* clamp's input and wire, low and high estimates).
+XDA VOUT FBCA FBPA VOUT 0 mbar_div
+CFA FBCA 0 0.1p
+XDB VOUT FBCB FBPB VOUT 0 mbar_div
+CFB FBCB 0 0.3p
+.nodeset v(xpg.nbd)=0.5
+
+.control
+op
+let i12 = i(vmp)
+set si12 = $&i12
+alter VS dc=0.9
+op
+let i09 = i(vmp)
+set si09 = $&i09
+alter VS dc=1.0
+op
+let ref_i12_na = $si12*1e9
+let ref_i10_na = i(vmp)*1e9
+let ref_i09_pct = 100*$si09/$si12
+let ref_vn_v = v(xref.vn)
+let ref_vp_v = v(xref.vp)
+let ref_mn2_vds_v = v(xref.vp) - v(xref.nr)
+let ref_mp4_vsd_v = 1.0 - v(xref.vn)
+let ref_ibc_vsd_v = 1.0 - v(ibc)
+let div_lo = v(fbd)/1.0
+let div_c = v(fbc)/1.0
+echo "ref_i12_na = $&ref_i12_na"
+echo "ref_i10_na = $&ref_i10_na"
+echo "ref_i09_pct = $&ref_i09_pct"
+echo "ref_vn_v = $&ref_vn_v"
+echo "ref_vp_v = $&ref_vp_v"
+echo "ref_mn2_vds_v = $&ref_mn2_vds_v"
+echo "ref_mp4_vsd_v = $&ref_mp4_vsd_v"
+echo "ref_ibc_vsd_v = $&ref_ibc_vsd_v"
+echo "div_lo = $&div_lo"
+echo "div_c = $&div_c"
+alter VH dc=1.0
+op
+let div_hi = v(fbd)/1.0
+echo "div_hi = $&div_hi"
+dc VF 0.85 0.90 0.0001
+meas dc ftrip when v(xpg.o2)=0.5 fall=1
+meas dc ttail find v(xpg.t) when v(xpg.o2)=0.5 fall=1
+meas dc td1 find v(xpg.d1) when v(xpg.o2)=0.5 fall=1
+let pg_trip_mv = (ftrip - 0.875)*1000
+let pg_tail_v = ttail
+let pg_pair_vds_v = td1 - ttail
+echo "pg_trip_mv = $&pg_trip_mv"
+echo "pg_tail_v = $&pg_tail_v"
+echo "pg_pair_vds_v = $&pg_pair_vds_v"
+alter VS dc=0.9
+dc VF 0.85 0.90 0.0001
+meas dc ftrip9 when v(xpg.o2)=0.45 fall=1
+let pg_trip09_mv = (ftrip9 - 0.875)*1000
+echo "pg_trip09_mv = $&pg_trip09_mv"
+alter VS dc=1.2
+ac dec 50 10k 100meg
+meas ac fbp_c when vdb(fbpa)=-4.16
+meas ac fbp_27 find vdb(fbpa) at=27.12meg
+meas ac ph_lo find vp(fbca) at=0.4meg
+meas ac ph_hi find vp(fbcb) at=0.4meg
+let fbp_corner_mhz = fbp_c/1e6
+let fbp_27m_db = fbp_27
+let fbc_ph04_lo_deg = ph_lo*180/3.14159265
+let fbc_ph04_hi_deg = ph_hi*180/3.14159265
+echo "fbp_corner_mhz = $&fbp_corner_mhz"
+echo "fbp_27m_db = $&fbp_27m_db"
+echo "fbc_ph04_lo_deg = $&fbc_ph04_lo_deg"
+echo "fbc_ph04_hi_deg = $&fbc_ph04_hi_deg"
+.endc
+.end

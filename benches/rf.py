@@ -1,0 +1,113 @@
+"""What the RF command benches share: the whole-circuit deck and one ngspice run of it.
+
+The deck is the coil of benches/coil.sp driving the whole mbar through two zero-volt
+sources that measure the current taken from the coil into LA and LB, the PMU of
+benches/common.sp, and the load. signoff gives the corner's models and the leaf blocks
+in $SIGNOFF_HEADER and $SIGNOFF_NETLIST; the run works in $SIGNOFF_DIR.
+"""
+
+import os
+import subprocess
+from pathlib import Path
+
+PERIOD = 1 / 13.56e6
+STEP = PERIOD / 200          # the largest time step on RF runs (architecture, simulation time)
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class RunFailed(Exception):
+    """A simulation that did not reach its stop time, or printed an error."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunFailed(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def deck(va, stop, saves, rload="{rload}", extra=""):
+    """A whole-circuit RF-on deck at open-circuit amplitude va, run to stop seconds."""
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    return f"""* mbar RF-on at {va:.6g} V per half-winding
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/spice/mbar.spice"
+.include "{ROOT}/benches/common.sp"
+.include "{ROOT}/benches/coil.sp"
+XCOIL CA CB VOUT mbar_coil va={va:.6g}
+VLA CA LA 0
+VLB CB LB 0
+XDUT LA LB VOUT 0 VREFC VREFP TRIM1 TRIM0 PG mbar
+XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
+CPG PG 0 20f
+RLOAD VOUT 0 {rload}
+CLOAD VOUT 0 {{cload}}
+{extra}
+.tran {STEP / 2:.4g} {stop:.6g} 0 {STEP:.4g}
+.save {' '.join(saves)}
+.control
+run
+wrdata wave.txt {' '.join(saves)}
+.endc
+.end
+"""
+
+
+def run(text, name):
+    """Run one deck in $SIGNOFF_DIR/name/; returns the folder. Fails unless ngspice ran clean."""
+    folder = Path(env("SIGNOFF_DIR")) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line]
+    if done.returncode != 0 or bad or not (folder / "wave.txt").exists():
+        raise RunFailed(f"ngspice failed in {folder}: {bad[:1] or ['exit code %d' % done.returncode]}")
+    return folder
+
+
+def kratio_deck(models, code, v_gb, vout=1.2):
+    """An .ac deck of mbar_core alone that gives the coupling ratio k at trim code `code`.
+
+    k = Cc/(Cc + Cgs + Cgd + Cgb + Ctrim + Cwire), the small-signal capacitances at the bias
+    point (both drains at VOUT, the gates at V_GB through the bias resistors): a 1 V AC
+    signal on LB alone, with LA held, gives v(G1) = k at 13.56 MHz, since MN1's Cgd then
+    goes to an AC ground like every other capacitance at the gate but Cc.
+    `models` holds the lines that load the kit's models (or the signoff header's include).
+    """
+    t1, t0 = (vout * int(bit) for bit in code)
+    return f"""* coupling ratio k at code {code}
+{models}
+.include "{ROOT}/spice/mbar_core.spice"
+XCORE LA LB G1 G2 VOUT SG T1 T0 0 mbar_core
+VLA LA 0 dc {vout}
+VLB LB 0 dc {vout} ac 1
+VOUT VOUT 0 dc {vout}
+VSG SG 0 dc 0
+VT1 T1 0 dc {t1}
+VT0 T0 0 dc {t0}
+VGB GB 0 dc {v_gb:.4f}
+R1 GB G1 300k
+R2 GB G2 300k
+.control
+ac lin 1 13.56meg 13.56meg
+print mag(v(g1))
+.endc
+.end
+"""
+
+
+def kratio(models, code, v_gb, name):
+    """Runs kratio_deck in $SIGNOFF_DIR/name and returns k."""
+    folder = Path(env("SIGNOFF_DIR")) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(kratio_deck(models, code, v_gb))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        if line.strip().startswith("mag(v(g1))") and "=" in line:
+            return float(line.split("=")[1])
+    raise RunFailed(f"the coupling-ratio run in {folder} printed no ratio")
