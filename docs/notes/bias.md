@@ -1,0 +1,87 @@
+# Bias blocks: design failures met, causes and fixes
+
+Blocks: `spice/mbar_iref.spice`, `spice/mbar_div.spice`, `spice/mbar_pgood.spice`.
+Benches: `pg`, `ref_start`, `iq` (rows pg_rise, ref_startup, iq) and `bias_dc` (no row;
+the headroom figures recorded in the blocks' headers). Runs below are
+`signoff sim signoff/mbar.toml BENCH --corner C` unless a private run is named.
+
+## 1. Reference stuck below full current at ss/-40 C (start-up device returned to VN)
+
+Seen: first `pg` run at slow. PG rose and fell at VOUT = 0.958 V (rise_v = fall_v), and
+with the ramp held at 0.95 V the reference sat at VN = 0.39 V, IBP node 0.26 V, a few nA
+(private transient of the signoff deck, probing the core).
+
+Cause: the start-up device MSU ran from VP (the PMOS gates) to VN. It can only pull VP
+down to VN, so while it conducts, VOUT must cover the PMOS diode's Vsg plus the NMOS
+diode's Vgs at the same current. At ss/-40 C that sum is 0.95 V at a few nA, and the
+inverter that turns MSU off needs VN near 0.5 V to flip: a stuck state, left only when
+VOUT reached 0.96 V.
+
+Fix: MSU returns to VSS. It then pulls VP towards ground, the PMOS mirror turns fully on,
+VN rises at once and the inverter turns MSU off. After the fix `ref_start` gives
+iref_ratio = 1 at tt, slow and fast, including ramps to 1.0 V and the dip to 0.3 V.
+
+## 2. PG glitch when the reference starts abruptly (ss/-40 C)
+
+Seen: `pg` at slow, pg_early_v = 0.364 V (PG's highest value before the rising ramp,
+which must stay below 0.3 V), at VOUT = 0.888 V, 93.4 us into the run.
+
+Cause: the reference starts in about 0.2 us (the start-up kick even overshoots: IBP node
+0.70 V against 0.645 V settled). The comparator's second-stage sink MN4 got its current
+at the same moment as the first stage's tail, and O2 (a small node) fell before O1 (the
+large gate of MP3) could fall to turn MP3 on: O2 low means PG high.
+
+Fix: MN4's gate (and the default pull-up MPU's) takes the bias through RBD (1.4 Mohm) and
+CBD (0.5 pF), tau about 0.8 us, so the first stage settles first. After the fix
+pg_early_v is 0.2 to 0.4 mV at every corner; a private 1 us ramp of VOUT to 0.98 V and a
+dip to 0.3 V and back kept PG under 22 mV at tt, ss/-40 C and ff/105 C.
+
+## 3. PG held at VOUT after a fast collapse of the rail
+
+Seen: private run of the `pg` deck with VOUT falling from 1.2 V to 0.3 V in 1 us: PG
+stayed at VOUT (0.38 V, then 0.3 V) until VOUT came back at 400 us, at tt and ss/-40 C.
+
+Cause: the comparator cannot act once VOUT is below its headroom; O2 stays low on the
+charge of MN4's gate, and the output inverter's PMOS keeps PG at VOUT.
+
+Fix: RPG, 10 Mohm of rhigh from PG to VSS (0.12 uA while PG is high at 1.2 V). With under
+0.3 V of Vsg the inverter's PMOS passes far less than RPG does, so PG falls below 0.15 V
+within 3.5 us (tt) to 5.3 us (ss/-40 C) of the collapse. Only a passive pull-down acts at
+0.3 V: every transistor here needs 0.5 V or more.
+
+## 4. FBP filter corner off the hand estimate
+
+Hand estimate: 0.6 pF against about 210 kohm gives 1.2 MHz. The first private `.ac` runs
+disagreed twice: rhigh's model carries its own distributed capacitance (about 0.1 pF on
+the tap), which lowers the corner; and the first measure took the frequency where FBP is
+3 dB below VOUT, not 3 dB below its own DC ratio (0.875), so it read low. Fix: the corner
+is measured in `bias_dc` against the DC ratio; CFP = 0.36 pF gives 1.58 MHz at tt,
+1.01 MHz at slow, 2.76 MHz at fast. rhigh's -2300 ppm/K spreads it by 2.7 to 1 over
+the corners, so 1 to 2 MHz cannot hold at all three; ff/105 C is the faster side.
+
+## 5. A DC sweep of the comparator returned garbage
+
+Seen: a private `dc` sweep of FBP at tt, VOUT = 0.9 V: NBD at 6e13 V and O2 stuck high;
+`op` alone gave the right point. NBD is a gate-only node behind 1.4 Mohm of rhigh, and the
+sweep's first point did not converge (the kit notes warn that a failed operating point
+silently becomes something else). Fix: `.nodeset v(xpg.nbd)=0.5` in `bias_dc`. The
+transient benches are unaffected.
+
+## 6. The planted fault is caught at slow only
+
+`tests/faults/startup_open.patch` leaves MSU's drain on a net of its own. On a copy of
+the project, `ref_start` gives iref_ratio = 1 at tt and fast and 1e-8 at slow: at tt and
+ff/105 C the core leaks out of its zero-current state within the ramps, at ss/-40 C it
+does not. The row ref_startup holds at every corner, so the fault fails it.
+
+## Mismatch and threshold (run pg, 30 samples each corner)
+
+| corner | rise_v mean | rise_v sigma | mean +- 3 sigma | fall_v min..max | hys_mv min..max |
+|---|---|---|---|---|---|
+| tt | 1.0509 V | 3.45 mV | 1.0405 .. 1.0612 V | 0.9922 .. 1.0069 V | 50.4 .. 52.0 |
+| slow (ss, -40 C) | 1.0511 V | 3.47 mV | 1.0407 .. 1.0615 V | 0.9921 .. 1.0067 V | 50.7 .. 52.4 |
+| fast (ff, 105 C) | 1.0506 V | 3.42 mV | 1.0403 .. 1.0609 V | 0.9924 .. 1.0071 V | 50.0 .. 51.6 |
+
+Row pg_rise (1.0 .. 1.1 V): met at all three corners on the schematic, with about 39 mV
+to spare at each end. The comparator alone was estimated at 2.2 mV sigma at VOUT, so the
+divider's rhigh mismatch is about as large (the two add to the 3.45 mV measured).

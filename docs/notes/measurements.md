@@ -1,0 +1,55 @@
+# Measurement code: failures met and fixed
+
+Notes on `mbar/measure.py`, `mbar/netlist.py`, `benches/stress.py` and their tests.
+
+## A garbled wrdata line read as a good one
+Cause: numpy's `loadtxt` (the fast reader of `load_wrdata`) treats `#` as the start of
+a comment by default, so a value garbled to `2.2000#000e+00` was read as `2.2000` and
+the file passed. Found by the case `tests/cases/wrdata_garbled.txt`.
+Fix: `comments=None`; ngspice's `wrdata` writes no comments, so any stray character is
+now an error that names its line.
+
+## Four columns: two pairs or three vectors?
+Cause: `wrdata` writes time/value pairs, or, under `set wr_singlescale`, one time column
+and the values. Without a header, 4 columns fit both 2 vectors (pairs) and 3 vectors
+(one time column): a caller that asked for the wrong number would have been given the
+second time column as a vector.
+Fix: the single-time-column form is read only with the `wr_vecnames` header, and a
+header must name the vectors asked for, in order. `benches/stress.py` sets both.
+
+## The known-answer test would not catch a plain mean
+Cause: at first the PCE test allowed 0.2 %; a plain mean over ngspice's uneven steps
+(no resampling onto whole cycles) errs by about 0.5 % on that waveform, close enough to
+pass a looser bound.
+Fix: 0.1 %; the resampled measurement errs by about 5e-5 on it (seeds 1 to 5).
+
+## Symmetric stress test case
+Cause: the first "worse device" waveform was a full sine, whose |v(d) - v(g)| peaks
+equally at a quarter and at three quarters of the cycle; `stress` reports the first,
+the test expected the second.
+Fix: half-wave waveforms, one peak per device, so the time of the peak is unambiguous.
+
+## Relative include paths in the stress deck
+Cause: run by hand with relative SIGNOFF_HEADER/SIGNOFF_NETLIST, the deck written into
+SIGNOFF_DIR included paths relative to the project root, which ngspice (started in
+SIGNOFF_DIR) could not find.
+Fix: the script makes every path absolute before writing the deck.
+
+## The coil's source has no AC magnitude
+Cause: `benches/coil.sp` first drove the primary with a `sin(...)` source only, so
+`.ac` saw 0 V and the open-circuit test had nothing to measure.
+Fix: the source carries an AC magnitude equal to its sine's amplitude (va times the
+gain that coil.sp derives), so the gain under test is coil.sp's, not one recomputed in
+the test; `tests/test_coil.py` also reads the sine's amplitude back
+(`@v.xcoil.vs[sin][1]`) and fails if it is zero, so a source with no drive cannot pass.
+
+## The stress bench stopped while the stress still rose
+Cause: the first cut ran 60 us. VOUT had settled (under 1 mV over 20 cycles), but the
+gate bias GB was still falling (time constant about 17 us at ff/105 C), and each volt
+off GB adds a volt to the switches' drain-gate voltage: at ff/105 C the worst pair rose
+3.2 mV in the last 10 us, so the figure (3.2774 V, xdut.xcore.xmn2 d-g at 59.9 us) sat
+a few mV under the run's final value. VOUT's settling says nothing about GB's.
+Fix: 100 us, and the bench fails unless the worst pair's peak over the last 5 us exceeds
+that of 10 us earlier by 2 mV at most (printed as stress_creep_mv). At 100 us:
+ff/105 C 3.2815 V, creep 0.43 mV (run `signoff sim signoff/mbar.toml stress --corner
+fast` on a copy of the project with a local `stress` entry).
