@@ -37,7 +37,7 @@ the default.
 All figures are on the **schematic** (transistors, the kit's resistors and capacitors,
 estimated wire loads); nothing is drawn or extracted yet, and there is no model yet.
 Run: `signoff run signoff/mbar.toml` on 2026-12-25 (a clean clone under `.ci/run`; its
-spec stage 849 s on 8 cores), its table
+spec stage 851 s on 8 cores), its table
 in build/signoff/mbar/spec/table.md. Corners: tt 27 C; slow = ss, -40 C, wcs passives;
 fast = ff, 105 C, bcs passives. Amplitudes are the coil's open-circuit amplitude per
 half-winding.
@@ -84,8 +84,8 @@ pending list.
     make test    # the measurements' tests, then signoff run on every configuration
 
 `.ci/run` installs what the tests use and calls `make test`; on a clean clone with
-8 cores `make test` took 857 s, of which the spec stage of `signoff run` 849 s
-(2026-12-25; an earlier clean-clone run took 666 s). While
+8 cores `make test` took 857 s, of which the spec stage of `signoff run` 851 s
+(2026-12-25). While
 designing, run one bench at one corner: `signoff sim signoff/mbar.toml BENCH --corner tt`.
 
 ## Files
