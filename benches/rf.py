@@ -54,9 +54,10 @@ wrdata wave.txt {' '.join(saves)}
 """
 
 
-def run(text, name):
-    """Run one deck in $SIGNOFF_DIR/name/; returns the folder. Fails unless ngspice ran clean."""
-    folder = Path(env("SIGNOFF_DIR")) / name
+def run(text, name, folder=None):
+    """Run one deck in $SIGNOFF_DIR/name/ (or in `folder`); returns the folder. Fails
+    unless ngspice ran clean and wrote wave.txt."""
+    folder = Path(env("SIGNOFF_DIR")) / name if folder is None else Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)

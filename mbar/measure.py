@@ -1,9 +1,9 @@
-"""MBAR's measurements, as the benches share them (architecture.md, "Definitions that
+"""MBAR's measurements, as the benches share them ("MBAR architecture", "Definitions that
 the benches share").
 
 Every function here either returns a figure or raises MeasureError: a truncated run, a
 run that did not settle, a dead output, an empty device list or a garbled file is never
-a figure (design-review.md, R9).
+a figure ("MBAR design review of the plan", R9).
 
 Units are SI throughout (s, V, A, W, Hz) except where a key says otherwise (pce_pct).
 """
@@ -64,8 +64,9 @@ def load_wrdata(path, names):
     header line of names only under `set wr_vecnames`; under `set wr_singlescale` it
     writes one time column and then the values. Pairs are read with or without the
     header; one time column only with it (without, 4 columns could be 2 pairs or 3
-    vectors), and a header must name the vectors asked for, in their order. `names` are the vectors in the order they were written; they
-    become the keys of the result, with "t" for the time.
+    vectors), and a header must name the vectors asked for, in their order. `names` are
+    the vectors in the order they were written; they become the keys of the result, with
+    "t" for the time.
 
     A missing, empty or garbled file, a column count that does not fit `names`, time
     columns that disagree, a header that names other vectors, or a number that is not

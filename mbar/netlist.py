@@ -1,6 +1,7 @@
 """Counting the sg13_hv devices of a SPICE netlist from its text, independently of
 ngspice: the `stress` bench checks ngspice's flattened device list against this count
-(design-review.md, R9: a device search that matches no name must fail, not pass)."""
+("MBAR design review of the plan", R9: a device search that matches no name must fail,
+not pass)."""
 
 
 from mbar.measure import MeasureError

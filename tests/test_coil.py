@@ -1,5 +1,5 @@
 """The coil (benches/coil.sp, mbar_coil) gives the open-circuit amplitude per
-half-winding that it is asked for (architecture.md, "The coil"): ngspice's .ac at
+half-winding that it is asked for ("MBAR architecture", "The coil"): ngspice's .ac at
 13.56 MHz with the rectifier removed, LA, LB and CT each loaded by 1 Gohm to ground
 alone (a DC path). The coil is ideal L, K, R, C, so no kit model is needed.
 

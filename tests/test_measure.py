@@ -1,5 +1,5 @@
 """Short tests of mbar.measure: known answers, and the broken runs that must fail
-(design-review.md, R9)."""
+("MBAR design review of the plan", R9)."""
 
 import math
 import shutil

@@ -12,7 +12,6 @@ V_GB, so each run is short. The results go into docs/notes/r1-window.md.
 import argparse
 import csv
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,6 +20,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches import rf  # noqa: E402
 from mbar import measure  # noqa: E402
 
 PERIOD = 1 / 13.56e6
@@ -66,10 +66,7 @@ wrdata wave.txt {' '.join(SAVES)}
 def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}/psp103.osdi\nosdi {OSDI}/r3_cmc.osdi\n")
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    if done.returncode or "rror" in done.stdout:
-        raise RuntimeError(f"ngspice failed in {folder}")
+    rf.run(text, folder.name, folder)
     w = measure.load_wrdata(folder / "wave.txt", SAVES)
     got = measure.conversion(w["t"], w["v(la)"], w["v(lb)"], w["v(vout)"], w["i(vla)"], w["i(vlb)"], 1e3, PERIOD)
     t0, t1 = measure.settled(w["t"], w["v(vout)"], PERIOD)
@@ -83,7 +80,7 @@ def point(args):
     corner, ibg, code, work, stop = args
     try:
         return search(corner, ibg, code, work, stop)
-    except (measure.MeasureError, RuntimeError) as error:
+    except (measure.MeasureError, rf.RunFailed) as error:
         print(f"{corner} ibg {ibg:.3g} code {code}: no figure: {error}", file=sys.stderr)
         return dict(corner=corner, ibg_na=ibg * 1e9, code=code, va_open=float("nan"), pce_pct=float("nan"))
 
@@ -95,6 +92,8 @@ def search(corner, ibg, code, work, stop):
             va = (1.65, 1.75)[n]
         else:
             (x0, y0), (x1, y1) = tried[-2], tried[-1]
+            if y1 == y0:
+                raise rf.RunFailed("the secant search met a flat VOUT")
             va = x1 - (y1 - 1.2) * (x1 - x0) / (y1 - y0)
         got = simulate(work / f"{corner}_{ibg:.3g}_{code}_{n}", deck(corner, va, ibg, code, stop))
         tried.append((va, got["vout_v"]))

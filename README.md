@@ -85,8 +85,8 @@ pending list.
 
 `.ci/run` installs what the tests use and calls `make test`; on a clean clone with
 8 cores `make test` took 857 s, of which the spec stage of `signoff run` 851 s
-(2026-12-25). While
-designing, run one bench at one corner: `signoff sim signoff/mbar.toml BENCH --corner tt`.
+(2026-12-25). While designing, run one bench at one corner:
+`signoff sim signoff/mbar.toml BENCH --corner tt`.
 
 ## Files
 

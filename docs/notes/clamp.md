@@ -91,6 +91,12 @@ ripple is the rectifier's charge pulses into 400 pF. A private run with 400 pF m
 VOUT took the steady-state drain-gate peak at ff/105 C, 2.4 V from 3.274 V to 3.198 V;
 doubling the shunt and CC took it only to 3.267 V.
 
+Fix: the clamp's set point moved down, VREFC from 0.95 V to 0.93 V (1.234 V on VOUT,
+benches/common.sp, which records the trade): VOUT and Va fall together, about 20 mV off
+the peak per 10 mV of set point. The clean-clone sign-off run of 2026-12-25 gives
+load_step_stress 3.288 V at fast, 2.4 V (2.909 to 3.288 V over the corners), and the
+stress row 3.251 V; the margin stays thin.
+
 ## 8. RF-on: the shunt holds VOUT until the reference starts
 
 Not a failure, a behaviour to know: at RF-on SG follows VOUT through CC, the shunt
