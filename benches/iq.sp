@@ -8,7 +8,11 @@
 * path), with their own ammeters: the switches' and trim switches' leakage flows there,
 * not through VOUT, and is printed beside iq as leak_ua. The PMU's trim ties hang on the
 * source side, so their pA are in neither figure. No load resistor.
-* Figures (averages over 0.9 to 1 ms): iq_ua, leak_ua; vout_v (the pin's voltage).
+* benches/iq_post.py judges the waveform (review R15): iq_ua, the mean current into the
+* VOUT pin over 0.9 to 1 ms, is a figure only when VOUT is 1.2 V +- 10 mV there and the
+* reference is up (the clamp's and the comparator's bias diodes, IBC and IBP, at or above
+* 0.25 V; a dead reference leaves them near 0 V and iq near the dividers' 1.2 uA).
+* Also printed: leak_ua, vout_v, ibc_v, ibp_v.
 .include "spice/mbar.spice"
 .include "benches/common.sp"
 
@@ -24,10 +28,9 @@ XM LA LB VOUT 0 VREFC VREFP TRIM1 TRIM0 PG mbar
 CPG PG 0 20f
 
 .tran 1u 1m 0 2u
-.save i(viq) i(vla) i(vlb) v(vout)
-.meas tran iq avg i(viq) from=0.9m to=1m
-.meas tran ilk avg par('i(vla)+i(vlb)') from=0.9m to=1m
-.meas tran vout_v avg v(vout) from=0.9m to=1m
-.meas tran iq_ua param='iq*1e6'
-.meas tran leak_ua param='ilk*1e6'
+.save i(viq) i(vla) i(vlb) v(vout) v(xm.ibc) v(xm.ibp)
+.control
+run
+wrdata iq.txt i(viq) i(vla) i(vlb) v(vout) v(xm.ibc) v(xm.ibp)
+.endc
 .end

@@ -479,3 +479,42 @@ def turn_on_phase(t, gate, drain, vth, period):
             f"turn_on_phase: {len(lead)} gate turn-ons paired with a drain falling through "
             "0 V within half a period; the gate or the drain does not cross its level every cycle")
     return float(np.mean(lead / period * 360.0))
+
+
+# --- quiescent current --------------------------------------------------------------------
+
+def quiescent(t, i_in, vout, refs, t0, t1, vout_set=1.2, vout_tol=0.01, ref_up_v=0.25):
+    """The quiescent current into VOUT, judged only on a live circuit (review R15).
+
+    i_in: the current into the VOUT pin; vout: its voltage; refs: {name: waveform} of the
+    reference's running nodes (the bias diodes that IBC and IBP feed), each of which must
+    sit at or above ref_up_v over the window: a dead reference leaves them near 0 V and
+    its bias legs carry nothing, so the current would read low and pass. The window is
+    t0 to t1; the waveforms are resampled on a uniform grid of 1000 points before any
+    mean. Returns dict(iq_a, vout_v, refs: {name: mean}). Raises MeasureError unless the
+    run covers the window, VOUT's mean lies within vout_set +- vout_tol, every reference
+    node is up, and refs is not empty.
+    """
+    t, i_in, vout = _check_wave(t, i_in, vout)
+    if not refs:
+        raise MeasureError("quiescent: no reference node given: a dead reference would pass")
+    if not (t1 > t0):
+        raise MeasureError(f"quiescent: the window {t0:g} to {t1:g} s is empty")
+    if t0 < t[0] or t1 > t[-1] * (1 + 1e-9):
+        raise MeasureError(
+            f"quiescent: the window {t0:g} to {t1:g} s lies outside the run "
+            f"({t[0]:g} to {t[-1]:g} s)")
+    g = np.linspace(t0, t1, 1000)
+    v_mean = float(np.mean(np.interp(g, t, vout)))
+    if abs(v_mean - vout_set) > vout_tol:
+        raise MeasureError(
+            f"quiescent: VOUT is {v_mean:.4f} V, not {vout_set} V +- {1e3 * vout_tol:g} mV")
+    levels = {}
+    for name, wave in refs.items():
+        (w,) = _check_wave(t, wave)[1:]
+        levels[name] = float(np.mean(np.interp(g, t, w)))
+        if not levels[name] >= ref_up_v:
+            raise MeasureError(
+                f"quiescent: reference node {name} is at {levels[name]:.3f} V, below "
+                f"{ref_up_v} V: the reference is not up")
+    return {"iq_a": float(np.mean(np.interp(g, t, i_in))), "vout_v": v_mean, "refs": levels}

@@ -29,7 +29,9 @@ def test_a_good_run_returns():
     assert seen == [1]
 
 
-@pytest.mark.parametrize("script", ["benches/whole_post.py", "benches/pg_amp_post.py"])
+@pytest.mark.parametrize("script", ["benches/whole_post.py", "benches/pg_amp_post.py",
+                                    "benches/clamp_set_post.py",
+                                    "benches/iq_post.py"])
 def test_missing_waveform_is_no_figure(tmp_path, script):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     done = subprocess.run([sys.executable, script], cwd=ROOT, env=env, capture_output=True, text=True)
