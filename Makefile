@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test pytest signoff clean
+.PHONY: all run test pytest signoff clean mismatch crossings
 
 all:
 
@@ -22,6 +22,24 @@ signoff: all
 	@set -e; for c in $(RUNS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 test: pytest signoff
+
+# Longer sweeps, outside CI; their results are recorded in docs/notes/ (failures too).
+# mismatch: pce at typical over 10 fixed-seed samples (docs/notes/mismatch.md).
+mismatch:
+	@mkdir -p build/sweeps
+	$(SIGNOFF) sim sweeps/mismatch.toml pce --corner tt --out build/sweeps/mismatch \
+	  2>&1 | tee build/sweeps/mismatch.log
+
+# crossings: each block's shortest bench where the specification's ranges cross
+# (docs/notes/crossings.md): reference start, power-good thresholds, clamp set point,
+# the whole circuit, stress and the coupling ratio (pce).
+CROSS_CORNERS := slow_low,fast_low,ss_bcs,ff_wcs
+CROSS_BENCHES := ref_start pg clamp_set whole stress pce
+crossings:
+	@mkdir -p build/sweeps
+	@for b in $(CROSS_BENCHES); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $(CROSS_CORNERS) --samples 3 \
+	    --out build/sweeps/crossings_$$b 2>&1 | tee build/sweeps/crossings_$$b.log; done
 
 clean:
 	rm -rf build spec
