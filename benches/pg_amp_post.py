@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, ".")
 from mbar import measure, post  # noqa: E402
 
-STOP, DROP = 200e-6, 170e-6
+STOP, DROP = 95e-6, 75e-6
 
 
 def main():

@@ -43,11 +43,11 @@ from mbar.netlist import count_hv  # noqa: E402
 F0 = 13.56e6
 PERIOD = 1.0 / F0
 TMAX = PERIOD / 200            # step cap, 0.37 ns
-# The gate bias starts in 30 to 40 us and then creeps for tens of us more (GB falls
-# with a time constant of about 17 us at ff/105 C), and each 0.1 V off GB adds 0.1 V
-# to the switches' drain-gate voltage: at 60 us the fast corner's peak was still rising
-# 3 mV per 10 us. 100 us leaves about a tenth of that; CREEP_LIMIT_V checks it.
-TSTOP = 100e-6
+# Each 0.1 V off GB adds 0.1 V to the switches' drain-gate voltage, so the run must last
+# until the gate bias has settled: within 10 us of RF-on (spice/mbar_gbias.spice).
+# 40 us leaves the clamp and the tank some tens of us more; CREEP_LIMIT_V checks that
+# the worst pair's peak no longer rises at the end.
+TSTOP = 40e-6
 CREEP_WINDOW = 5e-6            # the peak over the last 5 us ...
 CREEP_SPAN = 10e-6             # ... against the peak over 5 us ending 10 us earlier
 CREEP_LIMIT_V = 2e-3           # more than this and the run's end is not its final value

@@ -1,4 +1,4 @@
-* whole: RF-on at {vdd} V per half-winding into 1 kohm || 400 pF, 150 us.
+* whole: RF-on at {vdd} V per half-winding into 1 kohm || 400 pF, 50 us.
 * Hand-written. The reference starts, VOUT settles and power-good asserts and stays high;
 * at 1.0 V power-good stays low. benches/whole_post.py judges the waveform.
 .include "spice/mbar.spice"
@@ -13,7 +13,7 @@ CPG PG 0 20f
 RLOAD VOUT 0 {rload}
 CLOAD VOUT 0 {cload}
 * Step cap: 1/200 of the RF period.
-.tran 0.18n 150u 0 0.37n
+.tran 0.18n 50u 0 0.37n
 .save v(vout) v(pg) v(xdut.ibg) v(xdut.ibc) v(xdut.sg)
 .control
 run

@@ -19,7 +19,7 @@ sys.path.insert(0, ".")
 from mbar import measure, post  # noqa: E402
 
 PERIOD = 1 / 13.56e6
-STOP = 150e-6
+STOP = 50e-6
 NAMES = ["v(vout)", "v(pg)", "v(xdut.ibg)", "v(xdut.ibc)", "v(xdut.sg)"]
 REF_UP_V = 0.25     # the clamp's bias diode (IBC) at its current; about 0 with no reference
 
