@@ -66,15 +66,18 @@ XST0B T0B TRIM0 VSS VSS sg13_hv_nmos w=20u l=0.6u ng=2
 * so the shortest hv length, 0.45 um, would be allowed; 0.5 um keeps some margin.
 XMS VOUT SG VSS VSS sg13_hv_nmos w=600u l=0.5u ng=30
 * Coil shunt across LA-LB, driven from the same SG ("MBAR architecture", "Device
-* stress": the fallback; review R14). While the clamp sinks, it loads the tank directly:
-* the coil ends' amplitude falls and the rectifier carries no surplus, so VOUT's ripple
-* and Va both fall and the switches' drain-gate peak with them (stress bench, fast,
-* 2.4 V: 3.30 V without it, 3.16 V with a 600 um one; ripple 0.26 -> 0.16 V). Its source
-* is whichever coil end is low, held near VSS by the conducting switch, so it sees the
-* same Vgs as MS. Its drain-source reaches the coil ends' peak (about 2.7 V at 2.4 V
-* amplitude): L = 0.6 um, the length the kit rates for 3.3 V on sg13_hv NMOS.
-* W = 1000 um in 50 fingers of 20 um.
-XMX LA SG LB VSS sg13_hv_nmos w=1000u l=0.6u ng=50
+* stress": the fallback; review R14; docs/notes/coil-shunt.md). While the clamp sinks,
+* it loads the tank directly: the coil ends' amplitude falls and the rectifier carries
+* no surplus, so VOUT's ripple and Va both fall and the switches' drain-gate peak with
+* them (stress bench, fast, 2.4 V: 3.30 V without it, 3.16 V with 600/0.6 um, 3.19 V
+* with 1000/1.2 um). Its source is whichever coil end is low, held near VSS by the
+* conducting switch, so it sees the same Vgs as MS. Its drain-source reaches the coil
+* ends' peak (about 2.7 V at 2.4 V amplitude): L at least 0.6 um, the length the kit
+* rates for 3.3 V on sg13_hv NMOS; L = 1.2 um because it idles at the pce point with up
+* to 2.4 V drain-source and SG at 0.33 V (ff/105 C), where a 0.6 um channel leaked
+* 4.9 points of PCE and a 1.2 um one 2.7. W = 1200 um (W/L as the 600/0.6 um that gave
+* 3.16 V) in 60 fingers of 20 um.
+XMX LA SG LB VSS sg13_hv_nmos w=1200u l=1.2u ng=60
 * Estimated wire loads until the layout is extracted: gate runs about 150 um,
 * coil ends about 300 um of wide metal, the output about 300 um.
 XW1 G1 VSS cparasitic c=100f
