@@ -42,6 +42,7 @@ point exits non-zero and prints no figure of that point.
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -380,6 +381,8 @@ def main():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
         print(f"{name} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

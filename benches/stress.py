@@ -30,6 +30,7 @@ exits non-zero.
 """
 
 import os
+import resource
 import subprocess
 import sys
 
@@ -245,6 +246,8 @@ def main():
     print(f"ishunt_ma = {ishunt * 1e3:.5f}")
     print(f"stress_end_v = {p_late['max_pair_v']:.5f}")
     print(f"stress_creep_mv = {creep * 1e3:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
