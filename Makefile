@@ -18,8 +18,11 @@ run:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration's sign-off, then the CPU its simulations took (a report, read from
+# the run's logs by tools/cpu_sum.py; it gates nothing).
 signoff: all
 	@set -e; for c in $(RUNS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	-@$(PYTHON) tools/cpu_sum.py $(patsubst signoff/%.toml,build/signoff/%,$(RUNS))
 
 test: pytest signoff
 
