@@ -69,15 +69,14 @@ XMS VOUT SG VSS VSS sg13_hv_nmos w=600u l=0.5u ng=30
 * stress": the fallback; review R14; docs/notes/coil-shunt.md). While the clamp sinks,
 * it loads the tank directly: the coil ends' amplitude falls and the rectifier carries
 * no surplus, so VOUT's ripple and Va both fall and the switches' drain-gate peak with
-* them (stress bench, fast, 2.4 V: 3.30 V without it, 3.16 V with 600/0.6 um, 3.19 V
-* with 1000/1.2 um). Its source is whichever coil end is low, held near VSS by the
-* conducting switch, so it sees the same Vgs as MS. Its drain-source reaches the coil
-* ends' peak (about 2.7 V at 2.4 V amplitude): L at least 0.6 um, the length the kit
-* rates for 3.3 V on sg13_hv NMOS; L = 1.2 um because it idles at the pce point with up
-* to 2.4 V drain-source and SG at 0.33 V (ff/105 C), where a 0.6 um channel leaked
-* 4.9 points of PCE and a 1.2 um one 2.7. W = 1200 um (W/L as the 600/0.6 um that gave
-* 3.16 V) in 60 fingers of 20 um.
-XMX LA SG LB VSS sg13_hv_nmos w=1200u l=1.2u ng=60
+* them (stress bench, fast, 2.4 V: 3.30 V without it, 3.13 V with it). Its source is
+* whichever coil end is low, held near VSS by the conducting switch, so it sees the same
+* Vgs as MS. Its drain-source reaches the coil ends' peak (about 2.7 V at 2.4 V
+* amplitude): L = 0.6 um, the length the kit rates for 3.3 V on sg13_hv NMOS. W = 1000 um
+* in 50 fingers of 20 um. It idles at the pce point with up to 2.4 V drain-source and SG
+* at 0.33 V (ff/105 C) and leaks there: 4.9 points of PCE at fast, where the row has
+* 15 points of margin (a 1.2 um channel leaked 2.7 points but gave 3.19 V of stress).
+XMX LA SG LB VSS sg13_hv_nmos w=1000u l=0.6u ng=50
 * Estimated wire loads until the layout is extracted: gate runs about 150 um,
 * coil ends about 300 um of wide metal, the output about 300 um.
 XW1 G1 VSS cparasitic c=100f

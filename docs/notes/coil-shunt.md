@@ -49,10 +49,11 @@ whole. MX sees up to 2.4 V drain-source there and leaks. `pce --corner fast`:
 
 Half the loss is the ripple on SG (the filtered gate recovers it), half the idle level.
 At tt and slow the shunts' thresholds are 0.13 to 0.24 V higher and the loss is small.
-Chosen: L = 1.2 um, gate on SG: no resistor in the drawn core, and a longer channel
-leaks less under drain bias. W = 1200 um keeps W/L at the 1000 of the 600 / 0.6 um
-device (3.157 V), for about 2.7 to 3 points of PCE at fast, where the row has 13 points
-of margin; the sign-off run gives the figures of the final circuit (README).
+Chosen: 1000 / 0.6 um, gate on SG: the most stress margin (3.125 V) and no resistor in
+the drawn core, for 4.9 points of PCE at fast, where the pce row has some 10 points of
+margin and no row is stated; at tt and slow its leakage is small. A 1.2 um channel (or
+a filtered gate) would take half of that loss back for 60 mV of stress margin; the
+sign-off run gives the figures of the final circuit (README).
 
 ## The amplitude step from idle (amp_step_stress), attempts 2 and 3
 
