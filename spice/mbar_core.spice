@@ -1,5 +1,8 @@
 * mbar_core: the capacitively gated two-NMOS rectifier, its coupling trim and the shunts.
-* Hand-written. This is the block to be drawn (layout/core.tcl, not written yet).
+* Hand-written. Drawn by layout/core.tcl (build/layout/mbar_core.gds); LVS compares the
+* layout with this subcircuit. It has no wire loads: the estimated ones (cparasitic, 100 fF
+* on each gate, 300 fF on LA, LB and VOUT) went when the layout came, and every bench now
+* simulates the layout's extraction in their place (signoff/mbar.toml, cell mbar_core).
 *
 * MN1 pulls LA to ground while LA is below ground; its gate G1 is driven from the
 * opposite coil end LB through C1, so G1 is high exactly when LA is low. Source and
@@ -21,6 +24,9 @@
 *   k, tt/27 C            0.59   0.55   0.51           0.47
 *   k, ss/-40 C           0.62   0.57   0.53           0.49
 *   k, ff/105 C           0.56   0.52   0.48           0.45
+* On the extraction of the drawn core (bench core_k, V_GB 0.2 V at every corner,
+* `signoff run signoff/core.toml`, 2026-12-25): k at code 10 is 0.508 tt, 0.525 slow,
+* 0.488 fast, with about 0.45 pF of extracted wiring on each gate.
 * The default keeps 0.01 above the 0.47 that review R13 asks of the extraction at fast;
 * the window is set with the gate bias (mbar_gbias), not with k. Cf keeps code 00 (every
 * code at RF-on, before VOUT closes the trim switches) below 0.6 at tt. The effective
@@ -75,11 +81,4 @@ XMS VOUT SG VSS VSS sg13_hv_nmos w=600u l=0.5u ng=30
 * amplitude): L = 0.6 um, the length the kit rates for 3.3 V on sg13_hv NMOS.
 * W = 1000 um in 50 fingers of 20 um.
 XMX LA SG LB VSS sg13_hv_nmos w=1000u l=0.6u ng=50
-* Estimated wire loads until the layout is extracted: gate runs about 150 um,
-* coil ends about 300 um of wide metal, the output about 300 um.
-XW1 G1 VSS cparasitic c=100f
-XW2 G2 VSS cparasitic c=100f
-XWA LA VSS cparasitic c=300f
-XWB LB VSS cparasitic c=300f
-XWO VOUT VSS cparasitic c=300f
 .ends mbar_core
