@@ -14,9 +14,9 @@ CORE_GDS := build/layout/mbar_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test pytest signoff clean layout layout-png mismatch crossings
+.PHONY: all run test pytest signoff clean layout layout-png extracted mismatch crossings
 
-all: layout
+all: layout extracted
 
 # Always rebuilt (about a second): a patch to layout/core.tcl need not be newer than the GDS.
 # Magic keeps going after a Tcl error, so the GDS is removed first and must be there after.
@@ -24,6 +24,15 @@ layout:
 	rm -f $(CORE_GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	test -s $(CORE_GDS)
+
+# The core's extraction with each transistor's fingers merged back into one device
+# (tools/merge_fingers.py): the netlist that signoff/mbar.toml simulates in every bench
+# (its cell mbar_core, key extracted). signoff extract runs Magic's extraction and the
+# match in seconds.
+extracted: layout
+	$(SIGNOFF) extract signoff/core.toml mbar_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/mbar_core.spice spice/mbar_core.spice \
+	  build/extracted/mbar_core.merged.spice
 
 layout-png: layout
 	$(KLAYOUT) -zz -r docs/layout/mbar_core_png.py -rd gds=$(CORE_GDS) -rd png=docs/layout/mbar_core.png
