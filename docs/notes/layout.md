@@ -28,7 +28,7 @@ wider than 30 um without slots), on the top plates of C1, C2 (68.3 um) and CT1A,
 the slot rule and passes both. The caps stay single: C1 drawn as nine 22.8 um units
 would no longer match the schematic's w and l, and its perimeter term would add 1.5 %.
 
-## 3. The main configuration on the extraction is slow (open)
+## 3. The main configuration on the extraction is slow (fixed)
 
 Cause: Magic extracts each finger as a device, so mbar_core's extraction holds 388
 sg13_hv_nmos instances where the schematic has 7 (ng = 150, 50, 30, 2). A private timing
@@ -37,7 +37,10 @@ on the schematic; a whole 45 us `pce` run at tt (`signoff sim signoff/mbar.toml 
 --corner tt`) had not finished after 17.5 min and was stopped. The spec stage of
 `signoff run signoff/mbar.toml` took 851 s on the schematic.
 
-Not fixed here. A way: sign off the main configuration on a netlist that merges each
-device's parallel fingers back into one instance with ng (`extracted = "path"` in its
-[[cell]], which signoff accepts if it matches the schematic and keeps at least half of
-Magic's capacitance).
+Fix: `make extracted` runs `signoff extract signoff/core.toml mbar_core` (Magic's
+extraction and the match) and tools/merge_fingers.py, which folds each transistor's
+fingers back into one device named as in the schematic (w and ng added up, junction
+areas and perimeters summed on their sides) and keeps every capacitor line; signoff/
+mbar.toml's cell mbar_core reads it through its `extracted` key. The same `pce` run at
+tt then took 113 s for its first 45 us run (`signoff sim signoff/mbar.toml pce --corner
+tt`, 2026-12-25), as the schematic did.
