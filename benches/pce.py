@@ -1,16 +1,26 @@
 """Bench pce: PCE and VCE at 1.2 V out and 1 kohm || 400 pF, on the whole circuit.
 
-A secant search on the coil's open-circuit amplitude (at most 6 runs) finds the one at
-which settled VOUT is 1.200 V +- 5 mV; a search that does not converge is a failed run,
-never a figure. Each run starts at RF-on, so the reference and the gate bias start in it.
+A search on the coil's open-circuit amplitude (at most 6 runs, 3 as a rule) finds the one
+at which settled VOUT is 1.200 V +- 5 mV; a search that does not converge is a failed run,
+never a figure. It starts below the clamp at every corner (review R12): a first run at
+START, a second one a nominal slope away, then the secant through the last two runs whose
+VOUT lay below the clamp, kept inside the bracket that the runs so far give (bisection
+when it leaves it). Each run starts at RF-on, so the reference and the gate bias start in
+it, and lasts STOP.
+
+A run gives a figure only if it settled (review R11): VOUT moved less than 1 mV over its
+last 20 cycles (mbar.measure.settled) and the gate bias, the node GB that the gate
+resistors return to, less than 1 mV over its last 10 us (mbar.measure.drift).
 PCE and VCE come from mbar.measure over the settled cycles (architecture, definitions).
 
-Also printed (review R1, R2): k_ratio, the coupling ratio k at the default code from an
-.ac run of the core at the measured V_GB (the specification puts it in 0.45 to 0.6); k_eff, the gate's amplitude over Va; v_gb, the mean of the
-gate-bias node; vth_sw, the switch's threshold (Vgs at 0.1 uA per um of width, Vds 0.1 V,
+Also printed (review R1, R2, R11): k_ratio, the coupling ratio k at the default code from
+an .ac run of the core at the measured V_GB (the specification puts it in 0.45 to 0.6);
+k_eff, the gate's amplitude over Va; v_gb, the mean of GB; v_gb_drift_mv, GB's drift over
+the last 10 us; vth_sw, the switch's threshold (Vgs at 0.1 uA per um of width, Vds 0.1 V,
 from a DC run at the same corner); phase_err_deg, the phase by which MN1's gate rises
 through vth_sw before LA falls through 0 V (positive: the switch turns on early, while its
-drain is still above ground, and carries reverse current).
+drain is still above ground, and carries reverse current); search_runs, and each run's
+ngspice analysis time (run_N_cpu_s) and their sum (cpu_s).
 """
 
 import sys
@@ -22,9 +32,14 @@ from benches import rf  # noqa: E402
 from mbar import measure  # noqa: E402
 
 TARGET, TOLERANCE, RUNS = 1.200, 0.005, 6
-STOP = 45e-6        # RF-on to settled: the 50 nA gate bias needs about 25 us to start
+STOP = 25e-6        # RF-on to settled: the reference starts in 3 to 6 us, GB and the gates settle 10 us later
+GB_SPAN = 10e-6     # GB's drift is judged over the run's last 10 us (review R11)
+START = 1.50        # first amplitude: VOUT 1.10 to 1.15 V at every corner, below the clamp
+SLOPE = 0.85        # nominal VOUT per volt of amplitude, for the second run
+CLAMPED = 1.222     # a VOUT at or above this is the clamp's (1.234 V), no slope to follow
 DEFAULT_CODE = "10"  # benches/common.sp
-SAVES = ["v(la)", "v(lb)", "v(vout)", "i(vla)", "i(vlb)", "v(xdut.g1)", "v(xdut.ibg)"]
+GB = "v(xdut.xgb.gb)"  # mbar_gbias's node GB, to which the gate resistors return
+SAVES = ["v(la)", "v(lb)", "v(vout)", "i(vla)", "i(vlb)", "v(xdut.g1)", GB]
 
 
 def threshold():
@@ -58,7 +73,10 @@ def one(va, n):
         raise rf.RunFailed(f"run {n} stopped at {w['t'][-1]:.4g} s, before {STOP:g} s")
     got = measure.conversion(w["t"], w["v(la)"], w["v(lb)"], w["v(vout)"], w["i(vla)"], w["i(vlb)"],
                              1e3, rf.PERIOD)
-    print(f"run {n}: va {va:.4f} V open-circuit, vout {got['vout_v']:.4f} V, pce {got['pce_pct']:.2f} %")
+    got["cpu_s"] = rf.cpu_seconds(folder)
+    got["v_gb_drift"] = measure.drift(w["t"], w[GB], rf.PERIOD, GB_SPAN, 1e-3, "V_GB")
+    print(f"run {n}: va {va:.4f} V open-circuit, vout {got['vout_v']:.4f} V, pce {got['pce_pct']:.2f} %, "
+          f"V_GB drift {got['v_gb_drift'] * 1e3:+.3f} mV, {got['cpu_s']:.1f} s of ngspice")
     return got, w
 
 
@@ -68,21 +86,34 @@ def window(w, got):
     return {name: np.interp(grid, w["t"], w[name]) for name in SAVES} | {"t": grid}
 
 
+def next_amplitude(tried):
+    """The next amplitude from the runs so far, [(va, vout), ...]."""
+    x, y = tried[-1]
+    lo = max((a for a, v in tried if v < TARGET), default=None)
+    hi = min((a for a, v in tried if v > TARGET), default=None)
+    free = [(a, v) for a, v in tried if v < CLAMPED]
+    if len(free) >= 2 and free[-1][1] != free[-2][1]:
+        (x0, y0), (x1, y1) = free[-2], free[-1]
+        nxt = x1 - (y1 - TARGET) * (x1 - x0) / (y1 - y0)
+    elif y >= CLAMPED:
+        nxt = x - 0.15
+    else:
+        nxt = x + (TARGET - y) / SLOPE
+    if lo is not None and hi is not None and not lo < nxt < hi:
+        nxt = (lo + hi) / 2
+    return min(max(nxt, 0.8), 3.0)
+
+
 def main():
     vth = threshold()
     tried = []
-    va = [1.65, 1.75]
+    x = START
     for n in range(RUNS):
-        x = va[n] if n < 2 else None
-        if x is None:
-            (x0, y0), (x1, y1) = tried[-2][:2], tried[-1][:2]
-            if y1 == y0:
-                raise rf.RunFailed("the secant search met a flat VOUT")
-            x = min(max(x1 - (y1 - TARGET) * (x1 - x0) / (y1 - y0), 0.8), 3.0)
         got, w = one(x, n)
         tried.append((x, got["vout_v"], got, w))
         if abs(got["vout_v"] - TARGET) <= TOLERANCE:
             break
+        x = next_amplitude([(a, v) for a, v, _, _ in tried])
     else:
         raise rf.RunFailed(f"no amplitude within {RUNS} runs gave {TARGET} V +- {TOLERANCE * 1e3:g} mV")
     x, _, got, w = tried[-1]
@@ -97,8 +128,9 @@ def main():
     print(f"pin_mw = {got['pin_w'] * 1e3:.4f}")
     print(f"pout_mw = {got['pout_w'] * 1e3:.4f}")
     print(f"k_eff = {k_eff:.4f}")
-    v_gb = float(np.mean(s['v(xdut.ibg)']))
+    v_gb = float(np.mean(s[GB]))
     print(f"v_gb = {v_gb:.4f}")
+    print(f"v_gb_drift_mv = {got['v_gb_drift'] * 1e3:.4f}")
     header = rf.env("SIGNOFF_HEADER")
     k = rf.kratio(f'.include "{header}"', DEFAULT_CODE, v_gb, "kratio")
     print(f"k_ratio = {k:.4f}")
@@ -106,6 +138,9 @@ def main():
     phase = measure.turn_on_phase(s["t"], s["v(xdut.g1)"], s["v(la)"], vth, rf.PERIOD)
     print(f"phase_err_deg = {phase:.2f}")
     print(f"search_runs = {len(tried)}")
+    for n, (_, _, run, _) in enumerate(tried):
+        print(f"run_{n}_cpu_s = {run['cpu_s']:.1f}")
+    print(f"cpu_s = {sum(run['cpu_s'] for _, _, run, _ in tried):.1f}")
 
 
 if __name__ == "__main__":

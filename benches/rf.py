@@ -7,6 +7,7 @@ in $SIGNOFF_HEADER and $SIGNOFF_NETLIST; the run works in $SIGNOFF_DIR.
 """
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -48,10 +49,21 @@ CLOAD VOUT 0 {{cload}}
 .save {' '.join(saves)}
 .control
 run
+rusage time
 wrdata wave.txt {' '.join(saves)}
 .endc
 .end
 """
+
+
+def cpu_seconds(folder):
+    """The analysis time that ngspice's `rusage time` printed in folder/ngspice.log (at one
+    thread, about its CPU); a log without it fails."""
+    log = (Path(folder) / "ngspice.log").read_text()
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    if len(found) != 1:
+        raise RunFailed(f"{folder}/ngspice.log does not give one analysis time")
+    return float(found[0])
 
 
 def run(text, name, folder=None):
@@ -75,7 +87,8 @@ def kratio_deck(models, code, v_gb, vout=1.2):
     """An .ac deck of mbar_core alone that gives the coupling ratio k at trim code `code`.
 
     k = Cc/(Cc + Cgs + Cgd + Cgb + Ctrim + Cwire), the small-signal capacitances at the bias
-    point (both drains at VOUT, the gates at V_GB through the bias resistors): a 1 V AC
+    point (both drains at VOUT, the gates at V_GB through mbar_gbias's 50 kohm gate
+    resistors, here ideal): a 1 V AC
     signal on LB alone, with LA held, gives v(G1) = k at 13.56 MHz, since MN1's Cgd then
     goes to an AC ground like every other capacitance at the gate but Cc.
     `models` holds the lines that load the kit's models (or the signoff header's include).
@@ -92,8 +105,8 @@ VSG SG 0 dc 0
 VT1 T1 0 dc {t1}
 VT0 T0 0 dc {t0}
 VGB GB 0 dc {v_gb:.4f}
-R1 GB G1 300k
-R2 GB G2 300k
+R1 GB G1 50k
+R2 GB G2 50k
 .control
 ac lin 1 13.56meg 13.56meg
 print mag(v(g1))

@@ -479,3 +479,38 @@ def turn_on_phase(t, gate, drain, vth, period):
             f"turn_on_phase: {len(lead)} gate turn-ons paired with a drain falling through "
             "0 V within half a period; the gate or the drain does not cross its level every cycle")
     return float(np.mean(lead / period * 360.0))
+
+
+# --- bias drift ---------------------------------------------------------------------------
+
+def drift(t, y, period, span=10e-6, limit=1e-3, what="V_GB"):
+    """How far a bias node moved over the run's last `span` seconds (review R11).
+
+    The mean of y over the window's first whole RF cycle, [t1 - span, t1 - span + period],
+    is subtracted from its mean over the last, [t1 - period, t1], with t1 = t[-1]; each
+    mean is taken on a uniform grid (SAMPLES_PER_CYCLE points), so the node's RF ripple and
+    ngspice's uneven steps do not bias it. Returns the signed drift in volts (positive:
+    still rising). A run shorter than `span`, a span under two cycles, or a drift of
+    `limit` (1 mV) or more in either sign raises MeasureError: the node is not settled.
+    """
+    t, y = _check_wave(t, y)
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError(f"drift: period must be positive, not {period}")
+    if not (math.isfinite(span) and span >= 2 * period):
+        raise MeasureError(f"drift: the span must hold two cycles or more, not {span}")
+    if not (limit > 0):
+        raise MeasureError(f"drift: the limit must be positive, not {limit}")
+    t1 = float(t[-1])
+    t0 = t1 - span
+    if t0 < t[0] - 1e-6 * period:
+        raise MeasureError(
+            f"drift: the run holds {1e6 * (t1 - t[0]):.3f} us, shorter than the "
+            f"{1e6 * span:.3f} us over which {what} is judged")
+    first = np.interp(_grid(t0, period, 1), t, y).mean()
+    last = np.interp(_grid(t1 - period, period, 1), t, y).mean()
+    moved = float(last - first)
+    if abs(moved) >= limit:
+        raise MeasureError(
+            f"drift: {what} moved {1e3 * moved:+.3f} mV over the last {1e6 * span:g} us "
+            f"(limit {1e3 * limit:g} mV): not settled")
+    return moved

@@ -1,33 +1,67 @@
-* mbar_gbias: the switches' gate bias, a diode-connected replica of the switch.
+* mbar_gbias: the switches' gate bias, a replica of the switch less a resistor drop.
 * Hand-written.
 *
-* The conduction window opens when V_GB + k_eff Va sin(wt) passes the switch's Vth_eff
-* and should open when the drain falls below ground, so V_GB = Vth_eff - k_eff VOUT
-* (architecture, "The conduction window"). A diode-connected copy of the switch, fed a
-* small current, sits a fixed number of n UT decades below the switch's threshold, so
-* V_GB follows Vth over process and temperature.
+* The conduction window opens when V_GB + k_eff Va sin(wt) passes the switch's threshold
+* and should open when the drain falls below ground, so V_GB sits a gap of about
+* k_eff VOUT below Vth ("MBAR architecture", "The conduction window" and its revision).
+* The measured optimum (docs/notes/r1-window.md, attempt 2: an ideal V_GB through the
+* gate resistors, `python3 tools/vgb_sweep.py`, 2026-12-25) is V_GB = 0.187 V at slow
+* (gap 0.531 V), 0.113 V at tt (gap 0.499 V) and 0.068 V at fast (gap 0.414 V; the
+* stress row wants V_GB at fast no lower than about 0.05 V). The gap falls from cold to
+* hot; a diode-connected replica at low density gives the opposite, a PTAT gap.
 *
-* MD is the switch's exact geometry (W 3 mm, L 0.6 um, 150 fingers) at IBG = 50 nA,
-* 17 pA per um of width. Bench pce (whole circuit, mbar_iref's own IBG) measures
-* V_GB = 0.316 V at tt/27 C, 0.480 V at ss/-40 C, 0.106 V at ff/105 C, against switch
-* thresholds (Vgs at 0.1 uA/um) of 0.612, 0.718 and 0.482 V: the gap is proportional to
-* absolute temperature (n UT ln of the density ratio), 0.24 V cold and 0.38 V hot, which
-* is what leaves PCE short at slow (docs/notes/r1-window.md).
-* Headroom: none needed; IBG is a PMOS mirror output of mbar_iref, which holds its
-* current down to its drain at VOUT - 0.15 V, far above 0.48 V on a 1.0 V rail.
+* The cell: IBG (a PTAT current from mbar_iref, 2.0 uA at tt) enters at the replica's
+* gate and flows through RD into GB, the replica's drain, so
+*   V_GB = Vgs_MR(IBG) - IBG RD.
+* MR tracks the switch's process and threshold; IBG RD is the drop. IBG is PTAT (it is
+* n UT ln 8 over rppd) and rhigh falls 2300 ppm/K, so the drop rises only 9 % from
+* -40 C to 27 C; MR runs at 2.5 times the density at which Vth_sw is defined, where its
+* Vgs - Vth_sw grows with temperature and takes the drop's rise back when hot.
+* GB's impedance is MR's 1/gm (estimated n UT / IBG: 19 kohm at slow, 16 kohm at fast);
+* above its set point MR's current grows exponentially, which takes the gates' RF-on
+* charge away (review R11).
 *
-* Each gate returns to GB through an rhigh resistor: 300 kohm (R1, R2) with about 9.7 pF
-* at the gate (Cc + Cg + 2Ct at code 10) makes a 2.9 us high-pass, 40x the RF period, so
-* the gate follows the coupling capacitor; each loses V_gate^2/2R = 0.5 uW at the 0.53 V
-* of gate amplitude at typical (k_eff 0.39 x Va 1.34 V).
-* 0.5 um x 110 um, b = 0 (one bar): 1360 ohm/sq x 220 sq = 300 kohm.
-* GB needs no capacitor of its own: MD's 3.3 pF of gate holds it against the 27 MHz
-* even-harmonic currents of the two resistors (their fundamentals cancel, since G1 and
-* G2 swing in antiphase), and more would slow the bias's start from 50 nA.
+* Figures (DC operating points, `python3 tools/gbias_dc.py` on the headers of
+* `signoff sim signoff/mbar.toml bias_dc --corner tt,slow,fast`, 2026-12-25; vth_sw is
+* Vgs at 0.1 uA/um, Vds 0.1 V, as bench pce takes it):
+*   corner          V_GB     vth_sw   gap      IBG       V_GB at VOUT 1.0 V   leg Vsd at 1.0 V
+*   slow            0.179 V  0.718 V  0.539 V  1.42 uA   +7.0 mV              0.268 V
+*   tt              0.111 V  0.612 V  0.501 V  2.00 uA   +4.8 mV              0.352 V
+*   fast            0.085 V  0.482 V  0.398 V  2.79 uA   +2.6 mV              0.447 V
+* Against the optimum: -8, -2 and +17 mV. The same run with one change at a time from tt
+* (--split): -40 C gap 0.475 V, 105 C 0.482 V (flat within 26 mV over temperature, but
+* 26 mV smaller when cold, not larger); resistors wcs 0.563 V, bcs 0.413 V (rhigh's sheet
+* corner against rppd's moves the drop by +13 / -17 %). The sign-off corners pair cold
+* with wcs and hot with bcs, so across them the gap grows when cold.
+* With RF (bench pce, whole circuit from RF-on, 25 us, at 1.2 V out): V_GB = 0.177 V at
+* slow, 0.110 V at tt, 0.084 V at fast, each moving under 0.14 mV over the last 10 us;
+* GB within 1 mV of its final value 12.1 / 7.8 / 9.1 us after RF-on (`signoff sim
+* signoff/mbar.toml pce --corner slow` (tt, fast), 2026-12-25; docs/notes/gate-bias.md).
+* Headroom at VOUT = 1.0 V: the IBG leg keeps 0.268 V of Vsd at slow and 0.447 V at fast
+* (98.7 and 99.2 % of its current at 1.2 V); MR's drain, GB, is 0.186 V at slow (4 UT is
+* 80 mV there) and 0.087 V at fast, where MR works partly in its linear region: the set
+* point above includes that.
 *
 * Ports: IBG G1 G2 VSS
 .subckt mbar_gbias IBG G1 G2 VSS
-XMD IBG IBG VSS VSS sg13_hv_nmos w=3000u l=0.6u ng=150
-XR1 IBG G1 VSS rhigh w=0.5u l=110u b=0
-XR2 IBG G2 VSS rhigh w=0.5u l=110u b=0
+* Replica: the switch's L (0.6 um, the same short-channel Vth), one finger of 8 um at
+* 2 uA, 0.25 uA/um, 2.5 times the switch's threshold density: dense enough for the gap
+* to fall when hot, and within 17 mV of the optimum at fast (4 um put fast 28 mV high,
+* 40 um left the gap 36 mV smaller at -40 C than at 27 C). sigma(Vth) about 3 mV.
+XMR GB IBG VSS VSS sg13_hv_nmos w=8u l=0.6u ng=1
+* The drop: 83 um x 0.5 um of rhigh, 269 kohm at tt; V(IBG) - V_GB is 0.554 / 0.538 /
+* 0.469 V at slow / tt / fast. Its length sets V_GB at tt (0.11 V).
+XRD IBG GB VSS rhigh w=0.5u l=83u b=0
+* Gate resistors: 50 kohm of rppd each (98 um x 0.5 um). The gates' DC level settles with
+* R times about 25 pF (the gate, its share of VOUT's pull through Cc and the switch's
+* channel): with rhigh's 357 kohm (l = 110 um) that was 11 us at slow, where rhigh is
+* 1.46 times its tt value; rppd is within 10 % at every corner. Each loses
+* (k_eff Va)^2 / 2R = 0.62^2 / 100 kohm = 3.8 uW at slow, 0.5 % of P_out for both.
+XR1 GB G1 VSS rppd w=0.5u l=98u b=0
+XR2 GB G2 VSS rppd w=0.5u l=98u b=0
+* GB's capacitor, 4.0 pF (51.6 um square): holds GB against the resistors' 27 MHz
+* currents (2.9 kohm there, against MR's 1/gm). Kept small: 40 pF held GB low before
+* the reference starts but then GB had to be pulled back up by IBG alone after the
+* start-up kick, and drifted 2.8 mV over the last 10 us of a 25 us run at slow.
+XCB GB VSS cap_cmim w=51.6u l=51.6u
 .ends mbar_gbias

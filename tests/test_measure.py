@@ -408,3 +408,53 @@ def test_turn_on_phase_gate_below_threshold_fails():
     t, gate, drain, period = _switch_waves(20.0)
     with pytest.raises(MeasureError):
         m.turn_on_phase(t, gate, drain, 1.5, period)
+
+
+# --- bias drift (review R11) ------------------------------------------------------------------
+
+def _gb_wave(moved, span=10e-6, before=12e-6, ripple=5e-3):
+    """A gate-bias node at 0.3 V with RF ripple at twice the carrier that moves by `moved`
+    volts, linearly, over the last `span`; uneven steps as ngspice's."""
+    rng = np.random.default_rng(3)
+    stop = before + span
+    steps = rng.uniform(0.3, 1.0, size=int(stop / (P / 200) / 0.6) + 100) * (P / 200)
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    t = np.append(t[t < stop], stop)
+    ramp = np.clip((t - before) / span, 0, 1)
+    # the first and last cycles' means lie half a cycle inside the ends of the ramp
+    y = 0.3 + moved * (ramp - 0.5 * P / span) / (1 - P / span) \
+        + ripple * np.sin(2 * np.pi * 2 * F0 * t)
+    return t, y
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_known_answer_just_under_1mv(sign):
+    t, y = _gb_wave(sign * 0.95e-3)
+    assert m.drift(t, y, P) == pytest.approx(sign * 0.95e-3, abs=0.02e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_just_over_1mv_fails(sign):
+    t, y = _gb_wave(sign * 1.05e-3)
+    with pytest.raises(MeasureError, match="not settled"):
+        m.drift(t, y, P)
+
+
+def test_drift_too_short_fails():
+    t, y = _gb_wave(0.0, span=10e-6, before=0.0)
+    with pytest.raises(MeasureError, match="shorter"):
+        m.drift(t[t < 9e-6], y[t < 9e-6], P)
+
+
+@pytest.mark.parametrize("bad", ["nan", "reversed", "shape"])
+def test_drift_garbled_input_fails(bad):
+    t, y = _gb_wave(0.5e-3)
+    if bad == "nan":
+        y = y.copy()
+        y[len(y) // 2] = np.nan
+    elif bad == "reversed":
+        t = t[::-1]
+    else:
+        y = y[:-1]
+    with pytest.raises(MeasureError):
+        m.drift(t, y, P)

@@ -20,3 +20,15 @@ enough instead: `pce` simulates 45 us+ from RF-on, `whole` 150 us, and every mea
 fails when VOUT has not settled, so a short run can never give a figure. A faster start
 (a bias that is stronger while GB is above its set point) is left for when the blocks are
 polished; the start time is printed by `whole` (t_vout_us).
+
+**Fixed (review R11), 2026-12-25.** The circuit now settles; docs/notes/gate-bias.md has
+the design and the runs. Two things were slow, not one: the replica's 50 nA (GB's own
+tail), and the gates' DC level, which relaxes through the gate resistors with a time
+constant of about 11 us at slow even with an ideal V_GB (357 kohm of rhigh, 1.46 times
+its tt value at -40 C and wcs). The gate bias is now a replica less a resistor drop fed
+with 2 uA (GB at about 20 kohm, sinking exponentially more above its set point), the
+gate resistors are 50 kohm of rppd, and the reference starts at VOUT = 0.79 V at slow
+(3.2 to 4.0 us after RF-on). `pce` runs 25 us and fails unless GB moved less than 1 mV over
+the last 10 us (mbar.measure.drift) as well as VOUT over the last 20 cycles; it read
++0.14 / -0.10 / -0.10 mV at slow / tt / fast. `whole` still runs 150 us (benches/whole.sp
+is not part of this change).

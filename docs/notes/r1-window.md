@@ -71,3 +71,83 @@ signoff/pending with this analysis as its first recorded attempt. What is left t
 gate load less dominated by the switch's own capacitance (more MIM, so that k follows the
 MIM corner less), a wider switch (lower Ron at the same gate peak), and a bias current
 whose temperature coefficient widens the gap when cold.
+
+## Attempt 2: PCE against an ideal V_GB at every corner (review R12)
+
+The whole circuit as committed at 249e85e (Cc 7.0 pF, Cf 1.2 pF, trim 1/2 pF, the coil
+shunt MX) with `mbar_gbias` replaced by an ideal DC source V_GB through the same two
+rhigh gate resistors (0.5 x 110 um, 357 kohm at tt by the kit's model); everything else
+of `mbar` as it is, the reference's IBG leg sinking into the source. A search on the
+coil amplitude to VOUT = 1.200 V +- 5 mV at each point, each run 20 us from the
+operating point with VOUT held at 1.2 V (a check against a 70 us run from RF-on at slow,
+V_GB 0.30 V, 1.6 V, gave the same PCE within 0.03 points). Made by
+`python3 tools/vgb_sweep.py --corner C --run build/hdr/spec/iq/C --gap 0.60 0.55 0.50 0.45
+0.40 0.35 0.30 0.25` on the headers of `signoff sim signoff/mbar.toml iq --corner
+tt,slow,fast --out build/hdr`, 2026-12-25; the slow point at gap 0.25 V did not settle
+in 20 us and was run with `--stop 40e-6`. Gap = vth_sw - V_GB, vth_sw the switch's Vgs
+at 0.1 uA/um and Vds 0.1 V (0.718 V slow, 0.612 V tt, 0.482 V fast); turn-on phase as
+`pce` prints phase_err_deg (positive: the gate passes vth_sw before LA falls through
+0 V); amplitude is the coil's open-circuit amplitude that gave 1.2 V.
+
+### Slow (ss, -40 C, wcs passives)
+
+| V_GB | gap | PCE | VCE | amplitude for 1.2 V | k_eff | turn-on phase, deg | runs |
+|---|---|---|---|---|---|---|---|
+| 0.118 V | 0.60 V | 90.00 % | 89.4 % | 1.617 V | 0.469 | -22.7 | 3 |
+| 0.168 V | 0.55 V | **91.03 %** | 90.8 % | 1.599 V | 0.469 | -3.6 | 2 |
+| 0.218 V | 0.50 V | 90.89 % | 91.6 % | 1.594 V | 0.469 | +7.2 | 3 |
+| 0.268 V | 0.45 V | 88.80 % | 91.6 % | 1.609 V | 0.468 | +14.0 | 3 |
+| 0.318 V | 0.40 V | 84.48 % | 90.7 % | 1.652 V | 0.467 | +18.4 | 3 |
+| 0.368 V | 0.35 V | 78.55 % | 88.8 % | 1.738 V | 0.465 | +20.8 | 4 |
+| 0.418 V | 0.30 V | 72.69 % | 86.5 % | 1.854 V | 0.462 | +22.1 | 4 |
+| 0.468 V | 0.25 V | 67.34 % | 84.2 % | 2.002 V | 0.458 | +22.8 | 3 |
+
+### Typical (tt, 27 C)
+
+| V_GB | gap | PCE | VCE | amplitude for 1.2 V | k_eff | turn-on phase, deg | runs |
+|---|---|---|---|---|---|---|---|
+| 0.012 V | 0.60 V | 88.18 % | 87.6 % | 1.644 V | 0.441 | -36.8 | 3 |
+| 0.062 V | 0.55 V | 89.67 % | 89.2 % | 1.622 V | 0.443 | -15.1 | 2 |
+| 0.112 V | 0.50 V | **90.35 %** | 90.4 % | 1.600 V | 0.444 | +2.0 | 2 |
+| 0.162 V | 0.45 V | 89.72 % | 91.1 % | 1.603 V | 0.444 | +11.1 | 3 |
+| 0.212 V | 0.40 V | 87.03 % | 91.1 % | 1.621 V | 0.444 | +17.5 | 3 |
+| 0.262 V | 0.35 V | 82.09 % | 90.1 % | 1.666 V | 0.443 | +21.7 | 3 |
+| 0.312 V | 0.30 V | 75.75 % | 88.4 % | 1.744 V | 0.442 | +24.2 | 3 |
+| 0.362 V | 0.25 V | 69.07 % | 86.2 % | 1.871 V | 0.439 | +25.5 | 4 |
+
+### Fast (ff, 105 C, bcs passives)
+
+| V_GB | gap | PCE | VCE | amplitude for 1.2 V | k_eff | turn-on phase, deg | runs |
+|---|---|---|---|---|---|---|---|
+| -0.118 V | 0.60 V | 64.88 % | 85.2 % | 1.762 V | 0.403 | gate never reaches vth_sw | 4 |
+| -0.068 V | 0.55 V | 72.88 % | 86.9 % | 1.705 V | 0.406 | -31.8 | 4 |
+| -0.018 V | 0.50 V | 79.54 % | 88.3 % | 1.657 V | 0.409 | -9.5 | 3 |
+| 0.032 V | 0.45 V | 82.80 % | 89.6 % | 1.634 V | 0.411 | +5.4 | 3 |
+| 0.082 V | 0.40 V | **83.43 %** | 90.3 % | 1.627 V | 0.412 | +14.0 | 3 |
+| 0.132 V | 0.35 V | 81.24 % | 90.4 % | 1.641 V | 0.413 | +20.6 | 3 |
+| 0.182 V | 0.30 V | 75.42 % | 89.7 % | 1.690 V | 0.413 | +25.4 | 4 |
+| 0.232 V | 0.25 V | 67.63 % | 88.3 % | 1.769 V | 0.412 | +28.4 | 4 |
+
+### The optimum per corner
+
+A parabola through the best point and its two neighbours puts the peak at:
+
+| corner | V_GB at the peak | gap | PCE there (interpolated) | edge of the plateau (PCE within 0.5 points) |
+|---|---|---|---|---|
+| slow | 0.187 V | 0.531 V | 91.1 % | V_GB 0.15 to 0.22 V |
+| tt | 0.113 V | 0.499 V | 90.4 % | V_GB 0.08 to 0.15 V |
+| fast | 0.068 V | 0.414 V | 83.5 % | V_GB 0.05 to 0.09 V |
+
+At fast the stress row binds too: the stress bench gave 3.16 V at V_GB 0.106 V with the
+coil shunt (mbar_core's header), and each 0.1 V off V_GB adds about 0.1 V to the
+switches' drain-gate peak ("MBAR architecture", "Device stress"), so V_GB at fast should
+stay above about 0.05 V to keep 3.22 V; the fast peak, 0.068 V, lies just inside it.
+
+**Reading.** The peak sits where the switch turns on within a few degrees of its drain
+crossing ground (phase -4 to +14 degrees), the window line of R12. The optimum gap falls
+from 0.53 V at slow to 0.41 V at fast: it follows k_eff VOUT (0.56, 0.53, 0.49 V) and
+narrows further at fast, where the switch's gate must reach higher over vth_sw to carry
+the current. With the window at its optimum, PCE at slow is 91 %, 21 points over the
+row: the window, not the switch's on-resistance, was what limited the first cut (67.9 %).
+The target for the gate bias is therefore a gap that grows when cold, about
+0.53 / 0.50 / 0.41 V (docs/notes/gate-bias.md).
