@@ -23,6 +23,7 @@ drain is still above ground, and carries reverse current); search_runs, and each
 ngspice analysis time (run_N_cpu_s) and their sum (cpu_s).
 """
 
+import resource
 import sys
 
 import numpy as np
@@ -141,6 +142,8 @@ def main():
     for n, (_, _, run, _) in enumerate(tried):
         print(f"run_{n}_cpu_s = {run['cpu_s']:.1f}")
     print(f"cpu_s = {sum(run['cpu_s'] for _, _, run, _ in tried):.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -83,7 +83,7 @@ def run(text, name, folder=None):
     return folder
 
 
-def kratio_deck(models, code, v_gb, vout=1.2):
+def kratio_deck(models, cells, code, v_gb, vout=1.2):
     """An .ac deck of mbar_core alone that gives the coupling ratio k at trim code `code`.
 
     k = Cc/(Cc + Cgs + Cgd + Cgb + Ctrim + Cwire), the small-signal capacitances at the bias
@@ -91,12 +91,14 @@ def kratio_deck(models, code, v_gb, vout=1.2):
     resistors, here ideal): a 1 V AC
     signal on LB alone, with LA held, gives v(G1) = k at 13.56 MHz, since MN1's Cgd then
     goes to an AC ground like every other capacitance at the gate but Cc.
-    `models` holds the lines that load the kit's models (or the signoff header's include).
+    `models` holds the lines that load the kit's models (or the signoff header's include);
+    `cells` is the netlist that holds mbar_core: under signoff, $SIGNOFF_NETLIST, so k
+    is the drawn core's extraction, its wiring included, once the core has a layout.
     """
     t1, t0 = (vout * int(bit) for bit in code)
     return f"""* coupling ratio k at code {code}
 {models}
-.include "{ROOT}/spice/mbar_core.spice"
+.include "{cells}"
 XCORE LA LB G1 G2 VOUT SG T1 T0 0 mbar_core
 VLA LA 0 dc {vout}
 VLB LB 0 dc {vout} ac 1
@@ -116,10 +118,10 @@ print mag(v(g1))
 
 
 def kratio(models, code, v_gb, name):
-    """Runs kratio_deck in $SIGNOFF_DIR/name and returns k."""
+    """Runs kratio_deck on $SIGNOFF_NETLIST's mbar_core in $SIGNOFF_DIR/name; returns k."""
     folder = Path(env("SIGNOFF_DIR")) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(kratio_deck(models, code, v_gb))
+    (folder / "deck.sp").write_text(kratio_deck(models, env("SIGNOFF_NETLIST"), code, v_gb))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     for line in done.stdout.splitlines():
         if line.strip().startswith("mag(v(g1))") and "=" in line:
