@@ -41,7 +41,7 @@ CLOAD VOUT 0 {cload}
 
 * Step cap: 1/200 of the RF period.
 .tran 0.18n 52u 0 0.37n
-.save v(la) v(lb) v(vout) v(xdut.g1) v(xdut.g2) v(xdut.sg) v(xdut.ibg)
+.save v(la) v(lb) v(vout) v(xdut.g1) v(xdut.g2) v(xdut.sg) v(xdut.xgb.gb)
 
 .meas tran dg1 max par('v(la) - v(xdut.g1)')
 .meas tran dg2 max par('v(lb) - v(xdut.g2)')
@@ -57,8 +57,8 @@ CLOAD VOUT 0 {cload}
 .meas tran gds2 max v(lb) from=32u to=52u
 .meas tran vout_idle_v avg v(vout) from=18u to=20u
 .meas tran sg_idle_v avg v(xdut.sg) from=18u to=20u
-.meas tran v_gb_idle_v avg v(xdut.ibg) from=18u to=20u
-.meas tran v_gb_gap_v avg v(xdut.ibg) from=40u to=42u
+.meas tran v_gb_idle_v avg v(xdut.xgb.gb) from=18u to=20u
+.meas tran v_gb_gap_v avg v(xdut.xgb.gb) from=40u to=42u
 .meas tran step_peak_v max v(vout) from=20u to=32u
 .meas tran gap_peak_v max v(vout) from=32u to=52u
 .meas tran gap_min_v min v(vout) from=42u to=47u

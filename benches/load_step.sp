@@ -41,7 +41,7 @@ BSW VOUT 0 I = v(sw) * v(vout) / 1090.9
 
 * Step cap: 1/200 of the RF period.
 .tran 0.18n 40u 0 0.37n
-.save v(la) v(lb) v(vout) v(xdut.g1) v(xdut.g2) v(xdut.ibg)
+.save v(la) v(lb) v(vout) v(xdut.g1) v(xdut.g2) v(xdut.xgb.gb)
 
 .meas tran dg1 max par('v(la) - v(xdut.g1)')
 .meas tran dg2 max par('v(lb) - v(xdut.g2)')
@@ -53,8 +53,8 @@ BSW VOUT 0 I = v(sw) * v(vout) / 1090.9
 .meas tran rds2 max v(lb) from=20u to=30u
 .meas tran vout_peak_v max v(vout)
 .meas tran vout_pre_v avg v(vout) from=18u to=20u
-.meas tran v_gb_pre_v avg v(xdut.ibg) from=18u to=20u
-.meas tran v_gb_light_v avg v(xdut.ibg) from=28u to=30u
+.meas tran v_gb_pre_v avg v(xdut.xgb.gb) from=18u to=20u
+.meas tran v_gb_light_v avg v(xdut.xgb.gb) from=28u to=30u
 .meas tran vout_light_v avg v(vout) from=28u to=30u
 .meas tran release_peak_v max v(vout) from=20u to=25u
 .meas tran settled_peak max v(vout) from=25u to=30u

@@ -56,7 +56,7 @@ R_LOAD = 12e3                  # 100 uA at 1.2 V
 SETTLED_CYCLES = 20
 SHUNT = "xdut.xcore.xms"       # the shunt NMOS of mbar_core
 GATES = ("xdut.g1", "xdut.g2")
-GB = "xdut.ibg"                # the gate-bias node: mbar_gbias's diode, IBG port
+GB = "xdut.xgb.gb"             # the gate-bias node: mbar_gbias's GB, where the gate resistors return
 
 CIRCUIT = """\
 XCOIL CA CB VOUT mbar_coil va={{vdd}}

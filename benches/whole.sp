@@ -14,8 +14,8 @@ RLOAD VOUT 0 {rload}
 CLOAD VOUT 0 {cload}
 * Step cap: 1/200 of the RF period.
 .tran 0.18n 50u 0 0.37n
-.save v(vout) v(pg) v(xdut.ibg) v(xdut.ibc) v(xdut.sg)
+.save v(vout) v(pg) v(xdut.xgb.gb) v(xdut.ibc) v(xdut.sg)
 .control
 run
-wrdata whole.txt v(vout) v(pg) v(xdut.ibg) v(xdut.ibc) v(xdut.sg)
+wrdata whole.txt v(vout) v(pg) v(xdut.xgb.gb) v(xdut.ibc) v(xdut.sg)
 .endc

@@ -4,8 +4,9 @@ Figures: ok = 1 when the reference started, VOUT settled and power-good asserted
 stayed high to the end; pg_peak_v, the highest PG over the whole run (row pg_low at 1.0 V).
 Also printed: the times at which each happened, the settled VOUT and its ripple.
 A run that fails is never a figure (review R9): the post exits non-zero when the run did
-not reach its stop time, when VOUT did not settle at a plausible level, or when the
-reference is not up; at 1.0 V the last two hold the same, so a dead circuit cannot pass
+not reach its stop time, when VOUT did not settle at a plausible level, when the gate
+bias (mbar_gbias's GB) moved by 1 mV or more over the run's last 10 us (review R11), or
+when the reference is not up; at 1.0 V the last two hold the same, so a dead circuit cannot pass
 pg_low by printing a low PG.
 """
 
@@ -20,7 +21,7 @@ from mbar import measure, post  # noqa: E402
 
 PERIOD = 1 / 13.56e6
 STOP = 50e-6
-NAMES = ["v(vout)", "v(pg)", "v(xdut.ibg)", "v(xdut.ibc)", "v(xdut.sg)"]
+NAMES = ["v(vout)", "v(pg)", "v(xdut.xgb.gb)", "v(xdut.ibc)", "v(xdut.sg)"]
 REF_UP_V = 0.25     # the clamp's bias diode (IBC) at its current; about 0 with no reference
 
 
@@ -39,6 +40,7 @@ def main():
     v_dc = float(np.mean(vout[settled]))
     if not 0.5 <= v_dc <= 1.5:
         raise measure.MeasureError(f"VOUT settled at {v_dc:.3f} V, outside a plausible 0.5 to 1.5 V")
+    v_gb_drift = measure.drift(t, w["v(xdut.xgb.gb)"], PERIOD, span=10e-6, what="V_GB")
     ibc_end = float(np.mean(ibc[settled]))
     if ibc_end < REF_UP_V:
         raise measure.MeasureError(f"the reference is not up: IBC's diode is at {ibc_end:.3f} V at the end")
@@ -52,6 +54,8 @@ def main():
     print(f"pg_peak_v = {float(np.max(pg)):.4f}")
     print(f"vout_v = {v_dc:.4f}")
     print(f"ripple_v = {float(np.ptp(vout[settled])):.4f}")
+    print(f"v_gb_v = {float(np.mean(w['v(xdut.xgb.gb)'][settled])):.4f}")
+    print(f"v_gb_drift_mv = {v_gb_drift * 1e3:.4f}")
     print(f"pg_rising_edges = {rising}")
     print(f"pg_falling_edges = {falling}")
     print(f"t_ref_us = {t_ref * 1e6:.3f}")
