@@ -76,7 +76,8 @@ us at tt, 1.8 to 2.0 us at fast), its start-up kick pulls GB down to 0.03 V, and
 the gates take 8 to 9 us to come back (below).
 
 Stress, `signoff sim signoff/mbar.toml stress --corner fast` (2.4 V, 100 uA, 2026-12-25):
-3.135 V (row 3.3 V; the limit set for this work 3.22 V), clamp level 1.239 V. The bench
+3.135 V (row 3.3 V; 3.22 V leaves the 0.05 V of the stress crossings and the 28 mV
+of clamp offset that review R14 counts), clamp level 1.239 V. The bench
 prints v_gb_v = 0.589 V: it reads node `xdut.ibg`, which is now the replica's gate, not
 GB (benches/stress.py is not part of this change).
 
@@ -116,19 +117,34 @@ GB (benches/stress.py is not part of this change).
    GB then floats higher before the start, which does not hold VOUT back (the clamp does),
    and recovers within 9 us of the start.
 5. **The pce search started on the clamp.** With the window at its optimum, 1.2 V needs
-   only 1.60 to 1.63 V, so the old start points, 1.65 and 1.75 V, give VOUT at or near
-   the clamp (1.234 V) at every corner, with no slope to follow (R12). Fix: the search starts at
-   1.50 V (VOUT 1.11 V at every corner), a second run a nominal slope away, then the
+   only 1.60 to 1.63 V, so the old start points, 1.65 and 1.75 V, give VOUT at or near the
+   clamp (1.234 V) at every corner, with no slope to follow (R12). Fix: the search starts
+   at 1.50 V (VOUT 1.11 V at every corner), a second run a nominal slope away, then the
    secant through runs below the clamp, inside the bracket.
 
-## What was not done
+## Other runs with this bias (2026-12-25)
 
+- `whole --corner slow` (tt, fast): at 1.8 V ok = 1 at each, reference up at 2.65 /
+  2.12 / 1.64 us, VOUT within 2 % at 5.48 / 4.63 / 4.00 us, power-good at 6.62 / 4.44 /
+  3.86 us; at 1.0 V power-good peak 2.5 / 2.3 / 2.4 mV (row 0.3 V).
+- `ref_start --corner slow,tt,fast`: iref_ratio 1 at each.
+- `pg --corner tt,slow,fast`: rise_v 1.0408 to 1.0615 V over the samples.
+- `iq --corner tt,slow,fast`: 6.51 / 4.51 / 15.02 uA (4.54 uA at tt before: mostly the 2 uA of
+  IBG).
+- `clamp_ac --corner tt,slow,fast`: pm_light 89.9 to 96.7 deg, pm_full 88.4 to 92.6 deg.
+- `load_step --corner fast`: vdg_peak_v 3.228 V at 1.8 V, 3.231 V at 2.4 V (row 3.3 V).
+- `bias_dc --corner tt,slow,fast`: the figures in spice/mbar_iref.spice's header.
+- Not rerun: `amp_step`, `pg_amp`, and `stress` at slow and tt.
+
+## Open
+
+- GB settles to 1 mV 12.1 us after RF-on at slow, not 10 us (the start-up kick, above);
+  `pce` passes its 1 mV judgement there with runs of 25 us (0.14 mV), not with 20 us.
 - The gap over temperature alone is not CTAT on the cold side (item 2).
-- Also run with this bias (2026-12-25): `whole --corner slow` (1.8 V: ok = 1, reference
-  up at 2.65 us, VOUT within 2 % at 5.48 us, power-good at 6.62 us; 1.0 V: power-good
-  peak 2.5 mV, VOUT 0.63 V), `ref_start --corner slow,tt,fast` (iref_ratio 1 at each),
-  `pg --corner tt,slow,fast` (rise_v 1.0408 to 1.0615 V over the samples), `iq --corner
-  tt,slow,fast` (6.51 / 4.51 / 15.02 uA, was 4.54 uA at tt: the 2 uA of IBG) and
-  `bias_dc --corner tt,slow,fast`. Not rerun: `load_step`, `amp_step`, `clamp_ac`,
-  `pg_amp`, `stress` at slow and tt.
+- Tried against the undershoot after the start-up kick (item 4), at slow, 1.6 V: 1 pF
+  from IBG to GB, or 2 pF from IBG to VSS, to slow MR's gate during the kick. GB still
+  fell to 0.04 to 0.05 V and came back no sooner; not kept.
+- tests/faults/startup_open.patch (the planted start-up fault) no longer applies to
+  spice/mbar_iref.spice: the lines around MSU that it quotes (MSUP, the output legs)
+  changed. It is not part of this change.
 - No mismatch run of V_GB (MR's sigma(Vth) is about 3 mV by the kit's 7 mV um).

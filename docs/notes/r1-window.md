@@ -141,7 +141,8 @@ A parabola through the best point and its two neighbours puts the peak at:
 At fast the stress row binds too: the stress bench gave 3.16 V at V_GB 0.106 V with the
 coil shunt (mbar_core's header), and each 0.1 V off V_GB adds about 0.1 V to the
 switches' drain-gate peak ("MBAR architecture", "Device stress"), so V_GB at fast should
-stay above about 0.05 V to keep 3.22 V; the fast peak, 0.068 V, lies just inside it.
+stay above about 0.05 V to keep 3.22 V (3.3 V less the 0.05 V of the stress crossings and
+the 28 mV of clamp offset of review R14); the fast peak, 0.068 V, lies just inside it.
 
 **Reading.** The peak sits where the switch turns on within a few degrees of its drain
 crossing ground (phase -4 to +14 degrees), the window line of R12. The optimum gap falls
