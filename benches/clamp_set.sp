@@ -7,6 +7,7 @@
 * quiescent current (about 3 to 6 uA over the corners, bench iq), is the current that the
 * shunt MS sinks at the set point. LA and LB are tied to VOUT through 1 ohm each (the
 * coil's DC path), so the coil shunt MX has no drain-source voltage and carries nothing.
+* The run starts from every node at 0 V (uic): the current source charges VOUT from 0.
 *   0 to 100 us     105 uA: VOUT charges, the reference starts, the clamp settles with
 *                   about 100 uA in the shunt
 *   100 to 200 us   5.005 mA (10 ns edge): about 5 mA in the shunt
@@ -27,7 +28,7 @@ XM LA LB VOUT 0 VREFC VREFP TRIM1 TRIM0 PG mbar
 CPG PG 0 20f
 CLOAD VOUT 0 {cload}
 
-.tran 0.05u 200u 0 0.1u
+.tran 0.05u 200u 0 0.1u uic
 .save v(vout)
 .control
 run
