@@ -76,3 +76,27 @@ neither fallback gives: the gate bias that rises while the shunt conducts acts t
 the gates' 300 kohm returns (a few microseconds), and the coil shunt hangs on the same
 slow SG. The row stays in signoff/pending with its best figure and this analysis; CC
 stays 10 pF (a 13,000 um^2 MIM for 44 mV is not worth it in the core's floorplan).
+
+## After the gate-bias redesign: the step is worse, attempt 4
+
+The window's gate bias (spice/mbar_gbias.spice, docs/notes/gate-bias.md) put V_GB at
+its PCE optimum: 0.18 V at slow where the replica diode gave 0.48 V. The switches'
+drain-gate voltage carries -V_GB, and the better-biased rectifier idles VOUT at 1.16 V
+(1.06 V before) at the step's 1.25 V start, so the step from idle overshoots further.
+The sign-off run of the merged tree (`make signoff`, 2026-12-25, the extracted core)
+gives amp_step_stress 3.35 V (fast, 1.8 V) to **4.22 V** (slow, 2.4 V); VOUT peaks at
+1.86 V at slow. The stress, load_step and clamp rows, judged in steady state and after
+a load release, hold (3.13 V and 3.24 V at worst).
+
+Attempt 4, the architecture's other fallback, a gate bias that rises while the shunt
+conducts: an NMOS across the gate bias's drop resistor RD (4 / 0.6 um, gate on SG), which
+lifts V_GB by up to the 0.54 V drop once SG passes GB + Vth. `amp_step --corner slow
+--at vdd=2.4` on a copy of the tree: **4.208 V** against 4.215 V; PCE at fast unchanged
+(83.13 %). The step's peak comes 0.7 us after the step, while the gates' DC level
+follows GB through 50 kohm and some 25 pF (1.25 us), and SG reaches GB + Vth only as the
+peak arrives: the lift comes too late. Not kept.
+
+So the row stays open, with four recorded attempts; its best figure is attempt 3's
+3.48 V at tt before the gate bias's redesign, and 4.22 V at slow now. What would close
+it is named above: a path from VOUT to the shunts with gain at MHz rates and no idle
+current. The review table (docs/review.md, S1) carries it.
