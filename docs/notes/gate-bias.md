@@ -148,3 +148,33 @@ GB (benches/stress.py is not part of this change).
   spice/mbar_iref.spice: the lines around MSU that it quotes (MSUP, the output legs)
   changed. It is not part of this change.
 - No mismatch run of V_GB (MR's sigma(Vth) is about 3 mV by the kit's 7 mV um).
+
+## 1.0 V at slow: the reference does not run (open)
+
+Seen: the sign-off run of the merged tree with the extracted core (`make signoff`,
+2026-12-25): `whole` at slow, 1.0 V amplitude, is no figure: "the reference is not up:
+IBC's diode is at 0.066 V at the end" (row pg_low; PG itself peaked at 2.5 mV). tt and
+fast give 2.3 and 2.4 mV with the reference up. VOUT settles at 0.70 to 0.74 V there.
+
+Cause: two things meet at that amplitude. The window line V_GB* = vth_sw - k_eff VOUT
+moves with VOUT: at 0.72 V out and slow it asks for V_GB near 0.40 V, not the 0.18 V of
+the 1.2 V point. And the reference needs about 0.79 V to start at ss/-40 C (its PMOS
+mirror's Vsg, 0.72 V, plus its NMOS's Vds). While the reference is off, IBG is zero,
+MR is a diode through RD, and the gates' RF-on charge holds GB near 0.40 V: the window
+is right for 1.0 V and VOUT reaches 0.73 V, just short of the reference's start.
+
+Attempts (each `signoff sim signoff/mbar.toml whole --corner slow --at vdd=1.0` on a copy
+of the tree that differs only as said; 2026-12-25):
+1. The run lengthened to 150 us: the reference starts at about 60 us, and then, starved
+   at VOUT 0.69 V, gives MR little current and the drop IBG RD little voltage: GB rises
+   to 0.57 V, the window opens early, VOUT falls to 0.63 V and V_GB still creeps
+   (1.07 mV over the last 10 us: no figure).
+2. 5 Mohm of rhigh from GB to VSS: GB falls from 0.39 V with a time constant of some
+   150 us; no start within 50 us (V_GB drift 2.3 mV: no figure).
+3. 1 Mohm from GB to VSS (V_GB at the pce point 3 mV lower, PCE at slow 90.70 %): GB falls
+   to 0.16 V within 50 us and VOUT with it, to 0.655 V: the low bias is wrong for this
+   amplitude (VOUT drift 2.5 mV: no figure).
+Not kept. What would close it: a reference that runs at VOUT = 0.65 V at ss/-40 C (a
+PMOS mirror at lower Vsg, or one that needs no PMOS diode in series with the NMOS's Vds),
+or a gate bias whose drop shrinks with VOUT as the window line does. The row stands in
+signoff/pending; PG stays low at every corner in every run.
