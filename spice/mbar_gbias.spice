@@ -52,13 +52,14 @@ XMR GB IBG VSS VSS sg13_hv_nmos w=8u l=0.6u ng=1
 * The drop: 83 um x 0.5 um of rhigh, 269 kohm at tt; V(IBG) - V_GB is 0.554 / 0.538 /
 * 0.469 V at slow / tt / fast. Its length sets V_GB at tt (0.11 V).
 XRD IBG GB VSS rhigh w=0.5u l=83u b=0
-* Gate resistors: 50 kohm of rppd each (98 um x 0.5 um). The gates' DC level settles with
-* R times about 25 pF (the gate, its share of VOUT's pull through Cc and the switch's
-* channel): with rhigh's 357 kohm (l = 110 um) that was 11 us at slow, where rhigh is
-* 1.46 times its tt value; rppd is within 10 % at every corner. Each loses
-* (k_eff Va)^2 / 2R = 0.62^2 / 100 kohm = 3.8 uW at slow, 0.5 % of P_out for both.
-XR1 GB G1 VSS rppd w=0.5u l=98u b=0
-XR2 GB G2 VSS rppd w=0.5u l=98u b=0
+* Gate resistors: 50 kohm of rhigh each (18.3 um x 0.5 um, 37 squares), the material
+* the specification names for the gates' return. The gates' DC level settles with R
+* times about 25 pF (the gate, its share of VOUT's pull through Cc and the switch's
+* channel): 1.8 us at slow, where rhigh is 1.46 times its tt value (73 kohm); the first
+* cut's 357 kohm (l = 110 um) took 11 us there. Each loses (k_eff Va)^2 / 2R, about
+* 0.62^2 / 100 kohm = 3.8 uW at tt, 0.5 % of P_out for both, 20 % more at fast (41 kohm).
+XR1 GB G1 VSS rhigh w=0.5u l=18.3u b=0
+XR2 GB G2 VSS rhigh w=0.5u l=18.3u b=0
 * GB's capacitor, 4.0 pF (51.6 um square): holds GB against the resistors' 27 MHz
 * currents (2.9 kohm there, against MR's 1/gm). Kept small: 40 pF held GB low before
 * the reference starts but then GB had to be pulled back up by IBG alone after the

@@ -23,7 +23,7 @@ GB, MR's drain:
   from -40 C to 27 C; the replica's term takes that back when hot.
 - GB sees MR's 1/gm, about 20 kohm at slow; above its set point MR sinks exponentially
   more, which is what takes the gates' RF-on charge away.
-- The gate resistors are 50 kohm of rppd; GB has 4 pF of MIM for the resistors' 27 MHz
+- The gate resistors are 50 kohm of rhigh (18.3 um x 0.5 um; 73 kohm at slow); GB has 4 pF of MIM for the resistors' 27 MHz
   currents.
 
 `mbar_iref` changed with it: the IBG leg is 8 units (2.0 uA, was 50 nA), the PMOS mirror's
@@ -90,8 +90,11 @@ GB (benches/stress.py is not part of this change).
    about 25 pF: the gate, its Cc to a coil end whose DC level is VOUT, and VOUT's own
    dependence on the window). Fix for the sweep: start from the operating point with
    VOUT held at 1.2 V (the same PCE within 0.03 points as a 70 us run from RF-on). Fix
-   in the circuit: gate resistors of 50 kohm rppd (within 10 % at every corner), at
-   0.5 % of P_out for both.
+   in the circuit: gate resistors of 50 kohm (first rppd, within 10 % at every corner;
+   then rhigh, the material the specification names, 18.3 um: 73 kohm and 1.8 us at
+   slow), at 0.5 % of P_out for both. With rhigh, `pce` read 90.02 / 90.85 / 83.12 % at
+   tt / slow / fast, V_GB drift under 0.13 mV (`signoff sim signoff/mbar.toml pce`, the
+   extracted core, 2026-12-25), the same as with rppd within 0.1 point.
 2. **First sizing of the cell, across the corners.** With MR 40 um wide (0.05 uA/um)
    V_GB landed within 14 mV at every sign-off corner, but the gap at tt was 36 mV
    smaller at -40 C than at 27 C; with 4 um (0.5 uA/um) the gap over temperature was
