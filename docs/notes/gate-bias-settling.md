@@ -27,7 +27,7 @@ tail), and the gates' DC level, which relaxes through the gate resistors with a 
 constant of about 11 us at slow even with an ideal V_GB (357 kohm of rhigh, 1.46 times
 its tt value at -40 C and wcs). The gate bias is now a replica less a resistor drop fed
 with 2 uA (GB at about 20 kohm, sinking exponentially more above its set point), the
-gate resistors are 50 kohm of rppd, and the reference starts at VOUT = 0.79 V at slow
+gate resistors are 50 kohm (rhigh, 73 kohm at slow), and the reference starts at VOUT = 0.79 V at slow
 (3.2 to 4.0 us after RF-on). `pce` runs 25 us and fails unless GB moved less than 1 mV over
 the last 10 us (mbar.measure.drift) as well as VOUT over the last 20 cycles; it read
 +0.14 / -0.10 / -0.10 mV at slow / tt / fast. `whole` still runs 150 us (benches/whole.sp
