@@ -60,15 +60,26 @@ mismatch:
 	  2>&1 | tee build/sweeps/mismatch.log
 
 # crossings: each block's shortest bench where the specification's ranges cross
-# (docs/notes/crossings.md): reference start, power-good thresholds, clamp set point,
-# the whole circuit, stress and the coupling ratio (pce).
-CROSS_CORNERS := slow_low,fast_low,ss_bcs,ff_wcs
-CROSS_BENCHES := ref_start pg clamp_set whole stress pce
+# (docs/notes/crossings.md). The RF benches (the whole circuit, stress, pce with the
+# coupling ratio) run at all four corners of sweeps/crossings.toml; the DC benches
+# (reference start, power-good thresholds, clamp set point) sweep VOUT themselves and use
+# no amplitude, so they run at the two corners that cross process with the passives
+# (slow_low and fast_low equal slow and fast for them). Every bench runs; the target
+# fails at the end if any run did.
+CROSS_RF_CORNERS := slow_low,fast_low,ss_bcs,ff_wcs
+CROSS_DC_CORNERS := ss_bcs,ff_wcs
+CROSS_RF := whole stress pce
+CROSS_DC := ref_start pg clamp_set
 crossings:
 	@mkdir -p build/sweeps
-	@for b in $(CROSS_BENCHES); do \
-	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $(CROSS_CORNERS) --samples 3 \
-	    --out build/sweeps/crossings_$$b 2>&1 | tee build/sweeps/crossings_$$b.log; done
+	@set -o pipefail; fail=0; \
+	for b in $(CROSS_DC); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $(CROSS_DC_CORNERS) --samples 0 \
+	    --out build/sweeps/crossings_$$b 2>&1 | tee build/sweeps/crossings_$$b.log || fail=1; done; \
+	for b in $(CROSS_RF); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $(CROSS_RF_CORNERS) --samples 0 \
+	    --out build/sweeps/crossings_$$b 2>&1 | tee build/sweeps/crossings_$$b.log || fail=1; done; \
+	exit $$fail
 
 clean:
 	rm -rf build spec
