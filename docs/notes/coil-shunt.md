@@ -97,6 +97,8 @@ follows GB through 50 kohm and some 25 pF (1.25 us), and SG reaches GB + Vth onl
 peak arrives: the lift comes too late. Not kept.
 
 So the row stays open, with four recorded attempts; its best figure is attempt 3's
-3.48 V at tt before the gate bias's redesign, and 4.22 V at slow now. What would close
+3.48 V at tt before the gate bias's redesign, and 4.22 V at slow after it (4.15 V with
+the gate resistors of rhigh, 3.35 to 4.15 V over the corners and amplitudes: `make
+test`, 2026-12-25). What would close
 it is named above: a path from VOUT to the shunts with gain at MHz rates and no idle
 current. The review table (docs/review.md, S1) carries it.

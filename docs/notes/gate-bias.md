@@ -73,7 +73,10 @@ The whole circuit from RF-on, `signoff sim signoff/mbar.toml pce --corner C` (ru
 The last row is read from the runs' waveforms (per-cycle means of GB). Slow misses "within
 10 us of RF-on" by 2 us: the reference starts 3.2 to 4.0 us after RF-on there (2.4 to 2.7
 us at tt, 1.8 to 2.0 us at fast), its start-up kick pulls GB down to 0.03 V, and GB and
-the gates take 8 to 9 us to come back (below).
+the gates take 8 to 9 us to come back (below). With the gate resistors of rhigh
+(attempt 1 below; 73 kohm at slow against rppd's 50) the same reading on the sign-off
+run's `pce` waveforms (`make test`, 2026-12-25, build/signoff/mbar/spec/pce) gives
+10.0 / 6.8 / 8.3 us at slow / tt / fast: slow just at the aim, with no margin.
 
 Stress, `signoff sim signoff/mbar.toml stress --corner fast` (2.4 V, 100 uA, 2026-12-25):
 3.135 V (row 3.3 V; 3.22 V leaves the 0.05 V of the stress crossings and the 28 mV
@@ -141,8 +144,9 @@ GB (benches/stress.py is not part of this change).
 
 ## Open
 
-- GB settles to 1 mV 12.1 us after RF-on at slow, not 10 us (the start-up kick, above);
-  `pce` passes its 1 mV judgement there with runs of 25 us (0.14 mV), not with 20 us.
+- GB settles to 1 mV 10.0 us after RF-on at slow with rhigh gate resistors (12.1 us
+  with rppd's), at the 10 us aim with no margin (the start-up kick, above); `pce` passes
+  its 1 mV judgement there with runs of 25 us (0.06 mV), not with 20 us.
 - The gap over temperature alone is not CTAT on the cold side (item 2).
 - Tried against the undershoot after the start-up kick (item 4), at slow, 1.6 V: 1 pF
   from IBG to GB, or 2 pF from IBG to VSS, to slow MR's gate during the kick. GB still
