@@ -7,19 +7,22 @@ coil end through a MIM coupling capacitor (after "A High-Efficient Low-Voltage R
 for CMOS Technology", Jendernalik et al., Metrology and Measurement Systems, 2016,
 section 2): source and body are grounded, so only one on-resistance lies in the current
 path and no body diode conducts backwards. What sets MBAR apart is the gate bias: the
-gates return through rhigh resistors to a diode-connected replica of the switch fed from
-the reference, so the conduction window follows the switch's threshold over process and
-temperature, and a 2-bit trim of the coupling ratio re-centres it.
+gates return through rhigh resistors to GB, a diode-connected replica of the switch
+(8 um at L 0.6 um) less a resistor drop, both fed from the reference, so the conduction
+window follows the switch's threshold over process and temperature; a 2-bit trim of the
+coupling ratio re-centres it. A coil shunt from the clamp's gate node holds the switches'
+stress at 2.4 V amplitude.
 
 ```
  bench:  50 ohm -- primary == secondary, Q 20, tuned to 13.56 MHz     load: 1 kohm || 400 pF
                                LA        CT        LB                          |
  +- mbar ----------------------+---------+---------+---------------------------+ VOUT
- | mbar_core  (to be drawn)    |         +-- VOUT -+---------------------------+
- |   MN1 d=LA g=G1 s,b=VSS     C2: LA -> G2        MN2 d=LB g=G2 s,b=VSS       |
- |   C1: LB -> G1              trim: G1,G2 -> {Ct, 2Ct} -> switch(TRIM1,0) -> VSS
- |   MS  d=VOUT g=SG s,b=VSS  (shunt)                                          |
- | mbar_gbias:  IBG -> replica diode (3 mm) -> GB;  GB -rhigh- G1,  GB -rhigh- G2
+ | mbar_core  (drawn: layout/core.tcl)    +-- VOUT -+--------------------------+
+ |   MN1 d=LA g=G1 s,b=VSS  3000/0.6    C2 7.0 pF: LA -> G2   MN2 d=LB g=G2 s,b=VSS
+ |   C1 7.0 pF: LB -> G1    CF1, CF2 1.2 pF: G1, G2 -> VSS (fixed gate load)    |
+ |   trim: G1,G2 -> {1 pF, 2 pF} -> switch(TRIM0, TRIM1) -> VSS                 |
+ |   MS  d=VOUT g=SG s,b=VSS 600/0.5 (VOUT shunt)   MX d=LA g=SG s=LB 1000/0.6 (coil shunt)
+ | mbar_gbias:  IBG -> RD (rhigh) -> GB = Vgs(MR) - IBG RD;  GB -rhigh- G1, G2   |
  | mbar_iref:   beta multiplier (rppd) + start-up, from VOUT -> IBG, IBC, IBP   |
  | mbar_div:    VOUT -> FBC (clamp tap), FBP (power-good tap, hysteresis by HYS)|
  | mbar_clamp:  five-transistor OTA, FBC vs VREFC, IBC -> SG; Cc from VOUT to SG|
@@ -34,37 +37,50 @@ the default.
 
 ## Results
 
-All figures are on the **schematic** (transistors, the kit's resistors and capacitors,
-estimated wire loads); nothing is drawn or extracted yet, and there is no model yet.
-Run: `signoff run signoff/mbar.toml` on 2026-12-25 (a clean clone under `.ci/run`; its
-spec stage 851 s on 8 cores), its table
-in build/signoff/mbar/spec/table.md. Corners: tt 27 C; slow = ss, -40 C, wcs passives;
-fast = ff, 105 C, bcs passives. Amplitudes are the coil's open-circuit amplitude per
-half-winding.
+Run: `signoff run` on both configurations under `make test`, in a clean clone under
+`.ci/run` on 2026-12-25 (8 cores); tables in build/signoff/mbar/spec/table.md and
+build/signoff/core/. **View**: *extracted* means the bench simulates mbar_core's
+extraction from its layout (capacitance only, `make extracted`) with the other blocks as
+schematics (signoff prints these "on the schematic", as not every block is drawn);
+*schematic* means the bench holds no mbar_core; *layout* means the drawn core's GDS.
+Corners: tt 27 C; slow = ss, -40 C, wcs passives; fast = ff, 105 C, bcs passives.
+Amplitudes are the coil's open-circuit amplitude per half-winding. There is no model yet.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| PCE at 1.2 V out, 1 kohm | >= 70 % | 80.0 % | **67.9 %** | 88.0 % | open at slow |
-| VCE, same run | >= 80 % | 89.6 % | 85.3 % | 89.3 % | met |
-| stretch: PCE at typical | >= 80 % | 80.0 % | | | met (gates nothing) |
-| sg13_hv pair stress, 2.4 V, 100 uA, from RF-on | <= 3.3 V | 3.08 V | 3.01 V | 3.25 V | met |
-| clamp level (mean VOUT), 2.4 V, 100 uA | <= 1.3 V | 1.245 V | 1.253 V | 1.243 V | met |
-| clamp phase margin, 100 uA shunt | >= 50 deg | 91.9 | 93.2 | 95.2 | met |
-| clamp phase margin, 5 mA shunt | >= 50 deg | 90.8 | 92.3 | 89.1 | met |
-| power-good rising threshold, mean +- 3 sigma of 30 samples | 1.05 V +- 50 mV | 1.041 to 1.061 V | 1.041 to 1.061 V | 1.040 to 1.061 V | met |
-| quiescent current at 1.2 V | <= 20 uA | 4.54 uA | | | met |
-| reference start-up (ramps, dips to 0.3 V) | >= 0.9 | 1.00 | 1.00 | 1.00 | met |
-| whole circuit from RF-on at 1.8 V | works | yes | yes | yes | met |
-| power-good at 1.0 V amplitude | <= 0.3 V | 2.4 mV | 2.5 mV | 2.4 mV | met |
-| model PCE against transistors | <= 3 points | | | | not built |
-| model bench failures | 0 | | | | not built |
-| LU.b, N+ to substrate tie | <= 20 um | | | | not built (no layout) |
-| wide-metal spacing errors | 0 | | | | not built (no layout) |
-| *project:* coupling ratio k at code 10 | 0.45 to 0.6 | 0.492 | 0.517 | 0.457 | met |
-| *project:* one power-good edge on a slow ramp, one on a drop | 0 extra | 0 | 0 | 0 | met |
-| *project:* power-good after a drop from 1.8 to 1.0 V | <= 0.3 V | 0 V | 0 V | 0 V | met |
-| *project:* switch stress through a load release, 1.8 and 2.4 V | <= 3.3 V | 3.15 V | 3.10 V | 3.29 V | met |
-| *project:* switch stress through an amplitude step from 1.25 V | <= 3.3 V | **3.64 V** | **3.48 V** | **3.69 V** | open |
+| row | limit | view | tt | slow | fast | status |
+|---|---|---|---|---|---|---|
+| PCE at 1.2 V out, 1 kohm | >= 70 % | extracted | 90.0 % | 90.8 % | 83.1 % | met |
+| VCE, same run | >= 80 % | extracted | 90.3 % | 90.9 % | 90.3 % | met |
+| stretch: PCE at typical | >= 80 % | extracted | 90.0 % | | | met (gates nothing) |
+| sg13_hv pair stress, 2.4 V, 100 uA, from RF-on | <= 3.3 V | extracted | 3.13 V | 3.09 V | 3.13 V | met |
+| clamp level (mean VOUT), 2.4 V, 100 uA | <= 1.3 V | extracted | 1.240 V | 1.242 V | 1.239 V | met |
+| clamp phase margin, 100 uA shunt | >= 50 deg | extracted | 89.9 | 90.4 | 96.6 | met |
+| clamp phase margin, 5 mA shunt | >= 50 deg | extracted | 90.9 | 92.6 | 88.4 | met |
+| power-good rising threshold, mean +- 3 sigma of 30 samples | 1.05 V +- 50 mV | schematic | 1.041 to 1.061 V | 1.041 to 1.062 V | 1.041 to 1.061 V | met |
+| quiescent current at 1.2 V | <= 20 uA | extracted | 6.51 uA | | | met |
+| reference start-up (ramps, dips to 0.3 V) | >= 0.9 | schematic | 1.00 | 1.00 | 1.00 | met |
+| whole circuit from RF-on at 1.8 V | works | extracted | yes | yes | yes | met |
+| power-good at 1.0 V amplitude | <= 0.3 V | extracted | 2.3 mV | **no figure** | 2.4 mV | open at slow: the reference does not start at VOUT 0.74 V when cold |
+| model PCE against transistors | <= 3 points | | | | | not built |
+| model bench failures | 0 | | | | | not built |
+| LU.b, N+ to substrate tie | <= 20 um | layout | 17.47 um | | | met |
+| wide-metal spacing errors | 0 | layout | 0 | | | met |
+| *core:* DRC, LVS, area | 0, match | layout | 0 errors, match, 60,686 um2 | | | SIGNOFF PASS |
+| *core:* coupling ratio k at code 10 (`core_k`) | 0.45 to 0.6 | extracted | 0.508 | 0.525 | 0.488 | met |
+| *project:* coupling ratio k at code 10 (in `pce`) | 0.45 to 0.6 | extracted | 0.505 | 0.524 | 0.483 | met |
+| *project:* one power-good edge on a slow ramp, one on a drop | 0 extra | extracted | 0 | 0 | 0 | met |
+| *project:* power-good after a drop from 1.8 to 1.0 V | <= 0.3 V | extracted | 0 V | 2 mV | 0 V | met |
+| *project:* switch stress through a load release, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.24 V | 3.19 V | 3.23 V | met |
+| *project:* switch stress through an amplitude step from 1.25 V | <= 3.3 V | extracted | **3.94 V** | **4.15 V** | **3.62 V** | open |
+| *project:* clamp set point, 100 uA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted | 1.253 V | 1.255 V | 1.248 V | met |
+| *project:* clamp set point, 5 mA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted | 1.258 V | 1.258 V | 1.258 V | met |
+| *project:* planted faults (start-up open, a tie segment left out) | caught | | 2 of 2 | | | met |
+
+Outside CI (make targets, results in docs/notes/): `make mismatch`, PCE at typical over
+ten fixed-seed samples: mean 89.93 %, sigma 0.14 points, mean - 3 sigma 89.51 %
+(docs/notes/mismatch.md); `make crossings`, the blocks at slow and fast with amplitude
+1.0 V and with transistors against passives (ss with bcs, ff with wcs): every row met
+but power-good at 1.0 V at ss, -40 C, which gives no figure as at slow; stress 3.23 V at
+ff with wcs passives, the worst seen (docs/notes/crossings.md).
 
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI
 prints. The design notes (`docs/notes/`) keep each design failure with its cause and
@@ -74,18 +90,23 @@ it.
 ## Use
 
 Needs: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its PSP and R3 OSDI
-models), Python 3 with numpy and pytest, and **`signoff`**, the sign-off command
-that this project uses and does not contain. Only a last line of `SIGNOFF PASS` from
+models), Magic and netgen (the layout and its extraction), KLayout's Python module,
+Python 3 with numpy and pytest, and **`signoff`**, the sign-off command that this
+project uses and does not contain. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means everything that failed is on the
 pending list.
 
-    make run     # the whole circuit at typical: PCE, VCE, VOUT (bench pce) and
-                 # power-good from RF-on (bench whole)
-    make test    # the measurements' tests, then signoff run on every configuration
+    make run          # the whole circuit at typical: PCE, VCE, VOUT (bench pce) and
+                      # power-good from RF-on (bench whole)
+    make test         # the measurements' tests, then signoff run on every configuration
 
-`.ci/run` installs what the tests use and calls `make test`; on a clean clone with
-8 cores `make test` took 857 s, of which the spec stage of `signoff run` 851 s
-(2026-12-25). While designing, run one bench at one corner:
+Also: `make layout` (mbar_core's GDS, build/layout), `make extracted` (its extraction
+with the fingers merged, which every bench simulates), `make layout-png`
+(docs/layout/mbar_core.png), `make mismatch` and `make crossings` (outside CI, about
+15 minutes each on 8 cores).
+
+`.ci/run` installs what the tests use and calls `make test`. CI_TIMES_HERE
+While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
 
 ## Files
@@ -93,9 +114,11 @@ pending list.
 | where | what |
 |---|---|
 | spice/ | one hand-written subcircuit a block; spice/mbar.spice joins them |
+| layout/ | core.tcl, the hand-written Magic script that draws mbar_core |
 | benches/ | the benches: decks (`*.sp`), command benches and post scripts (`*.py`); coil.sp (the coil, a bench part) and common.sp (references, trim code, load) |
-| mbar/ | the measurements (PCE, VCE, settling, stress, phase margin, edges, turn-on phase) |
-| tests/ | their tests; tests/cases holds the project's own inputs, tests/faults the planted faults |
-| signoff/ | mbar.toml (the configuration), the locked mbar.limits.toml, parts/ (benches and the project's rows), pending |
-| tools/ | window_sweep.py, the conduction-window experiment of docs/notes/r1-window.md |
-| docs/ | review.md, notes/ |
+| mbar/ | the measurements (PCE, VCE, settling, drift, stress, phase margin, edges, turn-on phase, quiescent current) and the own layout rules (own_rules.py) |
+| tests/ | their tests; tests/cases holds the project's own inputs (with the generator of its small layouts), tests/faults the planted faults |
+| signoff/ | mbar.toml and core.toml (the configurations), the locked mbar.limits.toml, parts/ (benches and the project's rows), pending |
+| sweeps/ | the configurations of `make mismatch` and `make crossings` |
+| tools/ | merge_fingers.py (the extraction's fingers back into devices), cpu_sum.py (the CPU the sign-off's simulations report), and the experiments of the notes: window_sweep.py, vgb_sweep.py, gbias_dc.py |
+| docs/ | review.md, notes/, layout/ (the core's picture and its generator) |
