@@ -45,26 +45,7 @@ SAVES = ["v(la)", "v(lb)", "v(vout)", "i(vla)", "i(vlb)", "v(xdut.g1)", GB]
 
 def threshold():
     """The switch's Vgs at 0.1 uA/um, Vds 0.1 V, at this corner."""
-    text = f"""* switch threshold
-.include "{rf.env('SIGNOFF_HEADER')}"
-XM D G 0 0 sg13_hv_nmos w=3000u l=0.6u ng=150
-VD D 0 0.1
-VG G 0 0.5
-.control
-dc VG 0.2 1.2 0.002
-let id = -i(VD)
-meas dc vth when id=300e-6
-.endc
-.end
-"""
-    folder = rf.Path(rf.env("SIGNOFF_DIR")) / "vth"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    done = rf.subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    for line in done.stdout.splitlines():
-        if line.strip().startswith("vth") and "=" in line:
-            return float(line.split("=")[1].split()[0])
-    raise rf.RunFailed("the threshold run found no Vth")
+    return rf.threshold(rf.env("SIGNOFF_HEADER"), rf.Path(rf.env("SIGNOFF_DIR")) / "vth")
 
 
 def one(va, n):

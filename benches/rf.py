@@ -56,6 +56,32 @@ wrdata wave.txt {' '.join(saves)}
 """
 
 
+def threshold(header, folder):
+    """The switch's threshold at this corner: Vgs at 0.1 uA per um of width (300 uA in
+    MN1's 3000 um), Vds 0.1 V, from a DC sweep in folder (made if missing). header holds
+    the corner's models."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = f"""* switch threshold
+.include "{header}"
+XM D G 0 0 sg13_hv_nmos w=3000u l=0.6u ng=150
+VD D 0 0.1
+VG G 0 0.5
+.control
+dc VG 0.2 1.2 0.002
+let id = -i(VD)
+meas dc vth when id=300e-6
+.endc
+.end
+"""
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        if line.strip().startswith("vth") and "=" in line:
+            return float(line.split("=")[1].split()[0])
+    raise RunFailed(f"the threshold run in {folder} found no Vth")
+
+
 def cpu_seconds(folder):
     """The analysis time that ngspice's `rusage time` printed in folder/ngspice.log (at one
     thread, about its CPU); a log without it fails."""

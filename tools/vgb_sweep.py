@@ -31,7 +31,6 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -117,27 +116,10 @@ wrdata wave.txt {' '.join(SAVES)}
 
 
 def threshold(header, folder):
-    """The switch's Vgs at 0.1 uA/um, Vds 0.1 V (as benches/pce.py takes it)."""
+    """The switch's Vgs at 0.1 uA/um, Vds 0.1 V (benches/rf.py, as benches/pce.py takes it)."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
-    text = f"""* switch threshold
-.include "{header}"
-XM D G 0 0 sg13_hv_nmos w=3000u l=0.6u ng=150
-VD D 0 0.1
-VG G 0 0.5
-.control
-dc VG 0.2 1.2 0.002
-let id = -i(VD)
-meas dc vth when id=300e-6
-.endc
-.end
-"""
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    for line in done.stdout.splitlines():
-        if line.strip().startswith("vth") and "=" in line:
-            return float(line.split("=")[1].split()[0])
-    raise rf.RunFailed(f"the threshold run in {folder} found no Vth")
+    return rf.threshold(header, folder)
 
 
 def one(header, cells, folder, va, vgb, stop, vth, preset=True):
