@@ -106,10 +106,10 @@ with the fingers merged, which every bench simulates), `make layout-png`
 15 minutes each on 8 cores).
 
 `.ci/run` installs what the tests use and calls `make test`. In a clean clone on 8 cores
-(2026-12-25) `make test` took 330 s of wall time, and the whole of `.ci/run` 2,215 s of
+(2026-12-25) `make test` took 340 s of wall time, and the whole of `.ci/run` 2,333 s of
 CPU (user and system time of all its processes, from the shell's `time`), within the
-8,000 s that keeps it near an hour on 2 cores. `make signoff` also prints the ngspice
-time that the runs' logs report (tools/cpu_sum.py, 1,308 s), a lower bound, as not every
+8,000 s budget (an hour on 2 cores). `make signoff` also prints the ngspice
+time that the runs' logs report (tools/cpu_sum.py, 1,368 s), a lower bound, as not every
 bench prints its time.
 While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
