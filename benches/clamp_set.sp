@@ -4,7 +4,8 @@
 *
 * The whole mbar with the PMU and trim of benches/common.sp. VOUT is fed from a bench
 * current source into 400 pF, with no load: the current it pushes in, less the
-* quiescent current (about 3 to 6 uA over the corners, bench iq), is the current that the
+* quiescent current (6.5 uA at tt in bench iq; 4.5 and 15 uA at slow and fast, run by
+* hand, docs/notes/gate-bias.md), is the current that the
 * shunt MS sinks at the set point. LA and LB are tied to VOUT through 1 ohm each (the
 * coil's DC path), so the coil shunt MX has no drain-source voltage and carries nothing.
 * The run starts from every node at 0 V (uic): the current source charges VOUT from 0.

@@ -6,8 +6,8 @@
 * drains and VOUT held at 1.2 V DC, TRIM1 at 1.2 V and TRIM0 at 0 (code 10: CT1 on the
 * gate, CT0 floating), SG at 0 (shunts off), each gate returned to 0.2 V (V_GB) through
 * 300 kohm. 1 V AC on LB alone: LA is an AC ground like every other node at G1's
-* capacitances but C1's, so |v(G1)| at 13.56 MHz is k. 300 kohm across about 10 pF
-* is 50 times the reactance at 13.56 MHz and takes 0.02 % off k.
+* capacitances but C1's, so |v(G1)| at 13.56 MHz is k. 300 kohm is some 350 times the
+* reactance of the gate's 14 pF at 13.56 MHz (840 ohm) and changes k by under 0.001 %.
 * Figure: k_ratio.
 XCORE LA LB G1 G2 VOUT SG TRIM1 TRIM0 0 mbar_core
 VLA LA 0 dc 1.2

@@ -33,7 +33,7 @@ from benches import rf  # noqa: E402
 from mbar import measure  # noqa: E402
 
 TARGET, TOLERANCE, RUNS = 1.200, 0.005, 6
-STOP = 25e-6        # RF-on to settled: the reference starts in 3 to 6 us, GB and the gates settle 10 us later
+STOP = 25e-6        # RF-on to settled: GB is within 1 mV of its final value 7 to 10 us after RF-on
 GB_SPAN = 10e-6     # GB's drift is judged over the run's last 10 us (review R11)
 START = 1.50        # first amplitude: VOUT 1.10 to 1.15 V at every corner, below the clamp
 SLOPE = 0.85        # nominal VOUT per volt of amplitude, for the second run

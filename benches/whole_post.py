@@ -6,7 +6,7 @@ Also printed: the times at which each happened, the settled VOUT and its ripple.
 A run that fails is never a figure (review R9): the post exits non-zero when the run did
 not reach its stop time, when VOUT did not settle at a plausible level, when the gate
 bias (mbar_gbias's GB) moved by 1 mV or more over the run's last 10 us (review R11), or
-when the reference is not up; at 1.0 V the last two hold the same, so a dead circuit cannot pass
+when the reference is not up; the same checks hold at 1.0 V, so a dead circuit cannot pass
 pg_low by printing a low PG.
 """
 

@@ -81,6 +81,6 @@ XMS VOUT SG VSS VSS sg13_hv_nmos w=600u l=0.5u ng=30
 * amplitude): L = 0.6 um, the length the kit rates for 3.3 V on sg13_hv NMOS. W = 1000 um
 * in 50 fingers of 20 um. It idles at the pce point with up to 2.4 V drain-source and SG
 * at 0.33 V (ff/105 C) and leaks there: 4.9 points of PCE at fast, where the row has
-* 15 points of margin (a 1.2 um channel leaked 2.7 points but gave 3.19 V of stress).
+* 13 points of margin (a 1.2 um channel leaked 2.7 points but gave 3.19 V of stress).
 XMX LA SG LB VSS sg13_hv_nmos w=1000u l=0.6u ng=50
 .ends mbar_core

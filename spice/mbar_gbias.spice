@@ -35,8 +35,8 @@
 * with wcs and hot with bcs, so across them the gap grows when cold.
 * With RF (bench pce, whole circuit from RF-on, 25 us, at 1.2 V out): V_GB = 0.177 V at
 * slow, 0.110 V at tt, 0.084 V at fast, each moving under 0.14 mV over the last 10 us;
-* GB within 1 mV of its final value 12.1 / 7.8 / 9.1 us after RF-on (`signoff sim
-* signoff/mbar.toml pce --corner slow` (tt, fast), 2026-12-25; docs/notes/gate-bias.md).
+* GB within 1 mV of its final value 10.0 / 6.8 / 8.3 us after RF-on (read from the
+* pce runs' waveforms of `make test`, 2026-12-25; docs/notes/gate-bias.md).
 * Headroom at VOUT = 1.0 V: the IBG leg keeps 0.268 V of Vsd at slow and 0.447 V at fast
 * (98.7 and 99.2 % of its current at 1.2 V); MR's drain, GB, is 0.186 V at slow (4 UT is
 * 80 mV there) and 0.087 V at fast, where MR works partly in its linear region: the set
@@ -47,7 +47,9 @@
 * Replica: the switch's L (0.6 um, the same short-channel Vth), one finger of 8 um at
 * 2 uA, 0.25 uA/um, 2.5 times the switch's threshold density: dense enough for the gap
 * to fall when hot, and within 17 mV of the optimum at fast (4 um put fast 28 mV high,
-* 40 um left the gap 36 mV smaller at -40 C than at 27 C). sigma(Vth) about 3 mV.
+* 40 um left the gap 36 mV smaller at -40 C than at 27 C). Its sigma(Vth) is about
+* 3 mV, yet V_GB spread 0.083 to 0.147 V over ten mismatch samples at tt
+* (docs/notes/mismatch.md): the mirror leg and RD that make the 0.54 V drop were not split out.
 XMR GB IBG VSS VSS sg13_hv_nmos w=8u l=0.6u ng=1
 * The drop: 83 um x 0.5 um of rhigh, 269 kohm at tt; V(IBG) - V_GB is 0.554 / 0.538 /
 * 0.469 V at slow / tt / fast. Its length sets V_GB at tt (0.11 V).

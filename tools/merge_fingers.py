@@ -3,7 +3,7 @@
 Usage: python3 tools/merge_fingers.py EXTRACTED SCHEMATIC OUT
 
 Magic extracts each finger of a multi-finger MOS as its own device (mbar_core: 388 of
-them for 7 transistors and 4 trim switches), which makes every RF run of the whole
+them for 8 transistors, 4 of them trim switches), which makes every RF run of the whole
 circuit several times slower. This writes the same subcircuit with each schematic
 transistor as one device again: the fingers that share gate, bulk, length, model and
 the unordered pair {drain, source} become one instance named as in the schematic, with

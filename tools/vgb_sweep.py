@@ -140,9 +140,7 @@ def one(header, cells, folder, va, vgb, stop, vth, preset=True):
         got["phase_deg"] = measure.turn_on_phase(grid, g1, la, vth, rf.PERIOD)
     except measure.MeasureError:
         got["phase_deg"] = float("nan")   # the gate never reaches vth: printed as such
-    log = (folder / "ngspice.log").read_text()
-    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    got["cpu_s"] = float(cpu.group(1)) if cpu else float("nan")
+    got["cpu_s"] = rf.cpu_seconds(folder)
     return got
 
 

@@ -102,8 +102,7 @@ pending list.
 
 Also: `make layout` (mbar_core's GDS, build/layout), `make extracted` (its extraction
 with the fingers merged, which every bench simulates), `make layout-png`
-(docs/layout/mbar_core.png), `make mismatch` and `make crossings` (outside CI, about
-15 minutes each on 8 cores).
+(docs/layout/mbar_core.png), `make mismatch` and `make crossings` (outside CI).
 
 `.ci/run` installs what the tests use and calls `make test`. In a clean clone on 8 cores
 (2026-12-25) `make test` took 340 s of wall time, and the whole of `.ci/run` 2,333 s of

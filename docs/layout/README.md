@@ -34,9 +34,10 @@ source and drain contact stripes beside the gate poly, about 1.2 fF a finger sid
 Magic's extraction of the switch cell alone; the schematic had estimated 0.1 pF of gate
 wire. k at fast stays 0.018 above the 0.47 that "MBAR design review", R13 asks.
 
-Not run as checks: the project's own layout rules (LU.b distance, wide-metal spacing)
-have no script yet. A private estimate on this GDS (N+ sampled on a 0.5 um grid, distance
-to the nearest pSD tie) put the farthest N+ 17.4 um from a tie (MS's corner), and 25.1 um
-(MN1's top edge) with MN1's top tie segment left out, the segment that the planted layout
-fault is meant to drop. Magic's full-rules DRC, run by hand, flags only the kit's own MIM
-cells (docs/notes/layout.md).
+The project's own layout rules run as the bench `own_rules` (benches/own_rules.py,
+mbar/own_rules.py) under `signoff run signoff/mbar.toml`: the farthest N+ lies 17.47 um
+from a substrate tie (row latchup_tie, 20 um) and no space beside a wide line is below
+its rule (row wide_metal_space); with the tie row over MN1 left out (the planted fault
+tests/faults/tie_gap.patch) the figure is 25.06 um and the row fails, as it must
+(`make test`, 2026-12-25). Magic's full-rules DRC, run by hand, flags only the kit's own
+MIM cells (docs/notes/layout.md).

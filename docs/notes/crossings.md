@@ -47,8 +47,8 @@ are the same MIM and follow its corner together; the ratio moved by 0.024 from f
 makes the drop about 13 % larger than at tt's sheet) and PCE is 82.8 %, 0.3 points under
 fast. At ss_bcs V_GB is 0.32 V, some 0.13 V above slow's optimum of 0.187 V
 (docs/notes/r1-window.md, attempt 2), because the bcs rhigh makes the drop smaller
-(docs/notes/gate-bias.md, attempt 2 of the first sizing: a drop that does not follow
-rhigh's corner was not tried); the switches open late (phase error 16.8 deg) and PCE is
+(docs/notes/gate-bias.md, item 2, the first sizing: a drop that does not follow
+rhigh's corner was not tried); the switches turn on early (phase error +16.8 deg, reverse current) and PCE is
 87.8 %, 3 points under slow and well over the row.
 
 ## Failures
@@ -61,8 +61,8 @@ rhigh's corner was not tried); the switches open late (phase error 16.8 deg) and
    row's limit is 0.3 V), but a run that is not settled is not a figure. This is the
    sign-off's open row `mbar:spec:pg_low` at slow (signoff/pending; attempts in
    docs/notes/gate-bias.md, section "1.0 V at slow"); ss_bcs shows that fast passives do
-   not help. Listed, not mended: the same cause, the reference's start at VOUT = 0.74 V
-   when cold, stands behind both.
+   not help. Listed, not mended: the same cause, a reference that does not start at
+   VOUT = 0.74 V when cold, stands behind both.
 
 No other bench stopped working or missed a row at these corners.
 

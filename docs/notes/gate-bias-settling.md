@@ -30,5 +30,5 @@ with 2 uA (GB at about 20 kohm, sinking exponentially more above its set point),
 gate resistors are 50 kohm (rhigh, 73 kohm at slow), and the reference starts at VOUT = 0.79 V at slow
 (3.2 to 4.0 us after RF-on). `pce` runs 25 us and fails unless GB moved less than 1 mV over
 the last 10 us (mbar.measure.drift) as well as VOUT over the last 20 cycles; it read
-+0.14 / -0.10 / -0.10 mV at slow / tt / fast. `whole` still runs 150 us (benches/whole.sp
-is not part of this change).
++0.14 / -0.10 / -0.10 mV at slow / tt / fast with rppd gate resistors. `whole` now runs
+50 us and judges GB's drift the same way (benches/whole.sp, benches/whole_post.py).

@@ -80,9 +80,10 @@ run's `pce` waveforms (`make test`, 2026-12-25, build/signoff/mbar/spec/pce) giv
 
 Stress, `signoff sim signoff/mbar.toml stress --corner fast` (2.4 V, 100 uA, 2026-12-25):
 3.135 V (row 3.3 V; 3.22 V leaves the 0.05 V of the stress crossings and the 28 mV
-of clamp offset that review R14 counts), clamp level 1.239 V. The bench
-prints v_gb_v = 0.589 V: it reads node `xdut.ibg`, which is now the replica's gate, not
-GB (benches/stress.py is not part of this change).
+of clamp offset that review R14 counts), clamp level 1.239 V. At the time the bench
+printed v_gb_v = 0.589 V: it read node `xdut.ibg`, by then the replica's gate, not GB;
+benches/stress.py has since read `xdut.xgb.gb` (0.082 V at fast in `make crossings`,
+docs/notes/crossings.md).
 
 ## Failures met, with cause and fix
 
@@ -140,7 +141,8 @@ GB (benches/stress.py is not part of this change).
 - `clamp_ac --corner tt,slow,fast`: pm_light 89.9 to 96.7 deg, pm_full 88.4 to 92.6 deg.
 - `load_step --corner fast`: vdg_peak_v 3.228 V at 1.8 V, 3.231 V at 2.4 V (row 3.3 V).
 - `bias_dc --corner tt,slow,fast`: the figures in spice/mbar_iref.spice's header.
-- Not rerun: `amp_step`, `pg_amp`, and `stress` at slow and tt.
+- Not rerun at the time: `amp_step`, `pg_amp`, and `stress` at slow and tt; every one of
+  them runs in the sign-off since (README, Results).
 
 ## Open
 
@@ -151,10 +153,13 @@ GB (benches/stress.py is not part of this change).
 - Tried against the undershoot after the start-up kick (item 4), at slow, 1.6 V: 1 pF
   from IBG to GB, or 2 pF from IBG to VSS, to slow MR's gate during the kick. GB still
   fell to 0.04 to 0.05 V and came back no sooner; not kept.
-- tests/faults/startup_open.patch (the planted start-up fault) no longer applies to
-  spice/mbar_iref.spice: the lines around MSU that it quotes (MSUP, the output legs)
-  changed. It is not part of this change.
-- No mismatch run of V_GB (MR's sigma(Vth) is about 3 mV by the kit's 7 mV um).
+- tests/faults/startup_open.patch (the planted start-up fault) no longer applied to
+  spice/mbar_iref.spice once the lines around MSU that it quotes (MSUP, the output legs)
+  changed; it was written again for them, and the sign-off catches it.
+- V_GB over mismatch: `make mismatch` put it at 0.083 to 0.147 V over ten samples at tt
+  (docs/notes/mismatch.md), far more than MR's sigma(Vth) of about 3 mV (the kit's
+  7 mV um) would give; the IBG mirror leg's and RD's shares were not split out. PCE
+  moved by 0.4 points at most.
 
 ## 1.0 V at slow: the reference does not run (open)
 

@@ -31,7 +31,7 @@ would no longer match the schematic's w and l, and its perimeter term would add 
 ## 3. The main configuration on the extraction is slow (fixed)
 
 Cause: Magic extracts each finger as a device, so mbar_core's extraction holds 388
-sg13_hv_nmos instances where the schematic has 7 (ng = 150, 50, 30, 2). A private timing
+sg13_hv_nmos instances where the schematic has 8 (ng = 150, 150, 50, 30 and four of 2). A private timing
 of the `pce` deck (tt, 1.65 V, its first 2 us) took 51 s on the extraction against 6.7 s
 on the schematic; a whole 45 us `pce` run at tt (`signoff sim signoff/mbar.toml pce
 --corner tt`) had not finished after 17.5 min and was stopped. The spec stage of
