@@ -45,7 +45,13 @@ CPG PG 0 20f
 RLOAD VOUT 0 {rload}
 CLOAD VOUT 0 {{cload}}
 {extra}
-.tran {STEP / 2:.4g} {stop:.6g} 0 {STEP:.4g}
+{run_lines(stop, saves)}"""
+
+
+def run_lines(stop, saves):
+    """The end of every RF deck: the transient at a step of 1/200 of the period to stop,
+    ngspice's analysis time (rusage) and the saved vectors written to wave.txt."""
+    return f""".tran {STEP / 2:.4g} {stop:.6g} 0 {STEP:.4g}
 .save {' '.join(saves)}
 .control
 run

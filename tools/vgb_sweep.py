@@ -104,15 +104,7 @@ XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
 CPG PG 0 20f
 RLOAD VOUT 0 {{rload}}
 CLOAD VOUT 0 {{cload}}
-{ic}.tran {rf.STEP / 2:.4g} {stop:.6g} 0 {rf.STEP:.4g}
-.save {' '.join(SAVES)}
-.control
-run
-rusage time
-wrdata wave.txt {' '.join(SAVES)}
-.endc
-.end
-"""
+{ic}{rf.run_lines(stop, SAVES)}"""
 
 
 def threshold(header, folder):
