@@ -14,7 +14,8 @@ CORE_GDS := build/layout/mbar_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test pytest signoff clean layout layout-png extracted mismatch crossings
+.PHONY: all run test pytest signoff clean layout layout-png extracted mismatch crossings \
+  model-params
 
 all: layout extracted
 
@@ -80,6 +81,15 @@ crossings:
 	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $(CROSS_RF_CORNERS) --samples 0 \
 	    --out build/sweeps/crossings_$$b 2>&1 | tee build/sweeps/crossings_$$b.log || fail=1; done; \
 	exit $$fail
+
+# model-params: the real-number model's parameters at tt, slow and fast, measured on the
+# blocks by bench model (signoff/parts/model.toml), copied to model/params/, where the
+# model's self-checking bench (tt) and the datasheet's curves read them. The files are
+# generated: each names the bench and corner that wrote it.
+model-params: all
+	$(SIGNOFF) sim signoff/mbar.toml model --corner tt,slow,fast --out build/sweeps/model \
+	  2>&1 | tee build/sweeps/model.log
+	for c in tt slow fast; do cp build/sweeps/model/spec/model/$$c/params.txt model/params/$$c.txt; done
 
 clean:
 	rm -rf build spec

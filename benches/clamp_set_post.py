@@ -23,8 +23,9 @@ def mean(t, v, t0, t1):
     return float(np.mean(np.interp(np.linspace(t0, t1, 2000), t, v)))
 
 
-def main():
-    w = measure.load_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "clamp_set.txt", ["v(vout)"])
+def levels(path):
+    """{"light": (VOUT, drift_mv), "full": (...)} from the clamp_set.txt at path."""
+    w = measure.load_wrdata(path, ["v(vout)"])
     t, v = w["t"], w["v(vout)"]
     if t[-1] < STOP * (1 - 1e-6):
         raise measure.MeasureError(f"the run stopped at {t[-1]:.4g} s, before {STOP:g} s")
@@ -36,6 +37,11 @@ def main():
                 f"VOUT drifted {1e3 * (late - early):+.2f} mV over the {name} step's last "
                 "10 us: not settled")
         out[name] = (mean(t, v, end - 20e-6, end), 1e3 * abs(late - early))
+    return out
+
+
+def main():
+    out = levels(Path(os.environ["SIGNOFF_DIR"]) / "clamp_set.txt")
     for name, (level, drift) in out.items():
         print(f"vout_{name}_v = {level:.5f}")
         print(f"drift_{name}_mv = {drift:.4f}")

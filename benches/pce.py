@@ -8,6 +8,13 @@ VOUT lay below the clamp, kept inside the bracket that the runs so far give (bis
 when it leaves it). Each run starts at RF-on, so the reference and the gate bias start in
 it, and lasts STOP.
 
+A circuit that cannot make 1.2 V out is told from a search that failed: when a run at
+the highest amplitude searched, TOP = 3.0 V (25 % above the specification's 2.4 V), leaves
+VOUT below 1.2 V and not rising (mbar.measure.out_of_reach), no power is delivered at
+1.2 V out, and the bench prints pce_pct = 0 and vce_pct = 0 with reach_vout_v, the VOUT
+reached, and says why on stderr (the planted fault c1_from_la does this). Anything else
+that leaves the search short of 1.2 V is a failed run.
+
 A run gives a figure only if it settled (review R11): VOUT moved less than 1 mV over its
 last 20 cycles (mbar.measure.settled) and the gate bias, the node GB that the gate
 resistors return to, less than 1 mV over its last 10 us (mbar.measure.drift).
@@ -25,6 +32,7 @@ ngspice analysis time (run_N_cpu_s) and their sum (cpu_s).
 
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -38,6 +46,7 @@ GB_SPAN = 10e-6     # GB's drift is judged over the run's last 10 us (review R11
 START = 1.50        # first amplitude: VOUT 1.10 to 1.15 V at every corner, below the clamp
 SLOPE = 0.85        # nominal VOUT per volt of amplitude, for the second run
 CLAMPED = 1.222     # a VOUT at or above this is the clamp's (1.234 V), no slope to follow
+TOP = 3.0           # the highest amplitude searched, 25 % above the specification's 2.4 V
 DEFAULT_CODE = "10"  # benches/common.sp
 GB = "v(xdut.xgb.gb)"  # mbar_gbias's node GB, to which the gate resistors return
 SAVES = ["v(la)", "v(lb)", "v(vout)", "i(vla)", "i(vlb)", "v(xdut.g1)", GB]
@@ -48,9 +57,12 @@ def threshold():
     return rf.threshold(rf.env("SIGNOFF_HEADER"), rf.Path(rf.env("SIGNOFF_DIR")) / "vth")
 
 
-def one(va, n):
-    folder = rf.run(rf.deck(va, STOP, SAVES), f"run{n}")
-    w = measure.load_wrdata(folder / "wave.txt", SAVES)
+def one(va, n, saves=SAVES, dut="mbar", extra=""):
+    """One RF-on run at open-circuit amplitude va in $SIGNOFF_DIR/run<n>, judged as the
+    pce point's runs are (settled VOUT, GB's drift); saves must hold SAVES. Returns the
+    conversion figures and the waveforms."""
+    folder = rf.run(rf.deck(va, STOP, saves, extra=extra, dut=dut), f"run{n}")
+    w = measure.load_wrdata(folder / "wave.txt", saves)
     if w["t"][-1] < STOP * (1 - 1e-6):
         raise rf.RunFailed(f"run {n} stopped at {w['t'][-1]:.4g} s, before {STOP:g} s")
     got = measure.conversion(w["t"], w["v(la)"], w["v(lb)"], w["v(vout)"], w["i(vla)"], w["i(vlb)"],
@@ -65,7 +77,7 @@ def one(va, n):
 def window(w, got):
     t0, t1 = measure.settled(w["t"], w["v(vout)"], rf.PERIOD)
     grid = np.linspace(t0, t1, 20 * 400, endpoint=False)
-    return {name: np.interp(grid, w["t"], w[name]) for name in SAVES} | {"t": grid}
+    return {name: np.interp(grid, w["t"], y) for name, y in w.items() if name != "t"} | {"t": grid}
 
 
 def next_amplitude(tried):
@@ -83,21 +95,56 @@ def next_amplitude(tried):
         nxt = x + (TARGET - y) / SLOPE
     if lo is not None and hi is not None and not lo < nxt < hi:
         nxt = (lo + hi) / 2
-    return min(max(nxt, 0.8), 3.0)
+    return min(max(nxt, 0.8), TOP)
+
+
+class OutOfReach(Exception):
+    """The circuit cannot make TARGET at the search's highest amplitude, TOP."""
+
+    def __init__(self, vout, runs):
+        super().__init__(f"VOUT reaches only {vout:.4f} V at {TOP} V open-circuit, and is "
+                         f"not rising: no power is delivered at {TARGET} V out")
+        self.vout, self.runs = vout, runs
+
+
+def search(start, saves=SAVES, dut="mbar", extra=""):
+    """The pce point: runs from `start` until VOUT is TARGET +- TOLERANCE (at most RUNS).
+    Returns [(va, vout, figures, waveforms), ...], the last at the point. Raises
+    OutOfReach when a run at TOP shows VOUT settled or falling below the target
+    (measure.out_of_reach), rf.RunFailed when the search does not converge."""
+    tried = []
+    x = start
+    for n in range(RUNS):
+        try:
+            got, w = one(x, n, saves, dut, extra)
+        except measure.MeasureError:
+            if x < TOP:
+                raise
+            w = measure.load_wrdata(Path(rf.env("SIGNOFF_DIR")) / f"run{n}" / "wave.txt", saves)
+            low, vout = measure.out_of_reach(w["t"], w["v(vout)"], rf.PERIOD, TARGET)
+            if low:
+                raise OutOfReach(vout, n + 1) from None
+            raise
+        tried.append((x, got["vout_v"], got, w))
+        if abs(got["vout_v"] - TARGET) <= TOLERANCE:
+            return tried
+        if x >= TOP and got["vout_v"] < TARGET:
+            raise OutOfReach(got["vout_v"], n + 1)
+        x = next_amplitude([(a, v) for a, v, _, _ in tried])
+    raise rf.RunFailed(f"no amplitude within {RUNS} runs gave {TARGET} V +- {TOLERANCE * 1e3:g} mV")
 
 
 def main():
     vth = threshold()
-    tried = []
-    x = START
-    for n in range(RUNS):
-        got, w = one(x, n)
-        tried.append((x, got["vout_v"], got, w))
-        if abs(got["vout_v"] - TARGET) <= TOLERANCE:
-            break
-        x = next_amplitude([(a, v) for a, v, _, _ in tried])
-    else:
-        raise rf.RunFailed(f"no amplitude within {RUNS} runs gave {TARGET} V +- {TOLERANCE * 1e3:g} mV")
+    try:
+        tried = search(START)
+    except OutOfReach as why:
+        print(f"pce: {why}", file=sys.stderr)
+        print("pce_pct = 0")
+        print("vce_pct = 0")
+        print(f"reach_vout_v = {why.vout:.4f}")
+        print(f"search_runs = {why.runs}")
+        return
     x, _, got, w = tried[-1]
     s = window(w, got)
     k_eff = np.ptp(s["v(xdut.g1)"]) / 2 / got["va_v"]

@@ -27,8 +27,9 @@ def env(name):
     return value
 
 
-def deck(va, stop, saves, rload="{rload}", extra=""):
-    """A whole-circuit RF-on deck at open-circuit amplitude va, run to stop seconds."""
+def deck(va, stop, saves, rload="{rload}", extra="", dut="mbar"):
+    """A whole-circuit RF-on deck at open-circuit amplitude va, run to stop seconds; dut
+    is the hierarchy (mbar, or a bench's copy of it with ammeters, which `extra` holds)."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     return f"""* mbar RF-on at {va:.6g} V per half-winding
 .include "{header}"
@@ -39,7 +40,7 @@ def deck(va, stop, saves, rload="{rload}", extra=""):
 XCOIL CA CB VOUT mbar_coil va={va:.6g}
 VLA CA LA 0
 VLB CB LB 0
-XDUT LA LB VOUT 0 VREFC VREFP TRIM1 TRIM0 PG mbar
+XDUT LA LB VOUT 0 VREFC VREFP TRIM1 TRIM0 PG {dut}
 XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
 CPG PG 0 20f
 RLOAD VOUT 0 {rload}

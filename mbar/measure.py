@@ -197,6 +197,26 @@ def settled(t, vout, period, cycles=20, drift=1e-3):
     return t0, t1
 
 
+def out_of_reach(t, vout, period, target, cycles=20, drift=1e-3):
+    """Whether a run shows that VOUT cannot reach `target`: over its last `cycles` whole
+    cycles VOUT's mean lies below target, by more than it could still rise, and is not
+    rising (the mean over the last cycle exceeds that over the first by less than
+    `drift`). Returns (True or False, the mean). A run that is too short, or not numbers,
+    raises MeasureError; a VOUT still rising is no answer (False).
+    """
+    t, vout = _check_wave(t, vout)
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError(f"out_of_reach: period must be positive, not {period}")
+    t1 = float(t[-1])
+    t0 = t1 - cycles * period
+    if t0 < t[0] - 1e-6 * period:
+        raise MeasureError(f"out_of_reach: the run holds fewer than {cycles} cycles")
+    v = np.interp(_grid(t0, period, cycles), t, vout).reshape(int(cycles), SAMPLES_PER_CYCLE)
+    mean = float(v.mean())
+    rise = float(v[-1].mean() - v[0].mean())
+    return (rise < drift and mean < target - max(rise, 0.0) - drift), mean
+
+
 def conversion(t, v_la, v_lb, v_out, i_la, i_lb, r_load, period, cycles=20):
     """PCE, VCE and their parts over the settled cycles (architecture, definitions).
 

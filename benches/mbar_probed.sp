@@ -1,0 +1,28 @@
+* mbar_probed: the hierarchy of spice/mbar.spice with a zero-volt ammeter in each block's
+* VOUT pin, in the reference's three bias legs and in both gate returns. Hand-written; a
+* bench part of bench `model`, which reads from it where the power goes at the pce point
+* (the loss budget). An ammeter is a zero-volt source: the circuit is the same as mbar's,
+* which tests/test_model.py checks net by net.
+*   VPCORE  VOUT into mbar_core: the VOUT shunt MS
+*   VPREF   VOUT into mbar_iref: the reference and its output legs IBG, IBC, IBP
+*   VPDIV   VOUT into mbar_div;  VPCL into mbar_clamp;  VPPG into mbar_pgood
+*   VPIBG, VPIBC, VPIBP   each leg from mbar_iref into the block that it biases
+*   VPG1, VPG2            each gate from mbar_core into mbar_gbias's gate resistor
+.subckt mbar_probed LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG
+XCORE LA LB G1 G2 VCORE SG TRIM1 TRIM0 VSS mbar_core
+VPCORE VOUT VCORE 0
+XGB IBGB G1B G2B VSS mbar_gbias
+VPG1 G1 G1B 0
+VPG2 G2 G2B 0
+VPIBG IBG IBGB 0
+XREF VREF IBG IBC IBP VSS mbar_iref
+VPREF VOUT VREF 0
+XDIV VDIV FBC FBP HYS VSS mbar_div
+VPDIV VOUT VDIV 0
+XCL FBC VREFC IBCB SG VCL VSS mbar_clamp
+VPIBC IBC IBCB 0
+VPCL VOUT VCL 0
+XPG FBP VREFP IBPB PG HYS VPGS VSS mbar_pgood
+VPIBP IBP IBPB 0
+VPPG VOUT VPGS 0
+.ends mbar_probed
