@@ -3,6 +3,7 @@
 #   make test   the measurements' tests, then the sign-off of every configuration
 #   make layout      mbar_core's GDS from layout/core.tcl (Magic), build/layout/mbar_core.gds
 #   make layout-png  docs/layout/mbar_core.png from that GDS (KLayout)
+#   make area        the drawn core's area and the other blocks' estimates (tools/area.py)
 # Paths are relative to the project's root: a copy of the project builds in its own tree.
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -14,7 +15,7 @@ CORE_GDS := build/layout/mbar_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test pytest signoff clean layout layout-png extracted mismatch crossings
+.PHONY: all run test pytest signoff clean layout layout-png extracted mismatch crossings area
 
 all: layout extracted
 
@@ -36,6 +37,12 @@ extracted: layout
 
 layout-png: layout
 	$(KLAYOUT) -zz -r docs/layout/mbar_core_png.py -rd gds=$(CORE_GDS) -rd png=docs/layout/mbar_core.png
+
+# The drawn core's bounding box from its GDS, and for every other block an estimate from
+# its devices (a stated packing factor; tools/area.py says how). Recorded in
+# docs/notes/area.md.
+area: layout
+	$(PYTHON) tools/area.py
 
 run:
 	$(SIGNOFF) sim signoff/mbar.toml pce --corner tt

@@ -24,11 +24,15 @@ The figures (signoff reads every `name = number` line):
   ishunt_ma        the shunt's mean current over the settled cycles
   stress_end_v     the worst pair's peak over the run's last 5 us, and stress_creep_mv
                    its rise against 10 us earlier (more than 2 mV fails: not settled)
+The table stress_devices.csv in its folder: each device's worst pair (device, pair, peak_v,
+time_us, vout_v and v_gb_v at that time, margin_v to RATED_V), smallest margin first; its
+first row is the device and pair of max_pair_v.
 A run that fails (ngspice's error, a run short of TSTOP, VOUT not settled, a stress
 still rising at the end, a device count that differs) prints no figure of its own and
 exits non-zero.
 """
 
+import csv
 import os
 import resource
 import subprocess
@@ -38,7 +42,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from mbar.measure import (MeasureError, conversion, devices_from_listing,  # noqa: E402
-                          load_wrdata, stress)
+                          load_wrdata, stress, stress_by_device)
 from mbar.netlist import count_hv  # noqa: E402
 
 F0 = 13.56e6
@@ -52,6 +56,7 @@ TSTOP = 40e-6
 CREEP_WINDOW = 5e-6            # the peak over the last 5 us ...
 CREEP_SPAN = 10e-6             # ... against the peak over 5 us ending 10 us earlier
 CREEP_LIMIT_V = 2e-3           # more than this and the run's end is not its final value
+RATED_V = 3.3                  # sg13_hv pair rating, the stress row's limit ("Device stress")
 R_LOAD = 12e3                  # 100 uA at 1.2 V
 SETTLED_CYCLES = 20
 SHUNT = "xdut.xcore.xms"       # the shunt NMOS of mbar_core
@@ -138,6 +143,22 @@ def cycle_half_pp(t, y, t_at):
     return 0.5 * float(y[m].max() - y[m].min())
 
 
+def write_device_table(path, rows, t, v, peak):
+    """stress_devices.csv: each device's worst pair, smallest margin to RATED_V first."""
+    rows = sorted(rows, key=lambda r: RATED_V - r["peak_v"])   # stable: ties keep the list's order
+    if (rows[0]["device"], rows[0]["pair"], rows[0]["peak_v"]) != \
+            (peak["device"], peak["pair"], peak["max_pair_v"]):
+        fail("the device table's worst row is not the run's max_pair_v")
+    with open(path, "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["device", "pair", "peak_v", "time_us", "vout_v", "v_gb_v", "margin_v"])
+        for r in rows:
+            w.writerow([r["device"], r["pair"], f"{r['peak_v']:.5f}", f"{r['time'] * 1e6:.5f}",
+                        f"{float(np.interp(r['time'], t, v['vout'])):.5f}",
+                        f"{float(np.interp(r['time'], t, v[GB])):.5f}",
+                        f"{RATED_V - r['peak_v']:.5f}"])
+
+
 def main():
     root = os.getcwd()
     sdir = os.path.abspath(env("SIGNOFF_DIR"))
@@ -198,6 +219,7 @@ def main():
 
     try:
         peak = stress(t, v, devices)
+        by_device = stress_by_device(t, v, devices)
         conv = conversion(t, v["la"], v["lb"], v["vout"], data["i(vla)"], data["i(vlb)"],
                           R_LOAD, PERIOD, SETTLED_CYCLES)
     except MeasureError as e:
@@ -230,6 +252,7 @@ def main():
     kp = np.mean([cycle_half_pp(t, v[g], tp + PERIOD / 2) for g in GATES]) \
         / cycle_half_pp(t, diff, tp + PERIOD / 2)
 
+    write_device_table(os.path.join(sdir, "stress_devices.csv"), by_device, t, v, peak)
     print(f"corner {corner}: peak at {peak['device']} {peak['pair']}, "
           f"{tp * 1e6:.4f} us")
     print(f"max_pair_v = {peak['max_pair_v']:.5f}")

@@ -253,15 +253,17 @@ def conversion(t, v_la, v_lb, v_out, i_la, i_lb, r_load, period, cycles=20):
 GROUND_NAMES = ("0",)
 
 
-def stress(t, nodes, devices):
-    """The largest voltage across any terminal pair of any device over the whole run.
+def stress_by_device(t, nodes, devices):
+    """Each device's worst terminal pair over the whole run.
 
     nodes: {node name: array over t}; node "0" is ground and needs no entry.
     devices: [(name, {terminal: node}), ...], every sg13_hv device of the circuit.
-    Returns dict(max_pair_v, device, pair, time): pair is "a-b" in the terminals' order
-    of the device's mapping (e.g. "d-g"), time the sample at which |v(a) - v(b)| peaks.
-    The first device and pair in the list's order win a tie. An empty device list, a
-    device of fewer than two terminals or a node not in `nodes` raises MeasureError.
+    Returns [dict(device, pair, peak_v, time), ...], one a device in the list's order:
+    pair is "a-b" in the terminals' order of the device's mapping (e.g. "d-g"), peak_v
+    the largest |v(a) - v(b)| over its pairs, time the sample at which it peaks. Within
+    a device the first pair in the mapping's order wins a tie, and the first sample in
+    time. An empty device list, a device of fewer than two terminals or a node not in
+    `nodes` raises MeasureError.
     """
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size < 1 or not np.all(np.isfinite(t)):
@@ -287,18 +289,34 @@ def stress(t, nodes, devices):
         cache[node] = w
         return w
 
-    best = None
+    out = []
     for name, terms in devices:
         terms = dict(terms)
         if len(terms) < 2:
             raise MeasureError(f"stress: device {name} has fewer than two terminals")
+        best = None
         for (ta, na), (tb, nb) in itertools.combinations(terms.items(), 2):
             diff = np.abs(wave(na) - wave(nb))
             k = int(np.argmax(diff))
             v = float(diff[k])
-            if best is None or v > best["max_pair_v"]:
-                best = {"max_pair_v": v, "device": name, "pair": f"{ta}-{tb}",
+            if best is None or v > best["peak_v"]:
+                best = {"device": name, "pair": f"{ta}-{tb}", "peak_v": v,
                         "time": float(t[k])}
+        out.append(best)
+    return out
+
+
+def stress(t, nodes, devices):
+    """The largest voltage across any terminal pair of any device over the whole run.
+
+    The worst of stress_by_device (same arguments and failures): returns dict(max_pair_v,
+    device, pair, time). The first device in the list's order wins a tie.
+    """
+    best = None
+    for row in stress_by_device(t, nodes, devices):
+        if best is None or row["peak_v"] > best["max_pair_v"]:
+            best = {"max_pair_v": row["peak_v"], "device": row["device"],
+                    "pair": row["pair"], "time": row["time"]}
     return best
 
 

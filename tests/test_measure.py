@@ -277,6 +277,55 @@ def test_stress_unknown_node_fails():
         m.stress(t, nodes, [mild, ("xghost", {"d": "xdut.nowhere", "g": "g1"})])
 
 
+# --- stress per device ---------------------------------------------------------------------
+#
+# Two devices over one 1 us cycle, w = 2 pi 1 MHz, s = sin(w t):
+#   xa: d = 0.2 + 2 s, g = -s, s = b = 0: d-g = 0.2 + 3 s peaks at 3.2 V at 0.25 us (a sum
+#       v(d) + v(g) would give 1.2 V); d-s, d-b 2.2 V; g-s, g-b 1.0 V.
+#   xb: d = -0.3 n, g = -2.5 n with n = max(-s, 0), s = b = 0: g-s is -2.5 V at 0.75 us,
+#       the worst by magnitude (without the magnitude d-g's +2.2 V would win).
+
+def by_device_case():
+    t = np.linspace(0, 1e-6, 1001)
+    s = np.sin(2 * np.pi * 1e6 * t)
+    n = np.maximum(-s, 0)
+    nodes = {"la": 0.2 + 2 * s, "g1": -s, "lb": -0.3 * n, "g2": -2.5 * n}
+    xa = ("xa", {"d": "la", "g": "g1", "s": "0", "b": "0"})
+    xb = ("xb", {"d": "lb", "g": "g2", "s": "0", "b": "0"})
+    return t, nodes, xa, xb
+
+
+@pytest.mark.parametrize("order", ["a first", "b first"])
+def test_stress_by_device_known_answer_in_either_order(order):
+    t, nodes, xa, xb = by_device_case()
+    devs = [xa, xb] if order == "a first" else [xb, xa]
+    got = m.stress_by_device(t, nodes, devs)
+    assert [r["device"] for r in got] == [d for d, _ in devs]     # the list's order
+    rows = {r["device"]: r for r in got}
+    assert rows["xa"]["pair"] == "d-g"
+    assert rows["xa"]["peak_v"] == pytest.approx(3.2, rel=1e-6)
+    assert rows["xa"]["time"] == pytest.approx(0.25e-6, abs=1e-9)
+    assert rows["xb"]["pair"] == "g-s"
+    assert rows["xb"]["peak_v"] == pytest.approx(2.5, rel=1e-6)
+    assert rows["xb"]["time"] == pytest.approx(0.75e-6, abs=1e-9)
+    # the worst of the table is the one figure of stress()
+    worst = m.stress(t, nodes, devs)
+    assert (worst["device"], worst["pair"], worst["max_pair_v"], worst["time"]) == \
+        ("xa", "d-g", rows["xa"]["peak_v"], rows["xa"]["time"])
+
+
+def test_stress_by_device_empty_list_fails():
+    t, nodes, _, _ = by_device_case()
+    with pytest.raises(MeasureError, match="empty"):
+        m.stress_by_device(t, nodes, [])
+
+
+def test_stress_by_device_missing_node_fails():
+    t, nodes, xa, _ = by_device_case()
+    with pytest.raises(MeasureError, match="not among"):
+        m.stress_by_device(t, nodes, [xa, ("xghost", {"d": "xdut.nowhere", "g": "g1"})])
+
+
 # --- the device list from ngspice's listing ------------------------------------------------
 
 def test_devices_from_expanded_listing():

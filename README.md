@@ -102,7 +102,8 @@ pending list.
 
 Also: `make layout` (mbar_core's GDS, build/layout), `make extracted` (its extraction
 with the fingers merged, which every bench simulates), `make layout-png`
-(docs/layout/mbar_core.png), `make mismatch` and `make crossings` (outside CI).
+(docs/layout/mbar_core.png), `make mismatch` and `make crossings` (outside CI), `make area`
+(the drawn core's area and the other blocks' estimates, docs/notes/area.md).
 
 `.ci/run` installs what the tests use and calls `make test`. In a clean clone on 8 cores
 (2026-12-25) `make test` took 331 s of wall time, and the whole of `.ci/run` 2,306 s of
@@ -124,5 +125,5 @@ While designing, run one bench at one corner:
 | tests/ | their tests; tests/cases holds the project's own inputs (with the generator of its small layouts), tests/faults the planted faults |
 | signoff/ | mbar.toml and core.toml (the configurations), the locked mbar.limits.toml, parts/ (benches and the project's rows), pending |
 | sweeps/ | the configurations of `make mismatch` and `make crossings` |
-| tools/ | merge_fingers.py (the extraction's fingers back into devices), cpu_sum.py (the CPU the sign-off's simulations report), and the experiments of the notes: window_sweep.py, vgb_sweep.py, gbias_dc.py |
+| tools/ | merge_fingers.py (the extraction's fingers back into devices), cpu_sum.py (the CPU the sign-off's simulations report), area.py (`make area`: the drawn core's area, the other blocks estimated), and the experiments of the notes: window_sweep.py, vgb_sweep.py, gbias_dc.py |
 | docs/ | review.md, notes/, layout/ (the core's picture and its generator) |

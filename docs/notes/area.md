@@ -1,0 +1,39 @@
+# Area (datasheet input)
+
+Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-25, on branch
+stressdev. Its output, unedited:
+
+| block | devices | device area (um²) | area (um²) | area from |
+|---|---:|---:|---:|---|
+| mbar_core | 16 | 22,430 | 60,686 | drawn: GDS bounding box 380.0 x 159.7 um |
+| mbar_gbias | 5 | 2,734 | 8,202 | estimate: device area x 3.0 |
+| mbar_iref | 11 | 1,634 | 4,903 | estimate: device area x 3.0 |
+| mbar_div | 21 | 3,624 | 10,873 | estimate: device area x 3.0 |
+| mbar_clamp | 8 | 8,708 | 26,123 | estimate: device area x 3.0 |
+| mbar_pgood | 16 | 2,538 | 7,614 | estimate: device area x 3.0 |
+| total | 77 | 41,668 | 118,401 | drawn core + estimates |
+
+Packing factor of the estimates: 3.0. The drawn core's bounding box is 2.71 times its own device area by the same count.
+
+**What each figure is.** mbar_core's area is **drawn**: the bounding box of the cell
+mbar_core in build/layout/mbar_core.gds, made by `make layout` from layout/core.tcl (380.0
+x 159.7 um, the tie ring included), the 60,686 um² that README.md's sign-off table gives
+for the core. Every other block is an **estimate**, not a layout: the sum of its devices'
+areas from its subcircuit in spice/ (MOS channels with their source/drain diffusion per
+finger, rhigh and rppd with their heads, MIM squares; tools/area.py's docstring gives each
+rule and the kit's figures it uses) times a packing factor of 3.0 for spacing, wells,
+guard rings, dummies and wiring. The factor is a judgement: the one drawn block comes to
+2.71 times its own device area by the same count, and the estimated blocks' small matched
+devices and long folded resistors pack worse than the core's arrays, so the factor is
+rounded up. Read the estimates as good to perhaps +-50 %. The estimated wire loads
+(cparasitic) have no area and are not counted as devices.
+
+Where the estimates go: mbar_clamp's is mostly its 10 pF Miller capacitor CC, an 81.6 um
+MIM square (6,659 um² of its 8,708 um² of devices), and its 10 Mohm pull-down RPD (0.5 x
+3676 um of rhigh); mbar_gbias's is its 4.0 pF GB capacitor (51.6 um square); mbar_div's is
+mostly its two rhigh strings, mbar_pgood's its 10 Mohm pull-down RPG, and mbar_iref's its
+PMOS mirror, the IBG leg MPG (320 / 2 um) the largest.
+
+The total, 118,401 um², is the drawn core plus the five estimates. It leaves out what
+joins the blocks, since no top level is drawn: their spacing, the wiring between them and
+any pads.
