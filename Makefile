@@ -14,7 +14,7 @@ CORE_GDS := build/layout/mbar_core.gds
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all run test pytest signoff clean layout layout-png extracted mismatch crossings
+.PHONY: all run test pytest signoff clean layout layout-png extracted mismatch crossings curves trim
 
 all: layout extracted
 
@@ -79,6 +79,34 @@ crossings:
 	for b in $(CROSS_RF); do \
 	  $(SIGNOFF) sim sweeps/crossings.toml $$b --corner $(CROSS_RF_CORNERS) --samples 0 \
 	    --out build/sweeps/crossings_$$b 2>&1 | tee build/sweeps/crossings_$$b.log || fail=1; done; \
+	exit $$fail
+
+# curves: PCE and VCE against the coil's open-circuit amplitude, 1.0 to 2.4 V in steps of
+# 0.2 V, at tt, slow and fast (bench curves of sweeps/curves.toml, one run a point, the
+# three corners in parallel; docs/notes/curves.md). Each corner's table is copied to
+# build/sweeps/curves/CORNER.csv; a corner whose bench failed still has its CSV, with the
+# failed points marked, and the target fails at the end.
+curves:
+	@mkdir -p build/sweeps
+	@set -o pipefail; fail=0; \
+	$(SIGNOFF) sim sweeps/curves.toml curves --corner tt,slow,fast -j 3 \
+	  --samples 0 --out build/sweeps/curves 2>&1 | tee build/sweeps/curves.log || fail=1; \
+	for c in tt slow fast; do \
+	  src=build/sweeps/curves/spec/curves/$$c/curves.csv; \
+	  if [ -s $$src ]; then cp $$src build/sweeps/curves/$$c.csv; echo "wrote build/sweeps/curves/$$c.csv"; \
+	  else echo "no table at $$c: $$src is missing"; fail=1; fi; done; \
+	exit $$fail
+
+# trim: bench pce (PCE, VCE at 1.2 V out, the coupling ratio k) at each trim code and
+# corner of sweeps/trim.toml (docs/notes/trim.md): one code at a time, its three corners
+# in parallel. Every code runs; the target fails at the end if any run did.
+TRIM_CODES := 00 01 10 11
+trim:
+	@mkdir -p build/sweeps
+	@set -o pipefail; fail=0; \
+	for c in $(TRIM_CODES); do \
+	  $(SIGNOFF) sim sweeps/trim.toml pce --corner tt_c$$c,slow_c$$c,fast_c$$c -j 3 --samples 0 \
+	    --out build/sweeps/trim_c$$c 2>&1 | tee build/sweeps/trim_c$$c.log || fail=1; done; \
 	exit $$fail
 
 clean:

@@ -13,7 +13,11 @@ last 20 cycles (mbar.measure.settled) and the gate bias, the node GB that the ga
 resistors return to, less than 1 mV over its last 10 us (mbar.measure.drift).
 PCE and VCE come from mbar.measure over the settled cycles (architecture, definitions).
 
-Also printed (review R1, R2, R11): k_ratio, the coupling ratio k at the default code from
+The trim code is the default, 10, unless the corner gives parameters trim1 and trim0
+(benches/rf.py, trim_code; sweeps/trim.toml); it is printed as trim_code, and both the
+transient runs and the k run use it.
+
+Also printed (review R1, R2, R11): k_ratio, the coupling ratio k at that code from
 an .ac run of the core at the measured V_GB (the specification puts it in 0.45 to 0.6);
 k_eff, the gate's amplitude over Va; v_gb, the mean of GB; v_gb_drift_mv, GB's drift over
 the last 10 us; vth_sw, the switch's threshold (Vgs at 0.1 uA per um of width, Vds 0.1 V,
@@ -38,7 +42,6 @@ GB_SPAN = 10e-6     # GB's drift is judged over the run's last 10 us (review R11
 START = 1.50        # first amplitude: VOUT 1.10 to 1.15 V at every corner, below the clamp
 SLOPE = 0.85        # nominal VOUT per volt of amplitude, for the second run
 CLAMPED = 1.222     # a VOUT at or above this is the clamp's (1.234 V), no slope to follow
-DEFAULT_CODE = "10"  # benches/common.sp
 GB = "v(xdut.xgb.gb)"  # mbar_gbias's node GB, to which the gate resistors return
 SAVES = ["v(la)", "v(lb)", "v(vout)", "i(vla)", "i(vlb)", "v(xdut.g1)", GB]
 
@@ -87,6 +90,7 @@ def next_amplitude(tried):
 
 
 def main():
+    code = rf.trim_code()
     vth = threshold()
     tried = []
     x = START
@@ -114,7 +118,8 @@ def main():
     print(f"v_gb = {v_gb:.4f}")
     print(f"v_gb_drift_mv = {got['v_gb_drift'] * 1e3:.4f}")
     header = rf.env("SIGNOFF_HEADER")
-    k = rf.kratio(f'.include "{header}"', DEFAULT_CODE, v_gb, "kratio")
+    k = rf.kratio(f'.include "{header}"', code, v_gb, "kratio")
+    print(f"trim_code = {code}")
     print(f"k_ratio = {k:.4f}")
     print(f"vth_sw = {vth:.4f}")
     phase = measure.turn_on_phase(s["t"], s["v(xdut.g1)"], s["v(la)"], vth, rf.PERIOD)

@@ -14,6 +14,7 @@ from pathlib import Path
 PERIOD = 1 / 13.56e6
 STEP = PERIOD / 200          # the largest time step on RF runs (architecture, simulation time)
 ROOT = Path(__file__).resolve().parents[1]
+DEFAULT_CODE = "10"          # benches/common.sp
 
 
 class RunFailed(Exception):
@@ -27,14 +28,36 @@ def env(name):
     return value
 
 
+def trim_code():
+    """The trim code TRIM1 TRIM0, as "10": the corner's parameters trim1 and trim0
+    (SIGNOFF_TRIM1, SIGNOFF_TRIM0) when it gives them, both or neither, each 0 or 1;
+    the default of benches/common.sp, 10, when it gives neither."""
+    bits = [os.environ.get("SIGNOFF_TRIM1"), os.environ.get("SIGNOFF_TRIM0")]
+    if bits == [None, None]:
+        return DEFAULT_CODE
+    try:
+        values = [float(b) for b in bits]
+    except (TypeError, ValueError):
+        values = []
+    if len(values) != 2 or any(v not in (0.0, 1.0) for v in values):
+        raise RunFailed(f"trim code: SIGNOFF_TRIM1={bits[0]}, SIGNOFF_TRIM0={bits[1]}; "
+                        "both must be given, each 0 or 1")
+    return "".join(str(int(v)) for v in values)
+
+
 def deck(va, stop, saves, rload="{rload}", extra=""):
-    """A whole-circuit RF-on deck at open-circuit amplitude va, run to stop seconds."""
+    """A whole-circuit RF-on deck at open-circuit amplitude va, run to stop seconds, at
+    trim_code(): its .param line follows benches/common.sp's, whose own code (and any
+    that the signoff header sets before it) it overrides, the last definition being the
+    one that ngspice keeps."""
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    code = trim_code()
     return f"""* mbar RF-on at {va:.6g} V per half-winding
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/spice/mbar.spice"
 .include "{ROOT}/benches/common.sp"
+.param trim1={code[0]} trim0={code[1]}
 .include "{ROOT}/benches/coil.sp"
 XCOIL CA CB VOUT mbar_coil va={va:.6g}
 VLA CA LA 0

@@ -80,7 +80,15 @@ ten fixed-seed samples: mean 89.93 %, sigma 0.14 points, mean - 3 sigma 89.51 %
 (docs/notes/mismatch.md); `make crossings`, the blocks at slow and fast with amplitude
 1.0 V and with transistors against passives (ss with bcs, ff with wcs): every row met
 but power-good at 1.0 V at ss, -40 C, which gives no figure as at slow; stress 3.23 V at
-ff with wcs passives, the worst seen (docs/notes/crossings.md).
+ff with wcs passives, the worst seen (docs/notes/crossings.md); `make curves`, PCE and VCE
+against the open-circuit amplitude 1.0 to 2.4 V at tt, slow and fast, code 10: PCE 90.0 /
+90.8 / 85.0 % at 1.6 V, 24 % at 2.4 V where the clamp sinks the surplus, VCE 81 to 91 %;
+the point at 1.0 V at slow is not settled (V_GB still rising at 0.40 V, the state of a
+reference that has not started when cold, as for power-good at 1.0 V) (docs/notes/curves.md); `make trim`, pce at each trim code and
+corner: every code meets PCE and VCE at every corner, best PCE at 01 at tt and slow (by
+0.04 and 0.11 points over 10) and at 10 at fast; k at code 00 is 0.615 at slow
+(docs/notes/trim.md). A corner's parameters trim1 and trim0 set the code of benches
+pce and curves (benches/rf.py, trim_code); the other benches were not changed to read it.
 
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI
 prints. The design notes (`docs/notes/`) keep each design failure with its cause and
@@ -102,7 +110,7 @@ pending list.
 
 Also: `make layout` (mbar_core's GDS, build/layout), `make extracted` (its extraction
 with the fingers merged, which every bench simulates), `make layout-png`
-(docs/layout/mbar_core.png), `make mismatch` and `make crossings` (outside CI).
+(docs/layout/mbar_core.png), `make mismatch`, `make crossings`, `make curves` and `make trim` (outside CI).
 
 `.ci/run` installs what the tests use and calls `make test`. In a clean clone on 8 cores
 (2026-12-25) `make test` took 331 s of wall time, and the whole of `.ci/run` 2,306 s of
@@ -123,6 +131,6 @@ While designing, run one bench at one corner:
 | mbar/ | the measurements (PCE, VCE, settling, drift, stress, phase margin, edges, turn-on phase, quiescent current) and the own layout rules (own_rules.py) |
 | tests/ | their tests; tests/cases holds the project's own inputs (with the generator of its small layouts), tests/faults the planted faults |
 | signoff/ | mbar.toml and core.toml (the configurations), the locked mbar.limits.toml, parts/ (benches and the project's rows), pending |
-| sweeps/ | the configurations of `make mismatch` and `make crossings` |
+| sweeps/ | the configurations of `make mismatch`, `make crossings`, `make curves` (with its bench benches/curves.py) and `make trim` |
 | tools/ | merge_fingers.py (the extraction's fingers back into devices), cpu_sum.py (the CPU the sign-off's simulations report), and the experiments of the notes: window_sweep.py, vgb_sweep.py, gbias_dc.py |
 | docs/ | review.md, notes/, layout/ (the core's picture and its generator) |
