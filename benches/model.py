@@ -66,7 +66,6 @@ GATES_STOP = 20e-6         # the reference and the gate bias settle in about 10 
 GATES_SPAN = 5e-6          # the gates' mean must move under 1 mV over this
 PG_STOP = 5.1e-3           # benches/pg.sp's stop
 CLAMP_STEPS = (105e-6, 5.005e-3)   # benches/clamp_set.sp's two input currents
-CODE = ("1", "0")          # the default trim code 10 (benches/common.sp)
 DEV = "@n.xdut.xcore.x{}.nsg13_hv_nmos[ids]"
 SW_IMIN = 1e-4             # A: the switch is fitted where it carries real current
 BIAS_STOP = 300e-6         # the bias run: the reference starts, SG settles
@@ -180,7 +179,7 @@ def bias():
     current into VOUT (iq_a, with the reference up: mbar.measure.quiescent) and SG's
     settled level (sg_v), both over the last 50 us."""
     names = ["i(viq)", "v(vout)", "v(xdut.sg)", "v(xdut.ibc)", "v(xdut.ibp)"]
-    t1, t0 = (VOUT * int(bit) for bit in CODE)
+    t1, t0 = (VOUT * int(bit) for bit in rf.trim_code())
     text = f"""* bias: mbar at VOUT 1.2 V, no RF
 {head()}.include "{ROOT}/spice/mbar.spice"
 .include "{ROOT}/benches/common.sp"
@@ -250,7 +249,7 @@ def gates(ut):
     driving end over the amplitude (k_g1, k_g2), its mean (v_g1, v_g2), its loss
     resistance (r_gate: the power into the gate resistors and the closed trim switches),
     and the switch's EKV fit to MN1's channel current over the last 20 cycles."""
-    t1, t0 = (VOUT * int(bit) for bit in CODE)
+    t1, t0 = (VOUT * int(bit) for bit in rf.trim_code())
     names = ["v(xdut.g1)", "v(xdut.g2)", "v(la)", "i(v.xdut.vpg1)", "i(v.xdut.vpg2)",
              DEV.format("mn1")] + [f"v(xdut.xcore.{n})" for _, n in TRIMS] \
         + [f"@n.xdut.xcore.x{d}.nsg13_hv_nmos[ids]" for d, _ in TRIMS]
