@@ -19,8 +19,9 @@ Block runs, each in a folder of its own:
           the gates moved under 1 mV over the last 5 us.
   bias    the whole mbar with no RF, VOUT ramped to 1.2 V in 100 us and held: the current
           into VOUT (iq_a) with the reference up (mbar.measure.quiescent), SG's settled
-          level (sg_v), the VOUT at which the reference came up (ref_on_v), and SG's share
-          of a 10 mV step of VOUT at the end (sg_ripple)
+          level (sg_v), the gates' level and SG against VOUT on a 400 us ramp to 1.2 V
+          (v_gb_0v6 .. v_gb_1v2, sg_0v6 .. sg_1v2), and SG's share of a 10 mV step of
+          VOUT at the end (sg_ripple)
   shunt   DC sweeps of mbar_core's MX (its channel current, @...[ids]) about sg_v: the
           same EKV with drain-induced lowering (sigma), beta held at the switch's scaled
           by width
@@ -68,8 +69,9 @@ PG_STOP = 5.1e-3           # benches/pg.sp's stop
 CLAMP_STEPS = (105e-6, 5.005e-3)   # benches/clamp_set.sp's two input currents
 DEV = "@n.xdut.xcore.x{}.nsg13_hv_nmos[ids]"
 SW_IMIN = 1e-4             # A: the switch is fitted where it carries real current
-BIAS_STOP = 300e-6         # the bias run: the reference starts, SG settles
-REF_UP_V = 0.25            # the reference is up once its bias diodes (IBC, IBP) reach this
+BIAS_RAMP = 400e-6         # the bias run: VOUT's ramp to 1.2 V, slow against the gate
+BIAS_STOP = 600e-6         # bias's settling (GB's is about 1 us), then held: SG settles
+VG_TABLE = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)   # V of VOUT: the gates' level in the ramp
 SG_STEP = 10e-3            # V, the VOUT step at the bias run's end that gives SG's share
 SG_SPAN = 5e-9             # read this long after the step, well inside one RF half-cycle
 AMMETERS = ["vpcore", "vpref", "vpdiv", "vpcl", "vppg", "vpibg", "vpibc", "vpibp",
@@ -174,16 +176,19 @@ def shunt(ut, sg, beta):
 # --- the quiescent current and SG, no RF -------------------------------------------------
 
 def bias():
-    """The whole mbar with VOUT ramped to 1.2 V in 100 us and held to BIAS_STOP, LA and LB
-    tied to it through 1 ohm (the coil's DC path; MX has no drain-source voltage): the
-    current into VOUT (iq_a, with the reference up: mbar.measure.quiescent) and SG's
-    settled level (sg_v), both over the last 50 us."""
-    names = ["i(viq)", "v(vout)", "v(xdut.sg)", "v(xdut.ibc)", "v(xdut.ibp)"]
+    """The whole mbar with VOUT ramped to 1.2 V over BIAS_RAMP and held to BIAS_STOP, LA
+    and LB tied to it through 1 ohm (the coil's DC path; MX has no drain-source voltage):
+    the current into VOUT (iq_a, with the reference up: mbar.measure.quiescent) and SG's
+    settled level (sg_v), both over the last 50 us; the gates' mean level and SG at each
+    VOUT of VG_TABLE on the ramp (v_gb_*, sg_*: both move as the reference starts and
+    VOUT rises); SG's share of a VOUT step (sg_ripple)."""
+    names = ["i(viq)", "v(vout)", "v(xdut.sg)", "v(xdut.ibc)", "v(xdut.ibp)", "v(xdut.g1)",
+             "v(xdut.g2)"]
     t1, t0 = (VOUT * int(bit) for bit in rf.trim_code())
     text = f"""* bias: mbar at VOUT 1.2 V, no RF
 {head()}.include "{ROOT}/spice/mbar.spice"
 .include "{ROOT}/benches/common.sp"
-VVO S 0 pwl(0 0 100u {VOUT} {BIAS_STOP:g} {VOUT} {BIAS_STOP + 1e-9:g} {VOUT + SG_STEP})
+VVO S 0 pwl(0 0 {BIAS_RAMP:g} {VOUT} {BIAS_STOP:g} {VOUT} {BIAS_STOP + 1e-9:g} {VOUT + SG_STEP})
 VIQ S VO 0
 RVO VO VOUT 1
 RLA S LA 1
@@ -223,11 +228,15 @@ wrdata wave.txt {' '.join(names)}
                           {"ibc": w["v(xdut.ibc)"], "ibp": w["v(xdut.ibp)"]}, t0, t1)
     measure.drift(t, w["v(xdut.sg)"], 5e-6, 50e-6, 1e-3, "SG")
     grid = np.linspace(t0, t1, 1000)
-    up = np.nonzero((w["v(xdut.ibc)"] >= REF_UP_V) & (w["v(xdut.ibp)"] >= REF_UP_V))[0]
-    if up.size == 0:
-        raise BenchFailed("the reference never came up in the bias run")
+    ramp = t <= BIAS_RAMP
+    vo, gate = w["v(vout)"][ramp], (w["v(xdut.g1)"] + w["v(xdut.g2)"])[ramp] / 2
+    if np.any(np.diff(vo) < -1e-6) or vo[-1] < VG_TABLE[-1] - 1e-3:
+        raise BenchFailed("VOUT did not rise steadily to 1.2 V in the bias run's ramp")
+    sg = w["v(xdut.sg)"][ramp]
+    table = {f"{name}_{v:.1f}".replace(".", "v"): float(np.interp(v, vo, y))
+             for name, y in (("v_gb", gate), ("sg", sg)) for v in VG_TABLE}
     return {"iq_a": q["iq_a"], "sg_v": float(np.mean(np.interp(grid, t, w["v(xdut.sg)"]))),
-            "ref_on_v": float(w["v(vout)"][up[0]]), "sg_ripple": float(dsg / dv)}
+            "sg_ripple": float(dsg / dv), **table}
 
 
 # --- the switches and the gates at RF, on the whole mbar at 1.2 V -----------------------
@@ -417,7 +426,7 @@ def main():
               "sw_vt0_v": sw["vt0"], "sw_n": sw["n"], "sw_beta_a_v2": sw["beta"], **g,
               "mx_vt0_v": mx["vt0"], "mx_n": mx["n"], "mx_beta_a_v2": mx["beta"],
               "mx_sigma": mx["sigma"], "sg_v": b["sg_v"], "sg_ripple": b["sg_ripple"],
-              "ref_on_v": b["ref_on_v"],
+              **{k: v for k, v in b.items() if k.startswith(("v_gb_", "sg_0", "sg_1"))},
               "iq_a": b["iq_a"],
               **clamp(b["iq_a"]), **pg()}
     write_params(params, folder / "params.txt")

@@ -58,7 +58,7 @@ module mbar #(
   localparam real TOL_V = 1e-6;                 // the solutions' bracket, V
   localparam real RIPPLE_TOL = 1e-4;            // V, the ripple's fixed point
   localparam real C_MIN = 100e-12;              // F, the least load capacitance
-  localparam integer NPAR = 24;                // parameters in the file
+  localparam integer NPAR = 37;                // parameters in the file
 
   // ---- parameters, as the file names them ------------------------------------------
   real temp_c;                        // corner temperature, C
@@ -68,8 +68,9 @@ module mbar #(
   real v_g1_v, v_g2_v;                // the gates' mean levels (V_GB)
   real r_gate_ohm;                    // each gate's loss resistance
   real mx_vt0_v, mx_n, mx_beta_a_v2, mx_sigma, sg_v;  // coil shunt MX (section 3)
-  real ref_on_v;                      // VOUT at which the reference is up
   real sg_ripple;                     // SG's share of VOUT's ripple
+  real vgb_tab[0:6];                  // the gates' level at VOUT 0.6, 0.7 .. 1.2 V, no RF
+  real sg_tab[0:6];                   // SG at VOUT 0.6, 0.7 .. 1.2 V, no RF
   real iq_a;                          // quiescent current at VOUT = 1.2 V
   real clamp_v, clamp_r_ohm;          // clamp set point at zero shunt current, its slope
   real pg_rise_v, pg_fall_v;          // power-good thresholds
@@ -109,13 +110,26 @@ module mbar #(
     else if (name == "mx_beta_a_v2")    begin i = 14; mx_beta_a_v2 = value; end
     else if (name == "mx_sigma")        begin i = 15; mx_sigma = value; end
     else if (name == "sg_v")            begin i = 16; sg_v = value; end
-    else if (name == "ref_on_v")        begin i = 22; ref_on_v = value; end
-    else if (name == "sg_ripple")       begin i = 23; sg_ripple = value; end
-    else if (name == "iq_a")            begin i = 17; iq_a = value; end
-    else if (name == "clamp_v")         begin i = 18; clamp_v = value; end
-    else if (name == "clamp_r_ohm")     begin i = 19; clamp_r_ohm = value; end
-    else if (name == "pg_rise_v")       begin i = 20; pg_rise_v = value; end
-    else if (name == "pg_fall_v")       begin i = 21; pg_fall_v = value; end
+    else if (name == "sg_ripple")       begin i = 17; sg_ripple = value; end
+    else if (name == "v_gb_0v6")         begin i = 18; vgb_tab[0] = value; end
+    else if (name == "v_gb_0v7")         begin i = 19; vgb_tab[1] = value; end
+    else if (name == "v_gb_0v8")         begin i = 20; vgb_tab[2] = value; end
+    else if (name == "v_gb_0v9")         begin i = 21; vgb_tab[3] = value; end
+    else if (name == "v_gb_1v0")         begin i = 22; vgb_tab[4] = value; end
+    else if (name == "v_gb_1v1")         begin i = 23; vgb_tab[5] = value; end
+    else if (name == "v_gb_1v2")         begin i = 24; vgb_tab[6] = value; end
+    else if (name == "sg_0v6")           begin i = 25; sg_tab[0] = value; end
+    else if (name == "sg_0v7")           begin i = 26; sg_tab[1] = value; end
+    else if (name == "sg_0v8")           begin i = 27; sg_tab[2] = value; end
+    else if (name == "sg_0v9")           begin i = 28; sg_tab[3] = value; end
+    else if (name == "sg_1v0")           begin i = 29; sg_tab[4] = value; end
+    else if (name == "sg_1v1")           begin i = 30; sg_tab[5] = value; end
+    else if (name == "sg_1v2")           begin i = 31; sg_tab[6] = value; end
+    else if (name == "iq_a")            begin i = 32; iq_a = value; end
+    else if (name == "clamp_v")         begin i = 33; clamp_v = value; end
+    else if (name == "clamp_r_ohm")     begin i = 34; clamp_r_ohm = value; end
+    else if (name == "pg_rise_v")       begin i = 35; pg_rise_v = value; end
+    else if (name == "pg_fall_v")       begin i = 36; pg_fall_v = value; end
     if (i < 0) refuse($sformatf("unknown parameter '%s'", name));
     else if (seen[i]) refuse($sformatf("parameter '%s' given twice", name));
     else if (value != value) refuse($sformatf("parameter '%s' is not a number", name));
@@ -163,7 +177,6 @@ module mbar #(
     else if (clamp_v <= 0 || clamp_r_ohm <= 0) refuse("clamp_v and clamp_r_ohm must be positive");
     else if (pg_fall_v <= 0 || pg_rise_v <= pg_fall_v) refuse("power-good: 0 < pg_fall_v < pg_rise_v");
     else if (temp_c < -273.15) refuse("temp_c below absolute zero");
-    else if (ref_on_v <= 0) refuse("ref_on_v must be positive");
     else if (sg_ripple < 0 || sg_ripple > 1) refuse("sg_ripple must lie in 0 to 1");
     if (refused) return;
     params_ok = 1;
@@ -224,13 +237,32 @@ module mbar #(
     return ekv(vg, 0.0, vd, sw_vt0_v, sw_n, sw_beta_a_v2);
   endfunction
 
+  // The gate bias and SG follow the reference, which starts as VOUT rises: each level
+  // measured against VOUT with no RF (a table at 0.6, 0.7 .. 1.2 V) moves the level
+  // measured at 1.2 V by its change from 1.2 V, linear between points, held outside.
+  localparam integer T_GATES = 0, T_SG = 1;   // the tables
+  function automatic real at_tab(input integer which, input integer k);
+    return which == T_GATES ? vgb_tab[k] : sg_tab[k];
+  endfunction
+
+  function automatic real tab_shift(input integer which, input real v);
+    real x;
+    integer k;
+    x = (v - 0.6) / 0.1;
+    if (x <= 0) return at_tab(which, 0) - at_tab(which, 6);
+    if (x >= 6) return 0.0;
+    k = $rtoi(x);
+    return at_tab(which, k) + (x - k) * (at_tab(which, k + 1) - at_tab(which, k))
+           - at_tab(which, 6);
+  endfunction
+
   // ---- 3. one RF cycle ----------------------------------------------------------------
   // The tank holds the coil ends sinusoidal about the centre tap, VOUT ("MBAR
   // architecture", "The conduction window"):
   //   LA = v - va sin(wt),  LB = v + va sin(wt),
   // and each gate follows the opposite end through its coupling capacitor, less the
   // switch's own Cgd (k signed, the measured effective swing ratio):
-  //   G1 = V_G1 + k_g1 va sin(wt),  G2 = V_G2 - k_g2 va sin(wt).
+  //   G1 = V_G1 + dV_G(v) + k_g1 va sin(wt),  G2 = V_G2 + dV_G(v) - k_g2 va sin(wt).
   // Over a cycle: the DC current into VOUT is the mean of both channel currents, and the
   // real power into the terminals is v times it plus the channels' loss, split by the
   // sign of the drain (below VSS: conduction; above: reverse conduction), plus the gates'
@@ -238,11 +270,11 @@ module mbar #(
   // trim switch of mbar_core, measured together) and the coil shunt MX.
   // MX (spice/mbar_core.spice) sits across LA-LB with its gate at SG and its bulk at VSS:
   // the same EKV current (section 2) with its own fit, its threshold lowered by
-  // sigma V_ds (drain-induced barrier lowering, which sets its leakage at 2 va). SG idles
-  // at sg_v, the clamp OTA's low end, once the reference is up (VOUT at or above
-  // ref_on_v); below that the OTA has no bias and the pull-down holds SG at VSS
-  // (spice/mbar_clamp.spice, RPD). The Miller capacitor CC carries VOUT's ripple onto SG,
-  // sg_ripple of it (about 0.9), and MX's leakage, exponential in SG, follows it.
+  // sigma V_ds (drain-induced barrier lowering, which sets its leakage at 2 va). Below
+  // its set point the clamp OTA holds SG at its low end, sg_v at VOUT = 1.2 V, which falls
+  // with VOUT (sg_tab; spice/mbar_clamp.spice, headroom). The Miller capacitor CC carries
+  // VOUT's ripple onto SG, sg_ripple of it (about 0.9), and MX's leakage, exponential in
+  // SG, follows it.
   // VOUT is not flat within the cycle: the load capacitor takes the switches' current
   // pulses less the DC, so VOUT(t) = v + r(t), with
   //   c_load dr/dt = i_1 + i_2 - I_dc,  r of zero mean
@@ -256,15 +288,16 @@ module mbar #(
 
   function automatic void cycle(input real va_t, input real v);
     integer j;
-    real s, la, lb, g1, g2, i1, i2, vds, imx, sg;
+    real s, la, lb, g1, g2, i1, i2, vds, imx, sg, dvg;
     c_idc = 0; c_cond = 0; c_rev = 0; c_mx = 0; c_qf = 0; c_qr = 0;
-    sg = v >= ref_on_v ? sg_v : 0.0;  // SG's DC level; its ripple is added below
+    dvg = tab_shift(T_GATES, v);
+    sg = sg_v + tab_shift(T_SG, v);         // SG's DC level; its ripple is added below
     for (j = 0; j < NPH; j++) begin
       s  = $sin(2.0 * PI * (j + 0.5) / NPH);
       la = v + rip[j] - va_t * s;
       lb = v + rip[j] + va_t * s;
-      g1 = v_g1_v + k_g1 * va_t * s;
-      g2 = v_g2_v - k_g2 * va_t * s;
+      g1 = v_g1_v + dvg + k_g1 * va_t * s;
+      g2 = v_g2_v + dvg - k_g2 * va_t * s;
       i1 = i_switch(g1, la);
       i2 = i_switch(g2, lb);
       cur[j] = i1 + i2;
