@@ -14,6 +14,7 @@ Block runs, each in a folder of its own:
           gate's component in phase with its driving end over the amplitude (k_g1, k_g2,
           signed: a gate driven from the wrong end gives a negative k), its mean (v_g1,
           v_g2), the power into the gate resistors and the closed trim switches (r_gate),
+          the rectifier's input susceptance end to end at 13.56 MHz (b_in_s),
           and the switches' EKV (model/mbar.sv section 2; mbar/model_fit.py) fitted to
           MN1's channel current against the gate as the model draws it. It fails unless
           the gates moved under 1 mV over the last 5 us.
@@ -259,7 +260,8 @@ def gates(ut):
     resistance (r_gate: the power into the gate resistors and the closed trim switches),
     and the switch's EKV fit to MN1's channel current over the last 20 cycles."""
     t1, t0 = (VOUT * int(bit) for bit in rf.trim_code())
-    names = ["v(xdut.g1)", "v(xdut.g2)", "v(la)", "i(v.xdut.vpg1)", "i(v.xdut.vpg2)",
+    names = ["v(xdut.g1)", "v(xdut.g2)", "v(la)", "v(lb)", "i(via)", "i(vib)",
+             "i(v.xdut.vpg1)", "i(v.xdut.vpg2)",
              DEV.format("mn1")] + [f"v(xdut.xcore.{n})" for _, n in TRIMS] \
         + [f"@n.xdut.xcore.x{d}.nsg13_hv_nmos[ids]" for d, _ in TRIMS]
     text = f"""* gates: mbar at VOUT 1.2 V, coil ends driven as sines of {VA_GATES} V
@@ -267,8 +269,10 @@ def gates(ut):
 .include "{ROOT}/benches/common.sp"
 .include "{ROOT}/benches/mbar_probed.sp"
 VVO VO 0 pwl(0 0 0.1u {VOUT})
-BLA LA 0 V = v(vo) - {VA_GATES} * sin(2 * 3.14159265358979 * 13.56e6 * time)
-BLB LB 0 V = v(vo) + {VA_GATES} * sin(2 * 3.14159265358979 * 13.56e6 * time)
+BLA LAS 0 V = v(vo) - {VA_GATES} * sin(2 * 3.14159265358979 * 13.56e6 * time)
+BLB LBS 0 V = v(vo) + {VA_GATES} * sin(2 * 3.14159265358979 * 13.56e6 * time)
+VIA LAS LA 0
+VIB LBS LB 0
 VRC RC 0 {{vrefc}}
 RRC RC VREFC 1k
 VRP RP 0 {{vrefp}}
@@ -296,6 +300,10 @@ CPG PG 0 20f
     if not p_gate > 0:
         raise BenchFailed(f"the gates take {p_gate:g} W: no loss to fit")
     r_gate = (k1 * k1 + k2 * k2) * VA_GATES ** 2 / (2 * p_gate)
+    # the rectifier's input admittance end to end at the fundamental, Y = I_ab / V_ab:
+    # its imaginary part detunes the tank (model/mbar.sv section 1)
+    phase = np.exp(-2j * np.pi * grid / rf.PERIOD)
+    y = np.mean((s["i(via)"] - s["i(vib)"]) / 2 * phase) / np.mean((s["v(la)"] - s["v(lb)"]) * phase)
     # MN1's channel current, its sign from its drain (PSP gives ids in its own orientation),
     # against the gate as the model draws it: its mean and its fundamental, V_G1 + k_g1 va
     # sin(wt). The real gate's peak is flatter (the switch's gate capacitance grows as
@@ -306,7 +314,8 @@ CPG PG 0 20f
     cur = np.sign(la) * np.abs(s[DEV.format("mn1")])
     drawn = vg1 + k1 * VA_GATES * np.sin(2 * np.pi * grid / rf.PERIOD)
     sw = model_fit.fit_ekv(drawn, la, np.zeros_like(la), cur, ut, i_min=SW_IMIN)
-    return sw, {"k_g1": k1, "k_g2": k2, "v_g1_v": vg1, "v_g2_v": vg2, "r_gate_ohm": r_gate}
+    return sw, {"k_g1": k1, "k_g2": k2, "v_g1_v": vg1, "v_g2_v": vg2, "r_gate_ohm": r_gate,
+                "b_in_s": float(y.imag)}
 
 
 # --- clamp and power-good, by the project's own decks -----------------------------------

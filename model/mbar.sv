@@ -46,7 +46,7 @@ module mbar #(
     output real  p_gate,         // W, gate resistors
     output real  p_quiescent,    // W, reference, gate bias, clamp and power-good bias, dividers
     output real  p_coil_shunt,   // W, the coil shunt MX's leakage across LA-LB
-    output real  p_clamp,        // W, the VOUT shunt MS's current above its set point
+    output real  p_clamp,        // W, what the clamp takes across LA-LB above its set point
     output real  rev_share,      // reverse charge over forward charge of the switches
     output logic pg = 1'b0,      // power-good, low from time zero
     output logic refused = 1'b0  // 1 while an input or the parameter file is refused
@@ -58,11 +58,12 @@ module mbar #(
   localparam real TOL_V = 1e-6;                 // the solutions' bracket, V
   localparam real RIPPLE_TOL = 1e-4;            // V, the ripple's fixed point
   localparam real C_MIN = 100e-12;              // F, the least load capacitance
-  localparam integer NPAR = 37;                // parameters in the file
+  localparam integer NPAR = 38;                // parameters in the file
 
   // ---- parameters, as the file names them ------------------------------------------
   real temp_c;                        // corner temperature, C
   real coil_q, coil_l2_h, coil_f0_hz; // benches/coil.sp: Q, L end to end, resonance
+  real b_in_s;                        // the rectifier's input susceptance end to end
   real sw_vt0_v, sw_n, sw_beta_a_v2;  // MN1 and MN2 (section 2)
   real k_g1, k_g2;                    // gate swing over va, signed: G1 from LB, G2 from LA
   real v_g1_v, v_g2_v;                // the gates' mean levels (V_GB)
@@ -125,6 +126,7 @@ module mbar #(
     else if (name == "sg_1v0")           begin i = 29; sg_tab[4] = value; end
     else if (name == "sg_1v1")           begin i = 30; sg_tab[5] = value; end
     else if (name == "sg_1v2")           begin i = 31; sg_tab[6] = value; end
+    else if (name == "b_in_s")          begin i = 37; b_in_s = value; end
     else if (name == "iq_a")            begin i = 32; iq_a = value; end
     else if (name == "clamp_v")         begin i = 33; clamp_v = value; end
     else if (name == "clamp_r_ohm")     begin i = 34; clamp_r_ohm = value; end
@@ -184,7 +186,8 @@ module mbar #(
     // 1. coil: at resonance the tank's L and C cancel, and the 50 ohm source, reflected
     //    through the tuned primary, is a parallel resistance across the tank (benches/
     //    coil.sp, header): the Thevenin source is 2 va_oc end to end behind
-    //    R_P = Q w0 L2 (426 ohm).
+    //    R_P = Q w0 L2 (426 ohm). The rectifier's input susceptance B (its capacitance,
+    //    and the conduction window's quadrature current) detunes it a little.
     r_p = coil_q * 2.0 * PI * coil_f0_hz * coil_l2_h;
   endtask
 
@@ -282,7 +285,7 @@ module mbar #(
   // peak to peak at 1.2 mA into 400 pF. The switches conduct while VOUT is low, which
   // takes some tens of mV off VOUT against a flat one. r is found with the settled point
   // (section 5); its power in the load, under 1 uW, is left out.
-  real c_idc, c_pin, c_cond, c_rev, c_gate, c_mx, c_qf, c_qr;
+  real c_idc, c_pin, c_cond, c_rev, c_gate, c_mx, c_qf, c_qr, c_cl;
   real rip[0:NPH-1];                   // r over the cycle, V
   real cur[0:NPH-1];                   // i_1 + i_2 at the last cycle, A
 
@@ -316,14 +319,19 @@ module mbar #(
     c_rev  /= NPH;
     c_mx   /= NPH;
     c_gate = (k_g1 * k_g1 + k_g2 * k_g2) * va_t * va_t / (2.0 * r_gate_ohm);
-    c_pin  = v * c_idc + c_cond + c_rev + c_gate + c_mx;
+    c_cl   = va_t * i_clamp(v);
+    c_pin  = v * c_idc + c_cond + c_rev + c_gate + c_mx + c_cl;
   endfunction
 
   // ---- 4. what VOUT feeds besides the load ---------------------------------------------
   // Quiescent current ("MBAR architecture", "Budgets"): measured at 1.2 V; the reference
   // is flat and the dividers ohmic, taken here as a resistance, iq_a v / 1.2 V.
-  // Clamp ("MBAR architecture", "Clamp set point and ripple"): the shunt takes what
-  // lifts VOUT over its set point, through its loop's DC resistance.
+  // Clamp ("MBAR architecture", "Device stress"; docs/notes/coil-shunt.md): above its set
+  // point the clamp's coil shunt MX loads the tank, taking the surplus before it reaches
+  // VOUT. Its current across LA-LB, in phase with the coil and of amplitude i_clamp,
+  // grows with VOUT over the set point by the loop's DC resistance clamp_r_ohm (measured
+  // at VOUT, bench clamp_set); it takes va i_clamp from the coil (section 3). The VOUT
+  // shunt MS, which catches fast steps, carries no DC here.
   function automatic real i_quiescent(input real v);
     return iq_a * v / 1.2;
   endfunction
@@ -334,15 +342,27 @@ module mbar #(
 
   // ---- 5. the settled point -------------------------------------------------------------
   // At output v the tank gives the terminal amplitude va with
-  //   va_oc = va + R_P P_in(va, v) / (2 va)           (section 1: I_1 = P_in / va),
-  // and the rectifier gives I_dc(va, v); VOUT settles where that equals what VOUT feeds:
-  //   I_dc = v / r_load + I_q(v) + I_clamp(v).
+  //   va_oc = sqrt((va + R_P P_in(va, v) / (2 va))^2 + (va R_P B)^2)
+  // (section 1: across the tank, the rectifier's fundamental current I_1 = P_in / va in
+  // phase and 2 va B in quadrature, against the Norton current 2 va_oc / R_P),
+  // P_in holding the clamp's share (section 4), and the rectifier gives I_dc(va, v);
+  // VOUT settles where that equals what VOUT feeds:
+  //   I_dc = v / r_load + I_q(v).
   // Both are found in a bracket that shrinks each step: regula falsi (Illinois), with a
   // bisection every third step so that a steep side (the clamp) cannot stall it.
+  // the open-circuit amplitude that gives terminal amplitude x, with c_pin of the last
+  // cycle at x
+  function automatic real tank_open(input real x);
+    real re, im;
+    re = x + r_p * c_pin / (2.0 * x);
+    im = x * r_p * b_in_s;
+    return $sqrt(re * re + im * im);
+  endfunction
+
   function automatic real tank_f(input real va_open, input real v, input real x);
     if (x <= 0) return -va_open;
     cycle(x, v);
-    return x + r_p * c_pin / (2.0 * x) - va_open;
+    return tank_open(x) - va_open;
   endfunction
 
   function automatic real tank_va(input real va_open, input real v);
@@ -391,7 +411,7 @@ module mbar #(
     real x;
     x = tank_va(va_open, v);
     cycle(x, v);
-    return c_idc - v / r_load_s - i_quiescent(v) - i_clamp(v);
+    return c_idc - v / r_load_s - i_quiescent(v);
   endfunction
 
   // The same point by Newton's method on both equations at once, from the last settled
@@ -402,8 +422,8 @@ module mbar #(
   real n_slope;                        // d(surplus)/dv along the tank's line, last step
   function automatic void newton_f(input real va_open, input real x_va, input real x_v);
     cycle(x_va, x_v);
-    f1 = x_va + r_p * c_pin / (2.0 * x_va) - va_open;
-    f2 = (c_idc - x_v / r_load_s - i_quiescent(x_v) - i_clamp(x_v)) * r_load_s;
+    f1 = tank_open(x_va) - va_open;
+    f2 = (c_idc - x_v / r_load_s - i_quiescent(x_v)) * r_load_s;
   endfunction
 
   function automatic bit newton(input real va_open);
@@ -538,7 +558,7 @@ module mbar #(
     p_gate = c_gate;
     p_coil_shunt = c_mx;
     p_quiescent = x * i_quiescent(x);
-    p_clamp = x * i_clamp(x);
+    p_clamp = c_cl;
     p_in = c_pin;
     rev_share = c_qf > 0 ? c_qr / c_qf : nan;
     // PCE and VCE are ratios: with no power in (va_oc = 0) they are not numbers

@@ -95,7 +95,8 @@ def main():
         ax2.plot(AMPS, [m["vce_pct"] for m in model], color=c)
         ax2.plot([p[0] for p in tr], [p[2] for p in tr], "o", color=c, ms=4)
         for a in failed:
-            ax1.plot([a], [50], "x", color=c, ms=6)
+            ax1.plot([a], [3], "x", color=c, ms=7,
+                     label=f"{label}, {a:.1f} V: run not settled, no figure")
         loads = [point(vvp, "+vout=1.2", f"+rload={r}", "+cload=400e-12", "+va_max=3.0")
                  for r in LOADS]
         for r, m in zip(LOADS, loads):
@@ -111,7 +112,7 @@ def main():
         ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out / "pce_amplitude.png", dpi=100)
-    bx1.set(xlabel="load resistance (ohm), || 400 pF", ylabel="PCE (%)", ylim=(60, 100),
+    bx1.set(xlabel="load resistance (ohm), || 400 pF", ylabel="PCE (%)", ylim=(40, 100),
             title="PCE at 1.2 V out, model")
     bx2.set(xlabel="load resistance (ohm), || 400 pF", ylabel="VCE (%)", ylim=(80, 100),
             title="VCE at 1.2 V out, model")

@@ -1,7 +1,7 @@
 # Area (datasheet input)
 
-Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-25, on branch
-stressdev. Its output, unedited:
+Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-25. Its output,
+unedited:
 
 | block | devices | device area (um²) | area (um²) | area from |
 |---|---:|---:|---:|---|

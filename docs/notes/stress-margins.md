@@ -1,14 +1,14 @@
 # Device stress margins, per device (datasheet input)
 
 Run: `make all`, then `signoff sim signoff/mbar.toml stress --corner tt,slow,fast -j 3
---out build/runs/stress`, 2026-12-25, on branch stressdev with the change that adds the
+--out build/runs/stress`, 2026-12-25, with the change that adds the
 per-device table (mbar.measure.stress_by_device; benches/stress.py writes
 `stress_devices.csv` in each run's folder, build/runs/stress/spec/stress/CORNER_vdd_2.4/,
 not committed). **View:** mbar_core's devices (MN1, MN2, MX, MS, the trim switches) are
 from its **extraction** (layout/core.tcl, capacitance only, fingers merged:
 build/extracted/mbar_core.merged.spice); the other blocks (mbar_gbias, mbar_iref,
 mbar_div, mbar_clamp, mbar_pgood) are their **schematics**, as no other block is drawn
-(signoff prints the row "on the schematic" for that reason). There is no model.
+(signoff prints the row "on the schematic" for that reason). These are not model figures.
 
 **Condition, every row:** bench `stress`, the row `stress` of the specification: the coil
 switched on at t = 0 (RF-on) at 2.4 V open-circuit amplitude per half-winding, 100 uA
