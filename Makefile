@@ -16,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all run test pytest signoff clean layout layout-png extracted mismatch crossings \
-  model-params area curves trim
+  model-params area curves trim datasheet-plots
 
 all: layout extracted
 
@@ -125,6 +125,12 @@ model-params: all
 	$(SIGNOFF) sim signoff/mbar.toml model --corner tt,slow,fast --out build/sweeps/model \
 	  2>&1 | tee build/sweeps/model.log
 	for c in tt slow fast; do cp build/sweeps/model/spec/model/$$c/params.txt model/params/$$c.txt; done
+
+# datasheet-plots: docs/datasheet/*.png, the datasheet's curves: the transistors' points of
+# make curves (build/sweeps/curves) with the model's curves (model/params) over them, and
+# the model against load (tools/datasheet_plots.py; matplotlib).
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py
 
 clean:
 	rm -rf build spec

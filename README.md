@@ -112,7 +112,9 @@ Also: `make layout` (mbar_core's GDS, build/layout), `make extracted` (its extra
 with the fingers merged, which every bench simulates), `make layout-png`
 (docs/layout/mbar_core.png), `make mismatch`, `make crossings`, `make curves` and `make trim`
 (outside CI), `make area` (the drawn core's area and the other blocks' estimates,
-docs/notes/area.md).
+docs/notes/area.md), `make model-params` (the model's parameters at tt, slow and fast,
+copied to model/params) and `make datasheet-plots` (docs/datasheet/*.png; needs
+matplotlib).
 
 `.ci/run` installs what the tests use and calls `make test`. In a clean clone on 8 cores
 (2026-12-25) `make test` took 331 s of wall time, and the whole of `.ci/run` 2,306 s of
@@ -130,9 +132,10 @@ While designing, run one bench at one corner:
 | spice/ | one hand-written subcircuit a block; spice/mbar.spice joins them |
 | layout/ | core.tcl, the hand-written Magic script that draws mbar_core |
 | benches/ | the benches: decks (`*.sp`), command benches and post scripts (`*.py`); coil.sp (the coil, a bench part) and common.sp (references, trim code, load) |
-| mbar/ | the measurements (PCE, VCE, settling, drift, stress, phase margin, edges, turn-on phase, quiescent current) and the own layout rules (own_rules.py) |
+| model/ | mbar.sv, the real-number model (hand-written SystemVerilog); mbar_point.sv (the model at one point or at a target VOUT); mbar_tb.sv, its self-checking bench; params/ (its parameters at tt, slow, fast, written by bench model: `make model-params`) |
+| mbar/ | the measurements (PCE, VCE, settling, drift, stress, phase margin, edges, turn-on phase, quiescent current, out of reach), the model's device fit (model_fit.py) and the own layout rules (own_rules.py) |
 | tests/ | their tests; tests/cases holds the project's own inputs (with the generator of its small layouts), tests/faults the planted faults |
 | signoff/ | mbar.toml and core.toml (the configurations), the locked mbar.limits.toml, parts/ (benches and the project's rows), pending |
 | sweeps/ | the configurations of `make mismatch`, `make crossings`, `make curves` (with its bench benches/curves.py) and `make trim` |
-| tools/ | merge_fingers.py (the extraction's fingers back into devices), cpu_sum.py (the CPU the sign-off's simulations report), area.py (`make area`: the drawn core's area, the other blocks estimated), and the experiments of the notes: window_sweep.py, vgb_sweep.py, gbias_dc.py |
-| docs/ | review.md, notes/, layout/ (the core's picture and its generator) |
+| tools/ | merge_fingers.py (the extraction's fingers back into devices), cpu_sum.py (the CPU the sign-off's simulations report), area.py (`make area`: the drawn core's area, the other blocks estimated), loss_budget.py (the datasheet's loss budget from bench model's runs), datasheet_plots.py (`make datasheet-plots`), and the experiments of the notes: window_sweep.py, vgb_sweep.py, gbias_dc.py |
+| docs/ | datasheet.md (with its plots in datasheet/), review.md, notes/, layout/ (the core's picture and its generator) |

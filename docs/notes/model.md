@@ -48,7 +48,7 @@ forms, and in moderate inversion 8 mV is some 20 % of current. MX with the real 
 The switch is now fitted (bench model, run `gates`) to MN1's channel current against the
 gate as the model draws it, V_G1 + k_g1 va sin(wt), at the pce point's amplitude: the fit
 takes the gate's flattening and the channel's lag in, and the EKV parameters are
-effective ones (R_on at 0.2 V over V_T0 is 13 / 11 / 14 ohm). SG carries 0.88 to 0.90 of
+effective ones (R_on at 0.2 V over V_T0 is 12.6 / 11.2 / 14.2 ohm at tt / slow / fast). SG carries 0.88 to 0.90 of
 VOUT's ripple (measured by a 10 mV step of VOUT at the end of the bias run), and MX's DC
 sweeps include its source 0.1 V below VSS, where it sits while a switch conducts.
 PCE 90.48 / 91.39 / 83.89 % against 90.02 / 90.84 / 82.82 %. Every loss is now within
@@ -64,16 +64,32 @@ at 0.6 V at tt, 0.11 V at 1.2 V), which helps the switches; and SG, the clamp OT
 end, falls with VOUT (0.33 V at 1.2 V to 0.06 V at 0.8 V at fast), which takes MX's
 leakage away. The bias run now ramps VOUT over 400 us and tables both at 0.6 to 1.2 V;
 the model moves its 1.2 V levels by the tables' change. At the pce point nothing moved
-(0.46 / 0.56 / 1.08 points); at low amplitude the model now lies within 1.2 points of
-every transistor point of `make curves` at tt and fast up to 1.6 V (docs/datasheet.md).
+(0.46 / 0.56 / 1.08 points); at 1.0 to 1.4 V the model now follows `make curves` (fast,
+1.2 V: 85.9 against 85.2 %).
+
+## 5. The clamp on the tank, the tank detuned: 0.46 / 0.56 / 0.58 points
+
+Two last changes, from `make curves`: in the clamp (1.8 to 2.4 V) the model's VCE was
+83 % against 88 to 91 % on the transistors, its clamp sinking at VOUT, through the
+rectifier, where the circuit's coil shunt MX loads the tank; and at the pce point the
+model needed 1.5 to 1.8 % less amplitude than the transistors. The clamp now takes the
+surplus as an in-phase current across the tank, and the tank sees the rectifier's input
+susceptance, measured in the gate run (0.27 to 0.29 mS end to end, about 3.3 pF). PCE at
+1.2 V out 90.48 / 91.39 / 83.90 % against 90.02 / 90.84 / 83.32 % (the transistors' run
+at fast settled at 1.196 V, inside the search's +- 5 mV, where the coil shunt leaks less
+than at 1.200 V); the model's amplitude for 1.2 V out is 1.0 % under the transistors'
+(1.594 against 1.609 V at tt). Against `make curves` the model's PCE lies within 1.7
+points and its VCE within 1.3 points from 1.0 to 1.6 V at every corner; in the clamp it
+reads PCE up to 3.0 points low and VCE up to 2.3 points high (docs/datasheet.md,
+section 3).
 
 ## Other failures on the way
 
 - **A spurious state at 1.0 V.** With SG fixed at its 1.2 V level, the model settled at
   VOUT 0.013 V for 1.0 V of amplitude: at low VOUT the coil ends swing below VSS, MX
   turned on and shorted the tank, and the solver found that root first. SG following VOUT
-  (section 4) removed it: below the reference's start SG is near VSS, as the clamp's
-  pull-down holds it.
+  (section 4) removed it: SG is then as the bias run finds it at that VOUT (1 mV at
+  0.6 V at tt, 10 mV at fast), not its 1.2 V level.
 - **The bench hung.** An amplitude that is not a number was refused, and the model then
   waited for the inputs to change, comparing with `!=`: NaN != NaN is true, so it looped
   at one time step. Inputs are now compared with a test that takes two NaNs as equal.
@@ -83,21 +99,23 @@ every transistor point of `make curves` at tt and fast up to 1.6 V (docs/datashe
   search now tells a circuit that cannot make 1.2 V out from a failed search: a run at
   its highest amplitude, 3.0 V, whose VOUT is below 1.2 V and not rising (mbar.measure.
   out_of_reach) means no power at 1.2 V out, PCE 0. The model does the same up to 3.0 V;
-  with the fault its gate coupling k_g1 is measured as -0.54 (in phase with its own
-  drain) and it reaches 1.12 V at 3.0 V: PCE 0 at 1.2 V out.
+  with the fault its gate coupling k_g1 is measured as -0.51 to -0.54 (in phase with its
+  own drain) and it reaches 1.12 / 1.12 / 1.04 V at 3.0 V (tt / slow / fast; the
+  transistors 0.59 / 0.63 / 0.99 V): PCE 0 at 1.2 V out, and row model_pce_min fails at
+  every corner (`signoff sim signoff/mbar.toml model` on a patched copy, 2026-12-25).
 - **Icarus.** `table` is a keyword; a function cannot take an unpacked real array; `case`
   on strings does not run; string literals cannot be joined across lines.
 
 ## What the model does not hold
 
-- **The clamp** sinks at VOUT, through the rectifier; in the circuit the coil shunt MX
-  loads the tank. PCE in the clamp agrees (58.4 against 58.9 % at 1.8 V, tt) but VCE at
-  2.4 V is 83 against 89 %: the model draws more amplitude to feed its shunt.
+- **The clamp**'s current across the tank is taken in phase with the coil and sized by
+  the loop's DC resistance at VOUT; MX's real current is neither. In the clamp PCE reads
+  up to 3.0 points low and VCE up to 2.3 points high against the transistors.
 - **The gate's shape** is fitted at the pce point's amplitude; elsewhere the compression
   differs.
 - **Time:** VOUT follows its settled point with the small-signal time constant; the
   reference's and the gate bias's start-up are not modelled, and power-good is decided on
   the cycle mean of VOUT.
-- **The tank's harmonics and its detuning** by the rectifier's capacitance: the model's
-  amplitude for 1.2 V out is 1.5 to 1.8 % below the transistors' (1.585 against 1.609 V
-  at tt).
+- **The tank's harmonics**: the model's amplitude for 1.2 V out is 1.0 % under the
+  transistors'.
+- **Load**: the model is compared with the transistors at 1 kohm only.

@@ -1,0 +1,226 @@
+# MBAR datasheet
+
+MBAR is a wireless-power receiver front end on IHP SG13G2: it rectifies 13.56 MHz AC from
+a centre-tapped coil into VOUT, a 1.2 V rail clamped at 1.3 V, with its own reference,
+gate bias, clamp and power-good. The rectifier is two sg13_hv NMOS switches gated from
+the opposite coil ends through MIM capacitors, their gates biased from a replica of the
+switch (README.md, "MBAR"). Ports: LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG.
+
+**Where each figure comes from.** Every figure names its run and its view:
+- *extracted*: mbar_core simulated from its drawn layout's extraction (capacitance only,
+  `make extracted`), the other blocks as schematics;
+- *schematic*: no mbar_core in the bench, the blocks as schematics;
+- *model*: the real-number model, model/mbar.sv, with its parameters measured on the
+  blocks at the corner (bench `model`);
+- *layout*: the drawn core's GDS.
+
+Runs (all 2026-12-25, on the project's root with the kit under `$PDK_ROOT`):
+- **[S]** the sign-off, `make test` (`signoff run signoff/mbar.toml`), in the clean-clone CI
+  run whose times README.md gives;
+- **[M]** bench `model` at tt, slow, fast: `signoff sim signoff/mbar.toml model --corner
+  tt,slow,fast` (the same bench runs in [S]);
+- **[C]** `make curves` (docs/notes/curves.md); **[P]** `make datasheet-plots` (the model's
+  curves, model/params from [M]);
+- **[T]** `make trim` (docs/notes/trim.md); **[ST]** `signoff sim signoff/mbar.toml stress
+  --corner tt,slow,fast` (docs/notes/stress-margins.md); **[A]** `make area`
+  (docs/notes/area.md).
+
+Corners: tt 27 C; slow = ss, -40 C, wcs passives; fast = ff, 105 C, bcs passives.
+Amplitudes are the coil's open-circuit amplitude per half-winding, the coil being
+benches/coil.sp (Q 20 with its 50 ohm source, tuned at 13.56 MHz). Load 1 kohm || 400 pF
+unless said. Trim code 10 unless said.
+
+## 1. Main figures
+
+| figure | condition | view, run | tt | slow | fast | limit |
+|---|---|---|---|---|---|---|
+| PCE | 1.2 V out, 1 kohm | extracted, [S] | 90.0 % | 90.8 % | 83.1 % | >= 70 % |
+| VCE | same | extracted, [S] | 90.3 % | 90.9 % | 90.3 % | >= 80 % |
+| PCE, model | same, the model's own 1.2 V point | model, [M] | 90.5 % | 91.4 % | 83.9 % | |
+| model against transistors | PCE at 1.2 V out | model and extracted, [M] | 0.46 | 0.56 | 0.58 points | <= 3 points |
+| worst sg13_hv terminal pair | 2.4 V, 100 uA, from RF-on | extracted, [S] | 3.13 V | 3.09 V | 3.13 V | <= 3.3 V |
+| clamp level, mean VOUT | 2.4 V, 100 uA | extracted, [S] | 1.240 V | 1.242 V | 1.239 V | <= 1.3 V |
+| quiescent current | VOUT 1.2 V, no RF | extracted, [S] | 6.51 uA | | | <= 20 uA |
+| power-good rising threshold | mean +- 3 sigma, 30 samples | schematic, [S] | 1.041 to 1.061 V | 1.041 to 1.062 V | 1.041 to 1.061 V | 1.05 V +- 50 mV |
+| power-good at 1.0 V amplitude | from RF-on | extracted, [S] | 2.3 mV | **no figure** | 2.4 mV | <= 0.3 V |
+| clamp phase margin | 100 uA / 5 mA of shunt | extracted, [S] | 89.9 / 90.9 deg | 90.4 / 92.6 deg | 96.6 / 88.4 deg | >= 50 deg |
+| core area | | layout, [A] | 60,686 um² | | | |
+
+Power-good at 1.0 V at slow gives no figure: the reference does not start at VOUT
+0.74 V when cold (signoff/pending; docs/notes/gate-bias.md). The switches' stress through
+an amplitude step from 1.25 V while the clamp is idle reaches 3.94 / 4.15 / 3.62 V
+(project row `amp_step_stress`, open; docs/notes/clamp.md section 6): the stress margins
+of section 4 hold from RF-on and through a load release, not through such a step.
+
+## 2. Efficiency loss budget at 1.2 V out
+
+Where the input power goes at the pce point (1.2 V out, 1 kohm || 400 pF), on the
+transistors (extracted) and in the model, from [M]: the bench runs the whole circuit
+with a zero-volt ammeter in each block's VOUT pin, bias legs and gate returns
+(benches/mbar_probed.sp), and takes the switches' and the coil shunt's channel losses
+from their channel currents. A loss in points is its share of P_in; the points and the
+PCE add up to 100. *Other* is P_in - P_out less every loss named (junctions, the MIM
+capacitors, the resampling of the windows). Table printed by `python3 tools/loss_budget.py
+build/signoff/mbar.sim.model/spec/model` from [M]:
+
+| loss | tt: transistors, uW (points) | tt: model, uW | slow: transistors, uW (points) | slow: model, uW | fast: transistors, uW (points) | fast: model, uW |
+|---|---:|---:|---:|---:|---:|---:|
+| switch conduction (drain below VSS) | 132.5 (8.28) | 128.8 | 123.5 (7.79) | 118.2 | 140.8 (8.19) | 137.0 |
+| reverse conduction (drain above VSS) | 6.2 (0.39) | 5.4 | 4.2 (0.27) | 3.2 | 28.5 (1.66) | 29.8 |
+| gate drive (gate resistors, closed trim switches) | 9.3 (0.58) | 9.3 | 8.9 (0.56) | 8.8 | 10.7 (0.62) | 10.7 |
+| quiescent: reference | 0.6 (0.04) |  | 0.4 (0.03) |  | 1.0 (0.06) |  |
+| quiescent: gate bias (IBG leg) | 2.4 (0.15) |  | 1.7 (0.11) |  | 3.3 (0.19) |  |
+| quiescent: clamp OTA (with its IBC leg) | 2.6 (0.16) |  | 1.7 (0.11) |  | 3.6 (0.21) |  |
+| quiescent: power-good (with its IBP leg) | 0.7 (0.05) |  | 0.5 (0.03) |  | 1.1 (0.06) |  |
+| quiescent: dividers | 1.4 (0.09) |  | 1.0 (0.06) |  | 2.3 (0.13) |  |
+| *quiescent, all of the above* | 7.8 (0.48) | 7.8 | 5.3 (0.34) | 5.4 | 11.4 (0.67) | 18.0 |
+| shunt: coil shunt MX (leakage across LA-LB) | 0.3 (0.02) | 0.3 | 0.0 (0.00) | 0.0 | 83.6 (4.86) | 80.9 |
+| shunt: VOUT shunt MS | 0.0 (0.00) | 0.0 | 0.0 (0.00) | 0.0 | 7.3 (0.43) | 0.0 |
+| other (junctions, capacitors, resampling) | 3.6 (0.23) |  | 3.4 (0.21) |  | 4.2 (0.25) |  |
+| P_in | 1599.8 |  | 1585.7 |  | 1717.9 |  |
+| P_out | 1440.1 |  | 1440.4 |  | 1431.3 |  |
+| **PCE** | **90.02 %** | 90.47 % | **90.83 %** | 91.39 % | **83.32 %** | 83.90 % |
+
+Read with it:
+- The model's quiescent figure is the current into the VOUT pin with no RF, which holds
+  the VOUT shunt MS's leakage (7.3 uW at fast); its MS row is the clamp's take above its
+  set point, zero here.
+- The transistors' run at fast settled at VOUT 1.196 V, inside the search's 1.200 V
+  +- 5 mV; at 1.196 V the coil shunt leaks 83.6 uW, at 1.200 V 93 uW (an earlier run
+  of the same bench), since SG, which gates it, follows VOUT (docs/notes/model.md). The
+  pce bench's own search at fast gave 83.1 % [S].
+- At fast the coil shunt MX costs about 5 points: its gate SG idles at 0.33 V, the clamp
+  OTA's low end, some 0.17 V under MX's threshold at 105 C (0.50 V, the fit of [M]),
+  with up to 2.7 V across it (docs/notes/coil-shunt.md). Reverse conduction is 1.7 points there: the switch turns
+  on 14.8 degrees before its drain crosses VSS (review R1).
+- Conduction is the main loss at every corner, 7.8 to 8.3 points; the gates' 50 kohm
+  return resistors and the closed trim switches take about 0.6 points, the bias and
+  detector blocks 0.3 to 0.7.
+
+## 3. PCE and VCE against amplitude and load
+
+![PCE and VCE against amplitude](datasheet/pce_amplitude.png)
+
+Points: the transistors (extracted), [C], 25 us RF-on runs at each amplitude, settled.
+Lines: the model, [P], the settled point at each amplitude (0.05 V steps). The same
+figures in numbers, transistors / model:
+
+| Va open V | tt: PCE % | tt: VCE % | slow: PCE % | slow: VCE % | fast: PCE % | fast: VCE % |
+|---|---|---|---|---|---|---|
+| 1.0 | 83.3 / 83.5 | 83.9 / 82.6 | no figure / 88.0 | no figure / 87.1 | 80.9 / 82.0 | 81.5 / 81.7 |
+| 1.2 | 83.0 / 83.7 | 83.1 / 82.9 | 85.1 / 86.8 | 85.9 / 85.8 | 85.2 / 85.8 | 85.6 / 86.0 |
+| 1.4 | 87.5 / 88.3 | 87.4 / 87.5 | 88.1 / 89.0 | 87.9 / 88.1 | 87.4 / 87.6 | 88.6 / 88.8 |
+| 1.6 | 90.0 / 90.5 | 90.2 / 90.2 | 90.8 / 91.5 | 90.8 / 90.9 | 85.0 / 84.4 | 90.2 / 90.2 |
+| 1.8 | 58.9 / 56.4 | 90.5 / 90.6 | 58.5 / 56.1 | 91.1 / 91.2 | 58.8 / 55.8 | 90.2 / 90.4 |
+| 2.0 | 39.9 / 38.4 | 89.9 / 90.6 | 39.8 / 38.3 | 90.5 / 91.2 | 40.1 / 38.1 | 89.5 / 90.4 |
+| 2.2 | 30.1 / 29.1 | 89.2 / 90.6 | 30.1 / 29.1 | 89.9 / 91.2 | 30.3 / 29.0 | 88.8 / 90.5 |
+| 2.4 | 24.1 / 23.4 | 88.6 / 90.6 | 24.1 / 23.5 | 89.3 / 91.2 | 24.2 / 23.4 | 88.2 / 90.5 |
+
+- Up to 1.6 V the rectifier sets VOUT and PCE rises with it; from 1.8 V the clamp holds
+  VOUT at 1.24 V and its coil shunt takes the surplus, so PCE falls, about as
+  1/(Va open - Va), while VCE stays near 90 %.
+- At fast PCE falls from 87.4 % at 1.4 V to 85.0 % at 1.6 V: VOUT rises from 1.03 to
+  1.18 V and SG, the coil shunt's gate, with it (from about 0.18 to 0.31 V, the bias
+  run's table of [M]), and the shunt's leakage grows exponentially. The model, whose SG follows VOUT by a table measured on
+  the bias blocks, shows the same (84.4 %).
+- The model lies within 1.7 points of the transistors' PCE and 1.3 points of their VCE
+  from 1.0 to 1.6 V at every corner with a figure, and reads PCE up to 3.0 points low and
+  VCE up to 2.3 points high in the clamp (1.8 to 2.4 V), where its clamp takes the
+  surplus as an in-phase current across the tank (docs/notes/model.md).
+- Slow at 1.0 V: the transistors' run did not settle (the gate bias still rising at
+  0.40 V: the reference does not start there when cold, the open row of section 1).
+
+![PCE and VCE at 1.2 V out against load](datasheet/pce_load.png)
+
+Against load, model only ([P]): at each load resistance (|| 400 pF) the amplitude is
+searched for 1.2 V out, as bench pce does on the transistors.
+
+| load ohm | tt: Va open V, PCE %, VCE % | slow: Va open V, PCE %, VCE % | fast: Va open V, PCE %, VCE % |
+|---|---|---|---|
+| 500 | 1.891, 88.7, 86.7 | 1.881, 89.6, 87.3 | 1.928, 82.3, 86.8 |
+| 1000 | 1.593, 90.5, 90.2 | 1.585, 91.4, 90.8 | 1.612, 83.9, 90.3 |
+| 2000 | 1.434, 90.9, 92.7 | 1.426, 92.1, 93.2 | 1.448, 82.0, 92.6 |
+| 5000 | 1.328, 88.3, 94.9 | 1.321, 90.5, 95.4 | 1.345, 72.8, 94.4 |
+| 12000 | 1.282, 80.6, 96.2 | 1.276, 84.5, 96.6 | 1.303, 56.6, 95.3 |
+
+At light load the fixed losses weigh more: at fast, the coil shunt's leakage (about
+80 uW at 1.2 V) against 120 uW delivered at 12 kohm leaves 57 %. The model is checked
+against the transistors only at 1 kohm ([M], [C]); its figures at other loads are the
+model's.
+
+## 4. Device stress margins
+
+Every sg13_hv device's worst terminal pair over 40 us from RF-on at 2.4 V amplitude,
+100 uA of load (12 kohm || 400 pF), code 10, and its margin to 3.3 V; mbar_core's devices
+extracted, the other blocks' schematic; run [ST] (the table of every device is in
+docs/notes/stress-margins.md).
+
+| device | worst pair | tt: peak, margin | slow: peak, margin | fast: peak, margin |
+|---|---|---|---|---|
+| MN1 (switch, LA) | d-g | 3.134 V, 0.166 V | 3.091 V, 0.209 V | 3.129 V, 0.171 V |
+| MN2 (switch, LB) | d-g | 3.134 V, 0.166 V | 3.091 V, 0.209 V | 3.129 V, 0.171 V |
+| MX (coil shunt) | d-s | 2.759 V, 0.541 V | 2.741 V, 0.559 V | 2.770 V, 0.530 V |
+| MS (VOUT shunt, L 0.5 um) | d-s | 1.301 V, 1.999 V | 1.301 V, 1.999 V | 1.311 V, 1.989 V |
+| trim switches, the worst (ST1A, ST1B) | d-g | 1.303 V, 1.997 V | 1.304 V, 1.996 V | 1.313 V, 1.986 V |
+| the other blocks' 33 devices, the worst (mbar_div MHI) | d-s | 1.301 V, 1.999 V | 1.301 V, 1.999 V | 1.311 V, 1.989 V |
+
+The switches' drain-gate peak, VOUT's ripple peak plus Va (1 + k_eff) less V_GB, is the
+only pair within 0.6 V of the limit; it is settled at the end of the run (it rose under
+0.06 mV over the last 10 us). Other conditions, from [S]: a load release at 1.8 and
+2.4 V, 3.24 / 3.19 / 3.23 V (`load_step`); the crossing ff with wcs passives, 3.23 V
+(`make crossings`, docs/notes/crossings.md); an amplitude step from 1.25 V with the
+clamp idle, **3.94 / 4.15 / 3.62 V, over the limit** (open, section 1). MS's length is
+0.5 um, shorter than the 0.6 um at which the kit's process specification rates sg13_hv
+NMOS for 3.3 V; its peak is VOUT's, 1.31 V at most.
+
+## 5. Trim settings
+
+TRIM1 TRIM0 tie each trim capacitor's switch to VOUT (1) or VSS (0); code 10 is the
+default. k is the coupling ratio at the bias point (.ac on the extracted core), PCE and
+VCE at 1.2 V out, 1 kohm; extracted, run [T].
+
+| code | tt: k, PCE %, VCE % | slow: k, PCE %, VCE % | fast: k, PCE %, VCE % |
+|---|---|---|---|
+| 00 | 0.589, 88.98, 91.36 | 0.615, 89.54, 91.79 | 0.559, 80.81, 90.50 |
+| 01 | 0.544, 90.06, 91.00 | 0.566, 90.96, 91.59 | 0.519, 82.56, 90.56 |
+| 10 (default) | 0.505, 90.02, 90.33 | 0.524, 90.85, 90.88 | 0.483, 83.12, 90.34 |
+| 11 | 0.472, 89.54, 89.47 | 0.488, 90.13, 89.83 | 0.453, 82.75, 89.90 |
+
+Every code meets the PCE and VCE rows at every corner. The specification's range for k,
+0.45 to 0.6, holds at the default code; code 00 reaches 0.615 at slow. While VOUT is below
+the trim switches' threshold (RF-on) every code acts as 00, the highest k, which the
+stress run of section 4 includes.
+
+## 6. Area
+
+| block | area | view, run |
+|---|---:|---|
+| mbar_core (switches, coupling and trim capacitors, shunts; drawn, with its tie ring) | 60,686 um² (380.0 x 159.7 um) | layout, [A] |
+| mbar_gbias | 8,200 um² | estimate, [A] |
+| mbar_iref | 4,900 um² | estimate, [A] |
+| mbar_div | 10,900 um² | estimate, [A] |
+| mbar_clamp | 26,100 um² | estimate, [A] |
+| mbar_pgood | 7,600 um² | estimate, [A] |
+| total | about 118,400 um² | drawn core and estimates |
+
+The estimates are each block's device area (MOS channels and their diffusion, resistors
+with their heads, MIM squares; tools/area.py) times 3.0 for spacing, wells, rings and
+wiring, the factor rounded up from the drawn core's 2.71; read them as good to about
++-50 %. The total leaves out the wiring between blocks and any pads. No on-chip
+decoupling is drawn: VOUT's 400 pF is the load's.
+
+## 7. The real-number model
+
+model/mbar.sv gives VOUT, VCE, PCE, its losses and power-good against the open-circuit
+amplitude and the load (R || C >= 100 pF), from a parameter file that bench model
+measures on the blocks at each corner (model/params/CORNER.txt, `make model-params`). Its
+equations, with their sources, are in the file: the coil as a Thevenin source (Q, L and
+f0 of benches/coil.sp; the rectifier's input susceptance detuning it), each switch as an
+EKV channel over one RF cycle with its gate a sine about the gate bias, VOUT's ripple in
+the cycle, the gate resistors' and trim switches' loss, the coil shunt's leakage at SG,
+the quiescent current, the clamp taking the surplus across the tank, power-good's two
+thresholds. It agrees with the transistors within 0.6 points of PCE at 1.2 V out ([M],
+row model_pce) and within 1.7 points from 1.0 to 1.6 V (section 3); its self-checking
+bench model/mbar_tb.sv runs 258 checks with no failure (row model_bench, [S]). What it
+does not hold (start-up, the tank's harmonics, the gate's shape away from the pce point)
+is listed in docs/notes/model.md.
