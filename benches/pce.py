@@ -12,8 +12,9 @@ A circuit that cannot make 1.2 V out is told from a search that failed: when a r
 the highest amplitude searched, TOP = 3.0 V (25 % above the specification's 2.4 V), leaves
 VOUT below 1.2 V and not rising (mbar.measure.out_of_reach), no power is delivered at
 1.2 V out, and the bench prints pce_pct = 0 and vce_pct = 0 with reach_vout_v, the VOUT
-reached, and says why on stderr (the planted fault c1_from_la does this). Anything else
-that leaves the search short of 1.2 V is a failed run.
+reached, and says why on stderr (the planted fault c1_from_la does this). A run below
+1.2 V that does not settle gives no figure; if its VOUT is not rising, the next run is at
+TOP. Anything else that leaves the search short of 1.2 V is a failed run.
 
 A run gives a figure only if it settled (review R11): VOUT moved less than 1 mV over its
 last 20 cycles (mbar.measure.settled) and the gate bias, the node GB that the gate
@@ -112,22 +113,29 @@ class OutOfReach(Exception):
 
 def search(start, saves=SAVES, dut="mbar", extra=""):
     """The pce point: runs from `start` until VOUT is TARGET +- TOLERANCE (at most RUNS).
-    Returns [(va, vout, figures, waveforms), ...], the last at the point. Raises
-    OutOfReach when a run at TOP shows VOUT settled or falling below the target
-    (measure.out_of_reach), rf.RunFailed when the search does not converge."""
+    Returns [(va, vout, figures, waveforms), ...], the last at the point. A run that did
+    not settle gives no figure; if its VOUT lies below the target and is not rising
+    (measure.out_of_reach), the next run is at TOP, which tells whether the circuit can
+    make the target at all (that run's figures hold only its ngspice time). Raises OutOfReach when a run at TOP shows VOUT settled or falling
+    below the target, rf.RunFailed when the search does not converge."""
     tried = []
     x = start
     for n in range(RUNS):
         try:
             got, w = one(x, n, saves, dut, extra)
         except measure.MeasureError:
-            if x < TOP:
-                raise
-            w = measure.load_wrdata(Path(rf.env("SIGNOFF_DIR")) / f"run{n}" / "wave.txt", saves)
+            folder = Path(rf.env("SIGNOFF_DIR")) / f"run{n}"
+            w = measure.load_wrdata(folder / "wave.txt", saves)
             low, vout = measure.out_of_reach(w["t"], w["v(vout)"], rf.PERIOD, TARGET)
-            if low:
+            if not low:
+                raise
+            if x >= TOP:
                 raise OutOfReach(vout, n + 1) from None
-            raise
+            print(f"run {n}: va {x:.4f} V open-circuit, not settled, VOUT {vout:.4f} V below "
+                  f"{TARGET} V and not rising: no figure; the search goes to {TOP} V")
+            tried.append((x, vout, {"cpu_s": rf.cpu_seconds(folder)}, w))
+            x = TOP
+            continue
         tried.append((x, got["vout_v"], got, w))
         if abs(got["vout_v"] - TARGET) <= TOLERANCE:
             return tried

@@ -98,7 +98,11 @@ section 3).
   the run's exit as an error ("no item of spec:pce went from pass to fail"). The pce
   search now tells a circuit that cannot make 1.2 V out from a failed search: a run at
   its highest amplitude, 3.0 V, whose VOUT is below 1.2 V and not rising (mbar.measure.
-  out_of_reach) means no power at 1.2 V out, PCE 0. The model does the same up to 3.0 V;
+  out_of_reach) means no power at 1.2 V out, PCE 0. The first clean-clone CI after
+  that still missed the fault at fast: there the faulty circuit's first run, at 1.5 V,
+  did not settle (VOUT 0.40 V, drifting), and the next one, still low, drifted up. A
+  run that does not settle below the target and is not rising now sends the search to
+  3.0 V at once (no figure is taken from it); at fast that run gives 0.99 V, not rising. The model does the same up to 3.0 V;
   with the fault its gate coupling k_g1 is measured as -0.51 to -0.54 (in phase with its
   own drain) and it reaches 1.12 / 1.12 / 1.04 V at 3.0 V (tt / slow / fast; the
   transistors 0.59 / 0.63 / 0.99 V): PCE 0 at 1.2 V out, and row model_pce_min fails at
