@@ -46,11 +46,14 @@ va_open_model_v, va_open_tr_v, the parameters, and each loss in uW:
               dividers, the VOUT shunt MS); the gate's includes the closed trim switches;
               tr_other_uw is P_in - P_out less all of them (junction and capacitor
               losses, and what the windows' resampling leaves)
-A run that fails (ngspice's error, a run not settled, a fit that misses its data, the
-model's error, a search that does not converge) prints its reason and exits non-zero.
+ngspice_cpu_s is the CPU of every process that the bench started (ngspice, and Icarus for
+a few seconds), read by tools/cpu_sum.py. A run that fails (ngspice's error, a run not
+settled, a fit that misses its data, the model's error, a search that does not converge)
+prints its reason and exits non-zero.
 """
 
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -466,6 +469,8 @@ def main():
 
     va, got, loss, runs = transistors(m["va_open_v"] if reached else pce.TOP)
     print(f"tr_runs = {runs}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.1f}")   # with Icarus's few s
     if got is None:
         print("pce_tr_pct = 0")
         print(f"pce_error_pts = {pce_model:.3f}")

@@ -42,9 +42,13 @@ Run: `signoff run` on both configurations under `make test`, in a clean clone un
 build/signoff/core/. **View**: *extracted* means the bench simulates mbar_core's
 extraction from its layout (capacitance only, `make extracted`) with the other blocks as
 schematics (signoff prints these "on the schematic", as not every block is drawn);
-*schematic* means the bench holds no mbar_core; *layout* means the drawn core's GDS.
-Corners: tt 27 C; slow = ss, -40 C, wcs passives; fast = ff, 105 C, bcs passives.
-Amplitudes are the coil's open-circuit amplitude per half-winding. There is no model yet.
+*schematic* means the bench holds no mbar_core; *layout* means the drawn core's GDS;
+*model* means the real-number model, model/mbar.sv, with the parameters that bench model
+measures on the blocks (mbar_core extracted) at the same corner. Corners: tt 27 C;
+slow = ss, -40 C, wcs passives; fast = ff, 105 C, bcs passives. Amplitudes are the
+coil's open-circuit amplitude per half-winding. The datasheet, docs/datasheet.md, gives
+the loss budget, the curves against amplitude and load, the stress margins per device,
+the trim table and the area, each figure with its run.
 
 | row | limit | view | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
@@ -60,8 +64,8 @@ Amplitudes are the coil's open-circuit amplitude per half-winding. There is no m
 | reference start-up (ramps, dips to 0.3 V) | >= 0.9 | schematic | 1.00 | 1.00 | 1.00 | met |
 | whole circuit from RF-on at 1.8 V | works | extracted | yes | yes | yes | met |
 | power-good at 1.0 V amplitude | <= 0.3 V | extracted | 2.3 mV | **no figure** | 2.4 mV | open at slow: the reference does not start at VOUT 0.74 V when cold |
-| model PCE against transistors | <= 3 points | | | | | not built |
-| model bench failures | 0 | | | | | not built |
+| model PCE against transistors, 1.2 V out | <= 3 points | model, extracted | 0.46 | 0.56 | 0.58 | met |
+| model's self-checking Icarus bench: failed checks | 0 | model | 0 of 258 | | | met |
 | LU.b, N+ to substrate tie | <= 20 um | layout | 17.47 um | | | met |
 | wide-metal spacing errors | 0 | layout | 0 | | | met |
 | *core:* DRC, LVS, area | 0, match | layout | 0 errors, match, 60,686 um2 | | | SIGNOFF PASS |
@@ -73,7 +77,8 @@ Amplitudes are the coil's open-circuit amplitude per half-winding. There is no m
 | *project:* switch stress through an amplitude step from 1.25 V | <= 3.3 V | extracted | **3.94 V** | **4.15 V** | **3.62 V** | open |
 | *project:* clamp set point, 100 uA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted | 1.253 V | 1.255 V | 1.248 V | met |
 | *project:* clamp set point, 5 mA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted | 1.258 V | 1.258 V | 1.258 V | met |
-| *project:* planted faults (start-up open, a tie segment left out) | caught | | 2 of 2 | | | met |
+| *project:* the model's own PCE at 1.2 V out | >= 70 % | model | 90.5 % | 91.4 % | 83.9 % | met |
+| *project:* planted faults (start-up open, a tie segment left out, C1 returned from LA: on pce and on the model's PCE) | caught | | 4 of 4 | | | met |
 
 Outside CI (make targets, results in docs/notes/): `make mismatch`, PCE at typical over
 ten fixed-seed samples: mean 89.93 %, sigma 0.14 points, mean - 3 sigma 89.51 %
@@ -82,13 +87,16 @@ ten fixed-seed samples: mean 89.93 %, sigma 0.14 points, mean - 3 sigma 89.51 %
 but power-good at 1.0 V at ss, -40 C, which gives no figure as at slow; stress 3.23 V at
 ff with wcs passives, the worst seen (docs/notes/crossings.md); `make curves`, PCE and VCE
 against the open-circuit amplitude 1.0 to 2.4 V at tt, slow and fast, code 10: PCE 90.0 /
-90.8 / 85.0 % at 1.6 V, 24 % at 2.4 V where the clamp sinks the surplus, VCE 81 to 91 %;
+90.8 / 85.0 % at 1.6 V, 24 % at 2.4 V where the clamp takes the surplus, VCE 81 to 91 %;
 the point at 1.0 V at slow is not settled (V_GB still rising at 0.40 V, the state of a
 reference that has not started when cold, as for power-good at 1.0 V) (docs/notes/curves.md); `make trim`, pce at each trim code and
 corner: every code meets PCE and VCE at every corner, best PCE at 01 at tt and slow (by
 0.04 and 0.11 points over 10) and at 10 at fast; k at code 00 is 0.615 at slow
 (docs/notes/trim.md). A corner's parameters trim1 and trim0 set the code of benches
-pce and curves (benches/rf.py, trim_code); the other benches were not changed to read it.
+pce, curves and model (benches/rf.py, trim_code); the other benches were not changed to
+read it. Against those curves the model lies within 1.7 points of PCE and 1.3 points of
+VCE from 1.0 to 1.6 V at every corner, and reads PCE up to 3.0 points low in the clamp
+(docs/datasheet.md, section 3; docs/notes/model.md).
 
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI
 prints. The design notes (`docs/notes/`) keep each design failure with its cause and

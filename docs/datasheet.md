@@ -18,7 +18,8 @@ Runs (all 2026-12-25, on the project's root with the kit under `$PDK_ROOT`):
 - **[S]** the sign-off, `make test` (`signoff run signoff/mbar.toml`), in the clean-clone CI
   run whose times README.md gives;
 - **[M]** bench `model` at tt, slow, fast: `signoff sim signoff/mbar.toml model --corner
-  tt,slow,fast` (the same bench runs in [S]);
+  tt,slow,fast`; the same bench runs in [S], and its figures there were the same to the
+  last digit (parameters, PCEs and the loss budget, compared);
 - **[C]** `make curves` (docs/notes/curves.md); **[P]** `make datasheet-plots` (the model's
   curves, model/params from [M]);
 - **[T]** `make trim` (docs/notes/trim.md); **[ST]** `signoff sim signoff/mbar.toml stress
@@ -36,8 +37,9 @@ unless said. Trim code 10 unless said.
 |---|---|---|---|---|---|---|
 | PCE | 1.2 V out, 1 kohm | extracted, [S] | 90.0 % | 90.8 % | 83.1 % | >= 70 % |
 | VCE | same | extracted, [S] | 90.3 % | 90.9 % | 90.3 % | >= 80 % |
-| PCE, model | same, the model's own 1.2 V point | model, [M] | 90.5 % | 91.4 % | 83.9 % | |
-| model against transistors | PCE at 1.2 V out | model and extracted, [M] | 0.46 | 0.56 | 0.58 points | <= 3 points |
+| PCE, model | same, the model's own 1.2 V point | model, [S] | 90.5 % | 91.4 % | 83.9 % | |
+| model against transistors | PCE at 1.2 V out | model and extracted, [S] | 0.46 | 0.56 | 0.58 points | <= 3 points |
+| model's self-checking bench | 258 checks | model, [S] | 0 failures | | | 0 |
 | worst sg13_hv terminal pair | 2.4 V, 100 uA, from RF-on | extracted, [S] | 3.13 V | 3.09 V | 3.13 V | <= 3.3 V |
 | clamp level, mean VOUT | 2.4 V, 100 uA | extracted, [S] | 1.240 V | 1.242 V | 1.239 V | <= 1.3 V |
 | quiescent current | VOUT 1.2 V, no RF | extracted, [S] | 6.51 uA | | | <= 20 uA |
@@ -61,7 +63,7 @@ with a zero-volt ammeter in each block's VOUT pin, bias legs and gate returns
 from their channel currents. A loss in points is its share of P_in; the points and the
 PCE add up to 100. *Other* is P_in - P_out less every loss named (junctions, the MIM
 capacitors, the resampling of the windows). Table printed by `python3 tools/loss_budget.py
-build/signoff/mbar.sim.model/spec/model` from [M]:
+build/signoff/mbar/spec/model` from [S] (and the same from [M]):
 
 | loss | tt: transistors, uW (points) | tt: model, uW | slow: transistors, uW (points) | slow: model, uW | fast: transistors, uW (points) | fast: model, uW |
 |---|---:|---:|---:|---:|---:|---:|
