@@ -2,15 +2,16 @@
 //
 // What it gives: VOUT, PCE, VCE and power-good against the coil's open-circuit amplitude
 // per half-winding (va_oc) and the load (r_load in parallel with c_load), with the
-// losses that make up the PCE. Its parameters are measured on the transistors at one
-// corner by the `model` bench (benches/model.py) and read from the file PARAMS, one
-// `name value` a line (`#` starts a comment).
+// losses that make up the PCE. Its parameters are measured on the blocks at one corner by
+// the `model` bench (benches/model.py) and read from the file PARAMS, one `name value` a
+// line (`#` starts a comment).
 //
 // The model is cycle-averaged: one RF cycle of the switches is integrated over its phase
-// at the settled operating point, and VOUT follows that point with the load's time
-// constant (section 6). Not modelled: the reference's and the gate bias's start-up (the
-// parameters are their settled values), the tank's harmonics and detuning by the
-// rectifier's capacitance, the trim switches' loss, VOUT's ripple.
+// at the settled operating point, VOUT's ripple within it included, and VOUT follows
+// that point with the load's time constant (section 6). Not modelled: the reference's
+// and the gate bias's start-up (their levels are taken settled, against VOUT), the tank's
+// harmonics, the gate's shape away from the amplitude at which the switch was fitted
+// (docs/notes/model.md).
 //
 // Sections (each equation cites where it comes from):
 //   1. coil       the tank as a Thevenin source
@@ -43,7 +44,7 @@ module mbar #(
     output real  p_out,          // W, VOUT^2 / r_load, settled
     output real  p_cond,         // W, switches' channel loss while their drain is below VSS
     output real  p_rev,          // W, switches' channel loss while their drain is above VSS
-    output real  p_gate,         // W, gate resistors
+    output real  p_gate,         // W, gate resistors and closed trim switches
     output real  p_quiescent,    // W, reference, gate bias, clamp and power-good bias, dividers
     output real  p_coil_shunt,   // W, the coil shunt MX's leakage across LA-LB
     output real  p_clamp,        // W, what the clamp takes across LA-LB above its set point
