@@ -177,6 +177,14 @@ def shunt(ut, sg, beta):
     return model_fit.fit_ekv(vg, va, vb, cur, ut, fit_sigma=True, i_min=1e-12, beta=beta)
 
 
+def pmu():
+    """The references through the PMU's 1 kohm (benches/common.sp's values) and the trim
+    pins held at the corner's code, for the block runs whose VOUT is a source."""
+    t1, t0 = (VOUT * int(bit) for bit in rf.trim_code())
+    return (f"VRC RC 0 {{vrefc}}\nRRC RC VREFC 1k\nVRP RP 0 {{vrefp}}\nRRP RP VREFP 1k\n"
+            f"VT1 T1 0 {t1}\nVT0 T0 0 {t0}\n")
+
+
 # --- the quiescent current and SG, no RF -------------------------------------------------
 
 def bias():
@@ -188,7 +196,6 @@ def bias():
     VOUT rises); SG's share of a VOUT step (sg_ripple)."""
     names = ["i(viq)", "v(vout)", "v(xdut.sg)", "v(xdut.ibc)", "v(xdut.ibp)", "v(xdut.g1)",
              "v(xdut.g2)"]
-    t1, t0 = (VOUT * int(bit) for bit in rf.trim_code())
     text = f"""* bias: mbar at VOUT 1.2 V, no RF
 {head()}.include "{ROOT}/spice/mbar.spice"
 .include "{ROOT}/benches/common.sp"
@@ -197,13 +204,7 @@ VIQ S VO 0
 RVO VO VOUT 1
 RLA S LA 1
 RLB S LB 1
-VRC RC 0 {{vrefc}}
-RRC RC VREFC 1k
-VRP RP 0 {{vrefp}}
-RRP RP VREFP 1k
-VT1 T1 0 {t1}
-VT0 T0 0 {t0}
-XDUT LA LB VOUT 0 VREFC VREFP T1 T0 PG mbar
+{pmu()}XDUT LA LB VOUT 0 VREFC VREFP T1 T0 PG mbar
 CPG PG 0 20f
 .tran 1u {BIAS_STOP + SG_SPAN:g} 0 2u
 .save {' '.join(names)}
@@ -262,7 +263,6 @@ def gates(ut):
     driving end over the amplitude (k_g1, k_g2), its mean (v_g1, v_g2), its loss
     resistance (r_gate: the power into the gate resistors and the closed trim switches),
     and the switch's EKV fit to MN1's channel current over the last 20 cycles."""
-    t1, t0 = (VOUT * int(bit) for bit in rf.trim_code())
     names = ["v(xdut.g1)", "v(xdut.g2)", "v(la)", "v(lb)", "i(via)", "i(vib)",
              "i(v.xdut.vpg1)", "i(v.xdut.vpg2)",
              DEV.format("mn1")] + [f"v(xdut.xcore.{n})" for _, n in TRIMS] \
@@ -276,13 +276,7 @@ BLA LAS 0 V = v(vo) - {VA_GATES} * sin(2 * 3.14159265358979 * 13.56e6 * time)
 BLB LBS 0 V = v(vo) + {VA_GATES} * sin(2 * 3.14159265358979 * 13.56e6 * time)
 VIA LAS LA 0
 VIB LBS LB 0
-VRC RC 0 {{vrefc}}
-RRC RC VREFC 1k
-VRP RP 0 {{vrefp}}
-RRP RP VREFP 1k
-VT1 T1 0 {t1}
-VT0 T0 0 {t0}
-XDUT LA LB VO 0 VREFC VREFP T1 T0 PG mbar_probed
+{pmu()}XDUT LA LB VO 0 VREFC VREFP T1 T0 PG mbar_probed
 CPG PG 0 20f
 {rf.run_lines(GATES_STOP, names)}"""
     folder, _ = ngspice("gates", text)
