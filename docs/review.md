@@ -8,10 +8,9 @@ status. A status names the run it rests on; "open" rows are in signoff/pending.
 
 Runs are `signoff run signoff/mbar.toml` (all rows, every corner) or
 `signoff sim signoff/mbar.toml BENCH --corner C`; tests are `python3 -m pytest tests`.
-Figures are from the sign-off run of 2026-12-25 on the merged tree (`make test`, 326 s
-on 8 cores for both configurations; the README's table gives the clean-clone run's), with
-mbar_core **extracted** from its layout (capacitance only) and the other blocks as
-schematics.
+Figures are from the sign-off run of 2026-12-25 in a clean clone (`make test` under
+`.ci/run`, the run whose times README.md gives), with mbar_core **extracted** from its
+layout (capacitance only) and the other blocks as schematics.
 
 | id | finding | covered by | status |
 |---|---|---|---|

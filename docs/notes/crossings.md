@@ -66,6 +66,6 @@ rhigh's corner was not tried); the switches turn on early (phase error +16.8 deg
 
 No other bench stopped working or missed a row at these corners.
 
-Not run here: the model (not built); mismatch at these corners; the trim codes other than
+Not run here: the model (built after these runs; docs/notes/model.md); mismatch at these corners; the trim codes other than
 10; `load_step`, `amp_step`, `pg_amp` and `clamp_ac` (their shortest bench in each block
 is one of the above).
