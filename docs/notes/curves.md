@@ -58,7 +58,9 @@ Each run took 29 to 36 s of ngspice analysis time; 23 runs gave figures, 24 ran.
 - Up to 1.6 V the rectifier alone sets VOUT, and PCE rises with amplitude (83 to 91 %
   at tt and slow, 81 to 87 % at fast), as losses that do not grow with the load's power
   would (bias, divider, gate resistors; the losses were not split out here). At fast
-  PCE falls again from 87.4 % at 1.4 V to 85.0 % at 1.6 V; why was not looked into. At 1.6 V, just under the 1.2 V point
+  PCE falls again from 87.4 % at 1.4 V to 85.0 % at 1.6 V: SG, the coil shunt's gate, rises with
+  VOUT, and so does the shunt's leakage (looked into after this run: docs/notes/model.md,
+  section 4; docs/datasheet.md, section 3). At 1.6 V, just under the 1.2 V point
   that bench pce searches (1.61 V open circuit at tt), PCE is 90.0 % at tt and 90.8 % at
   slow, as pce's 90.0 and 90.8 %; fast gives 85.0 % at VOUT 1.18 V against pce's 83.1 %
   at 1.20 V.
@@ -97,4 +99,6 @@ were written and copied.
 The trim codes other than 10 (see docs/notes/trim.md for the 1.2 V point at each code);
 loads other than 1 kohm || 400 pF; amplitudes between the 0.2 V steps (the 1.2 V-out
 point lies between 1.6 and 1.8 V); mismatch; the crossings corners of sweeps/crossings.toml.
-No plot was made.
+The plot, with the model's curves over these points, is docs/datasheet/pce_amplitude.png
+(`make datasheet-plots`), drawn from a second `make curves` run of the same day whose
+figures equal those above (the same failure at slow, 1.0 V).
