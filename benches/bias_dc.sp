@@ -26,8 +26,8 @@
 
 VS VOUT 0 1.2 ac 1
 XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
-XREF VOUT IBG IBC IBP 0 mbar_iref
-XGB IBG G1 G2 0 mbar_gbias
+XREF VOUT IBC IBP 0 mbar_iref
+XGB VOUT G1 G2 0 mbar_gbias
 VMC IBC IBCD 0
 XDC IBCD IBCD 0 0 sg13_hv_nmos w=10u l=2u ng=1
 VMP IBP IBPD 0

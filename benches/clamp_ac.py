@@ -124,8 +124,8 @@ def rf_deck(va, vb0):
 XCOIL LA LB VOUT mbar_coil va={va:.6g}
 XCORE LA LB G1 G2 VOUT SGOFF TRIM1 TRIM0 0 mbar_core
 VSGOFF SGOFF 0 0
-XGB IBG G1 G2 0 mbar_gbias
-XREF VOUT IBG IBC IBP 0 mbar_iref
+XGB VOUT G1 G2 0 mbar_gbias
+XREF VOUT IBC IBP 0 mbar_iref
 XDIV VOUT FBC FBP HYS 0 mbar_div
 XCL FBC VREFC IBC SGX VOUT 0 mbar_clamp
 XPG FBP VREFP IBP PG HYS VOUT 0 mbar_pgood
@@ -258,8 +258,7 @@ def loop_deck(eq, rload, vth, inj, brk="fbc"):
 {includes()}* mbar_core for its shunt MS (and wire load); the switches idle, all their pins at VSSC.
 XCORE VSSC VSSC VSSC VSSC VOUT SG TRIM1 TRIM0 VSSC mbar_core
 VSSC VSSC 0 0
-XREF VOUT IBG IBC IBP 0 mbar_iref
-RIBG IBG 0 6Meg
+XREF VOUT IBC IBP 0 mbar_iref
 XDIV VOUT {tap} FBP HYS 0 mbar_div
 * Tian probe: series source from the return side {ret} to the forward side {fwd}.
 VI {ret} {fwd} dc 0 ac {vac}

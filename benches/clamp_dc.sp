@@ -27,8 +27,7 @@ VIQ CLS CLV 0
 VFB FS 0 pwl(0 0 20u {vrefc} 50u {vrefc} 50.1u 0.905 90u 0.905 90.1u 1.05 130u 1.05 130.1u {vrefc})
 RFB FS FBC 10k
 XPMU S VREFC VREFP TRIM1 TRIM0 mbar_pmu
-XREF S IBG IBC IBP 0 mbar_iref
-RIBG IBG 0 6Meg
+XREF S IBC IBP 0 mbar_iref
 RIBP IBP 0 2.4Meg
 XCL FBC VREFC IBC SG CLV 0 mbar_clamp
 VISH S SD 0

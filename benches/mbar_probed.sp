@@ -4,18 +4,19 @@
 * (the loss budget). An ammeter is a zero-volt source: the circuit is the same as mbar's,
 * which tests/test_model.py checks net by net.
 *   VPCORE  VOUT into mbar_core: the VOUT shunt MS
-*   VPREF   VOUT into mbar_iref: the reference and its output legs IBG, IBC, IBP
+*   VPREF   VOUT into mbar_iref: the reference and its output legs IBC, IBP
+*   VPGB    VOUT into mbar_gbias
 *   VPDIV   VOUT into mbar_div;  VPCL into mbar_clamp;  VPPG into mbar_pgood
-*   VPIBG, VPIBC, VPIBP   each leg from mbar_iref into the block that it biases
+*   VPIBC, VPIBP          each leg from mbar_iref into the block that it biases
 *   VPG1, VPG2            each gate from mbar_core into mbar_gbias's gate resistor
 .subckt mbar_probed LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG
 XCORE LA LB G1 G2 VCORE SG TRIM1 TRIM0 VSS mbar_core
 VPCORE VOUT VCORE 0
-XGB IBGB G1B G2B VSS mbar_gbias
+XGB VGB G1B G2B VSS mbar_gbias
+VPGB VOUT VGB 0
 VPG1 G1 G1B 0
 VPG2 G2 G2B 0
-VPIBG IBG IBGB 0
-XREF VREF IBG IBC IBP VSS mbar_iref
+XREF VREF IBC IBP VSS mbar_iref
 VPREF VOUT VREF 0
 XDIV VDIV FBC FBP HYS VSS mbar_div
 VPDIV VOUT VDIV 0

@@ -78,7 +78,7 @@ BIAS_STOP = 600e-6         # bias's settling (GB's is about 1 us), then held: SG
 VG_TABLE = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)   # V of VOUT: the gates' level in the ramp
 SG_STEP = 10e-3            # V, the VOUT step at the bias run's end that gives SG's share
 SG_SPAN = 5e-9             # read this long after the step, well inside one RF half-cycle
-AMMETERS = ["vpcore", "vpref", "vpdiv", "vpcl", "vppg", "vpibg", "vpibc", "vpibp",
+AMMETERS = ["vpcore", "vpref", "vpdiv", "vpcl", "vppg", "vpgb", "vpibc", "vpibp",
             "vpg1", "vpg2"]
 TR_SAVES = pce.SAVES + ["v(xdut.g2)", "v(xdut.sg)"] \
     + [DEV.format(d) for d in ("mn1", "mn2", "mx")] + [f"i(v.xdut.{a})" for a in AMMETERS] \
@@ -409,9 +409,9 @@ def budget(s, got):
                               + s["v(xdut.g2)"] * amp["vpg2"])) + trim_loss(s, "xdut.xcore"),
         "coil_shunt": float(np.mean(np.abs(la - lb) * imx)),
         "vout_shunt": float(np.mean(v * amp["vpcore"])),
-        "reference": float(np.mean(v * (amp["vpref"] - amp["vpibg"] - amp["vpibc"]
+        "reference": float(np.mean(v * (amp["vpref"] - amp["vpibc"]
                                          - amp["vpibp"]))),
-        "gate_bias": float(np.mean(v * amp["vpibg"])),
+        "gate_bias": float(np.mean(v * amp["vpgb"])),
         "clamp": float(np.mean(v * (amp["vpcl"] + amp["vpibc"]))),
         "pgood": float(np.mean(v * (amp["vppg"] + amp["vpibp"]))),
         "dividers": float(np.mean(v * amp["vpdiv"])),

@@ -1,7 +1,7 @@
 * pg: power-good thresholds on slow VOUT ramps, no RF
 *
-* The bias blocks as they sit in mbar: mbar_iref feeds mbar_pgood (IBP), mbar_gbias
-* (IBG, its 3 mm diode) and an NMOS diode standing for the clamp's bias input (IBC);
+* The bias blocks as they sit in mbar: mbar_iref feeds mbar_pgood (IBP) and an NMOS
+* diode standing for the clamp's bias input (IBC); mbar_gbias runs from VOUT;
 * mbar_div gives FBP and takes HYS. VREFP comes from the PMU model of benches/common.sp
 * (0.875 V through 1 kohm). VOUT is a source through 10 ohm.
 *
@@ -21,8 +21,8 @@
 VS S 0 PWL(0 0 100u 0.95 400u 0.95 2.4m 1.15 2.6m 1.15 5.1m 0.90)
 RS S VOUT 10
 XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
-XREF VOUT IBG IBC IBP 0 mbar_iref
-XGB IBG G1 G2 0 mbar_gbias
+XREF VOUT IBC IBP 0 mbar_iref
+XGB VOUT G1 G2 0 mbar_gbias
 XDC IBC IBC 0 0 sg13_hv_nmos w=10u l=2u ng=1
 XDIV VOUT FBC FBP HYS 0 mbar_div
 XPG FBP VREFP IBP PG HYS VOUT 0 mbar_pgood

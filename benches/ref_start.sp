@@ -20,8 +20,8 @@
 .include "benches/common.sp"
 
 .subckt refcase VOUT
-XREF VOUT IBG IBC IBP 0 mbar_iref
-XGB IBG G1 G2 0 mbar_gbias
+XREF VOUT IBC IBP 0 mbar_iref
+XGB VOUT G1 G2 0 mbar_gbias
 CG1 G1 0 4p
 CG2 G2 0 4p
 XDC IBC IBC 0 0 sg13_hv_nmos w=10u l=2u ng=1

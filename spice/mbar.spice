@@ -10,8 +10,8 @@
 *        PG      power-good, VOUT domain
 .subckt mbar LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG
 XCORE LA LB G1 G2 VOUT SG TRIM1 TRIM0 VSS mbar_core
-XGB IBG G1 G2 VSS mbar_gbias
-XREF VOUT IBG IBC IBP VSS mbar_iref
+XGB VOUT G1 G2 VSS mbar_gbias
+XREF VOUT IBC IBP VSS mbar_iref
 XDIV VOUT FBC FBP HYS VSS mbar_div
 XCL FBC VREFC IBC SG VOUT VSS mbar_clamp
 XPG FBP VREFP IBP PG HYS VOUT VSS mbar_pgood

@@ -48,7 +48,7 @@
 *   Output legs: each needs about 0.1 V of Vsd; its drain sits at the load's diode
 *     (0.1 to 0.65 V), leaving 0.35 V or more at VOUT = 1.0 V; the IBG leg's drain is the
 *     replica's gate, 0.73 V at ss/-40 C: 0.268 V of Vsd (spice/mbar_gbias.spice).
-.subckt mbar_iref VOUT IBG IBC IBP VSS
+.subckt mbar_iref VOUT IBC IBP VSS
 * PMOS mirror, unit W/L = 40/2 (eight fingers of 5 um): deep weak inversion at 250 nA
 * keeps Vsg near 0.72 V at ss/-40 C (0.77 V with the first cut's 10/2), which sets the
 * headroom of MN2 and the lowest VOUT at which the core runs (0.79 V at ss/-40 C).
@@ -68,11 +68,9 @@ XMSU VP X VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1
 *   IBG: 8 units (W = 320 um) -> 2.0 uA.   IBC, IBP: 1 unit each -> 250 nA.
 *   IBG is the gate bias's current and its drop (spice/mbar_gbias.spice): 2 uA gives
 *   GB an impedance of about 20 kohm and costs 0.2 points of PCE at 1.2 V.
-XMPG IBG VP VOUT VOUT sg13_hv_pmos w=320u l=2u ng=64
 XMPC IBC VP VOUT VOUT sg13_hv_pmos w=40u l=2u ng=8
 XMPP IBP VP VOUT VOUT sg13_hv_pmos w=40u l=2u ng=8
 * Estimated wire loads: the three outputs run about 200 um to their blocks.
-XWG IBG VSS cparasitic c=30f
 XWC IBC VSS cparasitic c=30f
 XWP IBP VSS cparasitic c=30f
 .ends mbar_iref

@@ -21,7 +21,7 @@ ROWS = [  # (label, transistor figures summed, model figure or None)
     ("reverse conduction (drain above VSS)", ["tr_rev_uw"], "model_rev_uw"),
     ("gate drive (gate resistors, closed trim switches)", ["tr_gate_uw"], "model_gate_uw"),
     ("quiescent: reference", ["tr_reference_uw"], None),
-    ("quiescent: gate bias (IBG leg)", ["tr_gate_bias_uw"], None),
+    ("quiescent: gate bias", ["tr_gate_bias_uw"], None),
     ("quiescent: clamp OTA (with its IBC leg)", ["tr_clamp_uw"], None),
     ("quiescent: power-good (with its IBP leg)", ["tr_pgood_uw"], None),
     ("quiescent: dividers", ["tr_dividers_uw"], None),

@@ -88,7 +88,7 @@ def deck(header, cells, va, vgb, stop, preset=True):
 * mbar of spice/mbar.spice less mbar_gbias; GB is the ideal gate bias.
 .subckt mbar_vgb LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG GB
 XCORE LA LB G1 G2 VOUT SG TRIM1 TRIM0 VSS mbar_core
-XREF VOUT GB IBC IBP VSS mbar_iref
+XREF VOUT IBC IBP VSS mbar_iref
 XDIV VOUT FBC FBP HYS VSS mbar_div
 XCL FBC VREFC IBC SG VOUT VSS mbar_clamp
 XPG FBP VREFP IBP PG HYS VOUT VSS mbar_pgood
