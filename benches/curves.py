@@ -5,7 +5,8 @@ the corner's trim code (the default, 10, unless the corner sets trim1 and trim0:
 rf.py, trim_code). Each run is bench pce's (pce.one): the same deck, the same settling
 check on VOUT (its last 20 cycles, mbar.measure.settled inside mbar.measure.conversion)
 and on the gate bias GB (its last 10 us, mbar.measure.drift), the same figures
-(architecture, definitions); V_GB is GB's mean over the settled cycles.
+(architecture, definitions), at the load of benches/common.sp that the deck includes
+(benches/rf.py, load); V_GB is GB's mean over the settled cycles.
 
 Writes curves.csv in $SIGNOFF_DIR, one row an amplitude (CSV_COLUMNS), and prints each
 point's figures as NAME_aXY_UNIT = number, XY the amplitude in tenths of a volt

@@ -4,9 +4,10 @@ Hand-written. signoff starts it once a corner, in the project's root, with SIGNO
 (the corner's models, .temp, seed), SIGNOFF_NETLIST (the leaf blocks, mbar_core as its
 extraction), SIGNOFF_DIR (its folder) and SIGNOFF_TEMP. It measures the model's
 parameters on the blocks at this corner, writes them to params.txt in its folder, runs
-the model in Icarus at the model's pce point (1.2 V out at 1 kohm || 400 pF), runs the
-transistors at the same point, and prints both PCEs, their difference and the loss budget
-of each. It shares no result with another bench: every figure comes from its own runs.
+the model in Icarus at the model's pce point (1.2 V out at the load of benches/common.sp,
+1 kohm || 400 pF), runs the transistors at the same point, and prints both PCEs, their
+difference and the loss budget of each. It shares no result with another bench: every
+figure comes from its own runs.
 
 Block runs, each in a folder of its own:
   gates   the whole mbar (benches/mbar_probed.sp) with VOUT held at 1.2 V by a source and
@@ -29,7 +30,9 @@ Block runs, each in a folder of its own:
   clamp   benches/clamp_set.sp: VOUT at about 100 uA and 5 mA of shunt current
   pg      benches/pg.sp: the rising and falling thresholds
   coil    benches/coil.sp's parameters (Q, L end to end, f0): read, no run
-Model: model/mbar_point.sv in Icarus at +vout=1.2, amplitudes up to pce.TOP (3.0 V).
+Model: model/mbar_point.sv in Icarus at +vout=1.2, +rload and +cload from the line of
+benches/common.sp that the decks include (benches/rf.py, load), amplitudes up to pce.TOP
+(3.0 V).
 Transistors: the whole circuit with benches/mbar_probed.sp, the pce bench's search
 (pce.search: 25 us runs from RF-on, settled VOUT, GB's drift), from the model's amplitude
 until VOUT is 1.200 V +- 5 mV. Where the model or the transistors cannot make 1.2 V out
@@ -65,11 +68,10 @@ from benches import clamp_set_post, pce, rf  # noqa: E402
 from mbar import measure, model_fit  # noqa: E402
 
 ROOT = rf.ROOT
-VOUT = 1.2                 # V, the pce point
+VOUT = pce.TARGET          # V, the pce point
 VA_GATES = 1.33            # V, the gate run's amplitude: VOUT 1.2 V at a VCE of 0.9
 GATES_STOP = 20e-6         # the reference and the gate bias settle in about 10 us
 GATES_SPAN = 5e-6          # the gates' mean must move under 1 mV over this
-PG_STOP = 5.1e-3           # benches/pg.sp's stop
 CLAMP_STEPS = (105e-6, 5.005e-3)   # benches/clamp_set.sp's two input currents
 DEV = "@n.xdut.xcore.x{}.nsg13_hv_nmos[ids]"
 SW_IMIN = 1e-4             # A: the switch is fitted where it carries real current
@@ -198,7 +200,7 @@ def bias():
              "v(xdut.g2)"]
     text = f"""* bias: mbar at VOUT 1.2 V, no RF
 {head()}.include "{ROOT}/spice/mbar.spice"
-.include "{ROOT}/benches/common.sp"
+.include "{rf.COMMON}"
 VVO S 0 pwl(0 0 {BIAS_RAMP:g} {VOUT} {BIAS_STOP:g} {VOUT} {BIAS_STOP + 1e-9:g} {VOUT + SG_STEP})
 VIQ S VO 0
 RVO VO VOUT 1
@@ -269,7 +271,7 @@ def gates(ut):
         + [f"@n.xdut.xcore.x{d}.nsg13_hv_nmos[ids]" for d, _ in TRIMS]
     text = f"""* gates: mbar at VOUT 1.2 V, coil ends driven as sines of {VA_GATES} V
 {head()}.include "{ROOT}/spice/mbar.spice"
-.include "{ROOT}/benches/common.sp"
+.include "{rf.COMMON}"
 .include "{ROOT}/benches/mbar_probed.sp"
 VVO VO 0 pwl(0 0 0.1u {VOUT})
 BLA LAS 0 V = v(vo) - {VA_GATES} * sin(2 * 3.14159265358979 * 13.56e6 * time)
@@ -360,6 +362,14 @@ def write_params(params, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def model_args():
+    """The model's plusargs at the pce point: VOUT, the deck's load (benches/rf.py, load)
+    and the highest amplitude that pce searches."""
+    r_load, c_load = rf.load()
+    return [f"+vout={VOUT}", f"+rload={r_load:.9g}", f"+cload={c_load:.9g}",
+            f"+va_max={pce.TOP}"]
+
+
 def run_model(params_path, folder, *plusargs):
     """model/mbar_point.sv at the given plusargs; returns its figures."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -442,8 +452,7 @@ def main():
     print(f"sw_ron_ohm_at_0v2 = {1 / (sw['beta'] * 0.2):.3f}")
     print(f"fit_mx_rms = {mx['rms']:.4f}")
 
-    m = run_model(folder / "params.txt", folder / "icarus", f"+vout={VOUT}", "+rload=1000",
-                  "+cload=400e-12", f"+va_max={pce.TOP}")
+    m = run_model(folder / "params.txt", folder / "icarus", *model_args())
     reached = "vout_reach_v" not in m
     if reached:
         pce_model = m["pce_pct"]

@@ -1,5 +1,8 @@
 """Bench pce: PCE and VCE at 1.2 V out and 1 kohm || 400 pF, on the whole circuit.
 
+The load is rload || cload of benches/common.sp: the deck includes that file, and P_out
+is taken at the rload that benches/rf.py (load) reads from the same line.
+
 A search on the coil's open-circuit amplitude (at most 6 runs, 3 as a rule) finds the one
 at which settled VOUT is 1.200 V +- 5 mV; a search that does not converge is a failed run,
 never a figure. It starts below the clamp at every corner (review R12): a first run at
@@ -69,8 +72,7 @@ def one(va, n, saves=SAVES, dut="mbar", extra=""):
     w = measure.load_wrdata(folder / "wave.txt", saves)
     if w["t"][-1] < STOP * (1 - 1e-6):
         raise rf.RunFailed(f"run {n} stopped at {w['t'][-1]:.4g} s, before {STOP:g} s")
-    got = measure.conversion(w["t"], w["v(la)"], w["v(lb)"], w["v(vout)"], w["i(vla)"], w["i(vlb)"],
-                             1e3, rf.PERIOD)
+    got = rf.conversion(w)
     got["cpu_s"] = rf.cpu_seconds(folder)
     got["v_gb_drift"] = measure.drift(w["t"], w[GB], rf.PERIOD, GB_SPAN, 1e-3, "V_GB")
     print(f"run {n}: va {va:.4f} V open-circuit, vout {got['vout_v']:.4f} V, pce {got['pce_pct']:.2f} %, "

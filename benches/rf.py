@@ -6,15 +6,20 @@ benches/common.sp, and the load. signoff gives the corner's models and the leaf 
 in $SIGNOFF_HEADER and $SIGNOFF_NETLIST; the run works in $SIGNOFF_DIR.
 """
 
+import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
+from mbar import measure
+from tools.area import AreaError, logical_lines, spice_number
+
 PERIOD = 1 / 13.56e6
 STEP = PERIOD / 200          # the largest time step on RF runs (architecture, simulation time)
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_CODE = "10"          # benches/common.sp
+COMMON = ROOT / "benches" / "common.sp"
 
 
 class RunFailed(Exception):
@@ -45,7 +50,54 @@ def trim_code():
     return "".join(str(int(v)) for v in values)
 
 
-def deck(va, stop, saves, rload="{rload}", extra="", dut="mbar"):
+def load(path=None):
+    """The load of every RF deck, (rload in ohm, cload in F), from the .param lines of
+    COMMON (benches/common.sp), which the decks include: the measurement and the model
+    take it from here. Each must be set exactly once, to a positive plain SPICE number
+    (1k, 400p; M is milli, as in SPICE); a missing or repeated name, a unit after the
+    scale (1kohm), an expression or a word raises RunFailed."""
+    path = COMMON if path is None else path
+    try:
+        lines = logical_lines(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, AreaError) as error:
+        raise RunFailed(f"load: cannot read {path}: {error}") from None
+    found = {"rload": [], "cload": []}
+    for number, line in lines:
+        line = re.split(r"\s\$", line, maxsplit=1)[0]
+        param = re.fullmatch(r"\.param\s+(.*)", line, re.IGNORECASE)
+        if not param or not re.search(r"\b(rload|cload)\b", param[1], re.IGNORECASE):
+            continue
+        pairs = [token.split("=") for token in re.sub(r"\s*=\s*", "=", param[1]).split()]
+        if any(len(pair) != 2 or not re.fullmatch(r"\w+", pair[0]) for pair in pairs):
+            raise RunFailed(f"load: {path} line {number}: not a list of name=value: {line}")
+        for name, value in pairs:
+            if name.lower() in found:
+                found[name.lower()].append((number, value))
+    values = []
+    for name, defined in found.items():
+        if len(defined) != 1:
+            where = ", ".join(str(n) for n, _ in defined) or "no line"
+            raise RunFailed(f"load: {path} sets {name} {len(defined)} times ({where}), not once")
+        number, text = defined[0]
+        try:
+            value = spice_number(text)
+        except AreaError:
+            value = math.nan
+        if not (math.isfinite(value) and value > 0):
+            raise RunFailed(f"load: {path} line {number}: {name}={text} is not a positive number")
+        values.append(value)
+    return tuple(values)
+
+
+def conversion(w, cycles=20):
+    """mbar.measure.conversion of an RF deck's waveforms (SAVES of benches/pce.py) at
+    the deck's load."""
+    r_load, _ = load()
+    return measure.conversion(w["t"], w["v(la)"], w["v(lb)"], w["v(vout)"], w["i(vla)"],
+                              w["i(vlb)"], r_load, PERIOD, cycles)
+
+
+def deck(va, stop, saves, extra="", dut="mbar"):
     """A whole-circuit RF-on deck at open-circuit amplitude va, run to stop seconds, at
     trim_code(): its .param line follows benches/common.sp's, whose own code (and any
     that the signoff header sets before it) it overrides, the last definition being the
@@ -57,7 +109,7 @@ def deck(va, stop, saves, rload="{rload}", extra="", dut="mbar"):
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/spice/mbar.spice"
-.include "{ROOT}/benches/common.sp"
+.include "{COMMON}"
 .param trim1={code[0]} trim0={code[1]}
 .include "{ROOT}/benches/coil.sp"
 XCOIL CA CB VOUT mbar_coil va={va:.6g}
@@ -66,7 +118,7 @@ VLB CB LB 0
 XDUT LA LB VOUT 0 VREFC VREFP TRIM1 TRIM0 PG {dut}
 XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
 CPG PG 0 20f
-RLOAD VOUT 0 {rload}
+RLOAD VOUT 0 {{rload}}
 CLOAD VOUT 0 {{cload}}
 {extra}
 {run_lines(stop, saves)}"""

@@ -40,27 +40,28 @@ P = 1 / F0
 # a resistive divider with R_S scaled by pi^2/(8 w). (v_la - v_lb)/2 = -e peaks at
 # VOUT + R_S I in each window, so Va = VOUT + R_S I and VCE = VOUT / Va.
 # With VOUT 1.2 V, R_L 1 kohm, R_S 300 ohm, w 0.8: PCE = 68.37 %, VCE = 62.93 %.
+# At R_L 500 ohm: PCE = 51.94 %, VCE = 45.91 %.
 
 VOUT, RL, RS, W = 1.2, 1000.0, 300.0, 0.8
 
 
-def expected():
-    il = VOUT / RL
+def expected(r_load=RL):
+    il = VOUT / r_load
     i = math.pi * il / (2 * W)
     va = VOUT + RS * i
-    return {"pce_pct": 100 * RL / (RL + math.pi ** 2 * RS / (8 * W)),
+    return {"pce_pct": 100 * r_load / (r_load + math.pi ** 2 * RS / (8 * W)),
             "vce_pct": 100 * VOUT / va, "va_v": va, "pin_w": VOUT * il + RS * i * i * W / 2}
 
 
-def rectifier_waves(cycles=25, vout=VOUT, seed=1):
-    """Uneven time steps (as ngspice's) over `cycles` cycles from t = 0."""
+def rectifier_waves(cycles=25, vout=VOUT, seed=1, r_load=RL):
+    """Uneven time steps (as ngspice's) over `cycles` cycles from t = 0, into r_load."""
     rng = np.random.default_rng(seed)
     steps = rng.uniform(0.3, 1.0, size=int(cycles * 200 / 0.6) + 100) * (P / 200)
     t = np.concatenate([[0.0], np.cumsum(steps)])
     t = t[t <= cycles * P]
     if t[-1] < cycles * P:
         t = np.append(t, cycles * P)
-    il = vout / RL
+    il = vout / r_load
     i_pk = math.pi * il / (2 * W)
     d = math.pi * (1 - W) / 2
     th = np.mod(2 * math.pi * F0 * t, 2 * math.pi)
@@ -121,6 +122,19 @@ def test_input_and_output_swapped_gives_other_answer_or_fails():
     # power flowing the other way (currents into the coil): P_in < 0 must fail
     with pytest.raises(MeasureError, match="P_in"):
         m.conversion(w["t"], w["v_la"], w["v_lb"], w["v_out"], -w["i_la"], -w["i_lb"], RL, P)
+
+
+def test_known_pce_at_a_second_load():
+    """A 500 ohm run measured at 500 ohm, and at 1 kohm, which reads half the figure."""
+    w = rectifier_waves(r_load=500.0)
+    want = expected(500.0)
+    got = run(w, r_load=500.0)
+    assert got["pce_pct"] == pytest.approx(want["pce_pct"], rel=1e-3)
+    assert 51.5 < got["pce_pct"] < 52.4
+    assert got["vce_pct"] == pytest.approx(want["vce_pct"], rel=1e-3)
+    assert got["pin_w"] == pytest.approx(want["pin_w"], rel=1e-3)
+    assert got["pout_w"] == pytest.approx(VOUT ** 2 / 500.0, rel=1e-9)
+    assert run(w, r_load=1000.0)["pce_pct"] == pytest.approx(want["pce_pct"] / 2, rel=1e-3)
 
 
 @pytest.mark.parametrize("what", ["current", "load"])

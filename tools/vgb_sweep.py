@@ -3,10 +3,11 @@
 The whole of mbar as spice/mbar.spice joins it, except that mbar_gbias is replaced by an
 ideal DC source VGB through two rhigh gate resistors of 0.5 x 110 um (357 kohm at tt),
 those of mbar_gbias up to commit 249e85e; the reference's IBG leg sinks into that source.
-The coil of benches/coil.sp, the PMU of benches/common.sp and the load 1 kohm || 400 pF
-are those of benches/rf.py. For each V_GB, a search on the coil's open-circuit amplitude
-(at most 6 runs) to VOUT = 1.200 V +- 5 mV, then PCE, VCE, k_eff, the switch's threshold
-and the turn-on phase, by mbar.measure as the `pce` bench takes them.
+The coil of benches/coil.sp and the PMU and load of benches/common.sp (rload || cload,
+1 kohm || 400 pF) are those of benches/rf.py, and P_out is taken at that rload. For each
+V_GB, a search on the coil's open-circuit amplitude (at most 6 runs) to VOUT = 1.200 V
++- 5 mV, then PCE, VCE, k_eff, the switch's threshold and the turn-on phase, by
+mbar.measure as the `pce` bench takes them.
 
 Each run starts from the operating point with VOUT held at 1.2 V (.ic), so the coupling
 capacitors start charged and V_GB is ideal from t = 0; RF is on from t = 0 and each run
@@ -40,10 +41,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import rf  # noqa: E402
+from benches.pce import CLAMPED, RUNS, TARGET, TOLERANCE, TOP  # noqa: E402
 from mbar import measure  # noqa: E402
 
-TARGET, TOLERANCE, RUNS = 1.200, 0.005, 6
-CLAMPED = 1.222          # VOUT at or above this is the clamp's, not the rectifier's
 SAVES = ["v(la)", "v(lb)", "v(vout)", "i(vla)", "i(vlb)", "v(xdut.g1)"]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -83,7 +83,7 @@ def deck(header, cells, va, vgb, stop, preset=True):
     return f"""* mbar with an ideal gate bias {vgb:.4f} V, RF-on at {va:.6g} V per half-winding
 .include "{header}"
 .include "{cells}"
-.include "{ROOT}/benches/common.sp"
+.include "{rf.COMMON}"
 .include "{ROOT}/benches/coil.sp"
 * mbar of spice/mbar.spice less mbar_gbias; GB is the ideal gate bias.
 .subckt mbar_vgb LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG GB
@@ -121,8 +121,7 @@ def one(header, cells, folder, va, vgb, stop, vth, preset=True):
     w = measure.load_wrdata(folder / "wave.txt", SAVES)
     if w["t"][-1] < stop * (1 - 1e-6):
         raise rf.RunFailed(f"{folder} stopped at {w['t'][-1]:.4g} s, before {stop:g} s")
-    got = measure.conversion(w["t"], w["v(la)"], w["v(lb)"], w["v(vout)"], w["i(vla)"],
-                             w["i(vlb)"], 1e3, rf.PERIOD)
+    got = rf.conversion(w)
     t0, t1 = measure.settled(w["t"], w["v(vout)"], rf.PERIOD)
     grid = np.linspace(t0, t1, 20 * 400, endpoint=False)
     g1 = np.interp(grid, w["t"], w["v(xdut.g1)"])
@@ -163,7 +162,7 @@ def search(header, cells, work, vgb, stop, vth, start, preset):
             nxt = va + (TARGET - y) / 0.9      # about 0.9 V of VOUT a volt of amplitude
         if lo is not None and hi is not None and not lo < nxt < hi:
             nxt = (lo + hi) / 2
-        va = float(min(max(nxt, 0.8), 3.0))
+        va = float(min(max(nxt, 0.8), TOP))
     raise rf.RunFailed(f"V_GB {vgb:.4f}: no amplitude within {RUNS} runs gave {TARGET} V")
 
 
