@@ -1,5 +1,5 @@
 * pg_amp: power-good against the coil amplitude, whole circuit, 1 kohm || 400 pF.
-* Hand-written. Review R8 and review case S3 (docs/review.md), the amplitude drop:
+* Hand-written. Review R8 and review case S3 (doc/design_review.rst), the amplitude drop:
 *   0 us      RF-on at 1.30 V per half-winding (VOUT about 0.95 V, below the threshold)
 *   15-55 us  a slow ramp to 1.65 V (VOUT about 1.2 V, some 6 mV per us: 0.5 mV per RF
 *             cycle, slow against the ripple and the FBP filter): PG must rise exactly once

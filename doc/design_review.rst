@@ -1,0 +1,311 @@
+MBAR design review
+==================
+
+The plan of MBAR was reviewed before any circuit existed, then on the first landing, on
+the revision made after the model landed and on the landed design. Each round worked
+concrete failing cases through the design, and the plan was fixed before the work went
+on. This table keeps every finding (R1 to R26, and S1 to S4 from a second reading of the
+plan against the specification) with its failing case, its severity, the fix or the
+reason for none, and the test or run that covers it with its status.
+
+Severity is high when a locked row fails or a run passes a broken circuit, medium when a
+row passes without margin or a figure is of the wrong circuit, and low when a record or a
+cross-check is missing. Figures are from the clean-clone sign-off of 2026-12-25 (``make
+test`` under ``.ci/run``, mbar_core extracted, the other blocks as schematics) unless the
+row names another run, and are given as tt / slow / fast. Tests run with ``python3 -m
+pytest -q tests``. R16 to R25 are open, and their figures will come from the run that
+closes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - At 1.2 V out, k 0.55 and V_GB 0.45 V, MN1 turns on about 40 degrees before its
+       drain falls below ground and carries several mA of reverse current, some 11
+       points of PCE.
+     - high
+     - The window line is stated with k_eff, the gate bias is a wide replica at low
+       current density (replaced under R12), and the switches are sized for a gate
+       peak near Vth + 0.2 V.
+     - Bench ``pce`` prints k_eff, v_gb, vth_sw and phase_err_deg. docs/notes/r1-window.md
+       holds PCE against the bias current and trim code, and against an ideal V_GB
+       (tools/vgb_sweep.py).
+     - Met: PCE 90.0 / 90.8 / 83.1 %, turn-on 1.6 / -1.9 / 14.8 degrees early.
+   * - R2
+     - The gate also sees its own drain through Cgd (0.45 pF for a 1 mm switch), so a
+       ratio of 0.55 sized by Cc over the gate's capacitance swings the gate as 0.45.
+     - medium
+     - k is the capacitance ratio and k_eff the gate amplitude over Va. Cc is sized from
+       k_eff and the trim is centred on it.
+     - ``pce`` prints k (an .ac run of the extracted core) and k_eff. Project row
+       coupling_ratio.
+     - Closed: k 0.505 / 0.524 / 0.483, k_eff 0.44 / 0.47 / 0.41.
+   * - R3
+     - At RF-on V_GB is 0 and the trim sits at code 00. VOUT rises at about 10 V/us and
+       drain-gate reaches 3.5 V or more at 2.4 V.
+     - high
+     - Stress is budgeted at V_GB 0, code 00, ff/105 C and the ripple peak. A Miller
+       capacitor from VOUT to SG lifts the shunt's gate within nanoseconds. The switches
+       have L of at least 0.6 um.
+     - Bench ``stress``: RF-on at 2.4 V and 100 uA, every terminal pair of the 41 sg13_hv
+       devices (counted against the netlist).
+     - Met: 3.13 / 3.09 / 3.13 V.
+   * - R4
+     - At 1.8 V the load falls from 1 kohm to 100 uA. VOUT heads for 1.6 to 1.7 V within
+       0.1 us and drain-gate reaches 3.7 to 4.1 V, with no row on it.
+     - high
+     - The same fast path, and a bench of its own with a project row at 3.3 V.
+     - Bench ``load_step`` (1 kohm to 100 uA and back, at 1.8 and 2.4 V), row
+       load_step_stress.
+     - Met: 3.18 to 3.24 V.
+   * - R5
+     - At 2.4 V the ripple is 0.25 to 0.37 V peak-to-peak. A clamp held on the peak
+       would regulate the mean near 1.15 V, below the 1.2 V at which ``pce`` must find
+       the shunt off.
+     - high
+     - Vout is the mean over settled cycles, so row clamp_level judges the mean and
+       ``stress`` the peaks. The set point is in spice/mbar_clamp.spice and
+       benches/common.sp.
+     - ``stress`` prints vout_dc_v, ripple_v and vout_peak_v. Row clamp_level.
+     - Met: clamp_level 1.239 to 1.242 V.
+   * - R6
+     - The VOUT pole cannot pass 100 MHz at 5 mA and the shunt's gm grows twentyfold
+       from 100 uA to 5 mA (estimated margins 15 and 3 degrees). The bench fed VOUT from
+       an ideal current source.
+     - high
+     - A Miller capacitor from VOUT to SG. The bench takes the rectifier's equivalent
+       from RF runs at the same corner, and an RF load step cross-checks it.
+     - Bench ``clamp_ac`` (Tian probe at FBC, at 100 uA and 5 mA) and
+       tests/test_clamp_ac.py. ``load_step`` prints the release overshoot.
+     - Met: 88 to 97 degrees at every corner and both points. MX's path is not in the
+       analysis (R24).
+   * - R7
+     - A PMOS power-good pair at VREFP 0.3 V needs VOUT of 1.1 to 1.24 V at ss/-40 C, and
+       the clamp's NMOS pair at VREFC 0.8 V leaves 0 to 70 mV for its tail.
+     - high
+     - VREFC 0.93 V, and power-good with an NMOS pair at VREFP 0.875 V. Every block's
+       file states its headroom at ss/-40 C and ff/105 C.
+     - Benches ``bias_dc`` and ``clamp_dc`` at slow and fast, run by hand (no row).
+     - Closed on the schematic at the blocks' design points (reference and power-good at
+       1.0 V, clamp at 1.2 V). VOUT below 0.8 V at slow is R18.
+   * - R8
+     - With RF, VOUT carries about 70 mV of ripple near 1.05 V. A slow comparator
+       rectifies it, which shifts the threshold by up to 35 mV, and chatters on a slow
+       amplitude ramp.
+     - high
+     - FBP is filtered (corner at most 100 kHz) and the hysteresis exceeds the residual
+       ripple.
+     - Bench ``pg_amp``, a whole-circuit amplitude ramp through the threshold. Project
+       row pg_one_edge.
+     - Met at every corner.
+   * - R9
+     - The upper-limit rows (stress, clamp_level, pg_low) print small, passing figures
+       for a run that stopped early, a device search that found nothing, or a dead
+       circuit.
+     - high
+     - Every bench fails unless its run reached its stop time. ``stress`` counts its
+       devices against the netlist, and ``whole`` needs a plausible VOUT, a settled V_GB
+       and the reference up. No ratio has a zero denominator.
+     - tests/test_measure.py, test_quiescent.py and test_post.py feed a truncated run, a
+       dead VOUT, an empty device list, garbled files, a drift over 1 mV and a dead
+       reference.
+     - Closed by the tests. The rule refuses the 1.0 V case at slow, where the
+       reference is not up (pending mbar:spec:pg_low).
+   * - R10
+     - If VOUT dips when RF drops out and returns, a start-up circuit that fires only on
+       the first ramp may leave the reference in its zero-current state.
+     - high
+     - The start-up bench includes dips of VOUT to 0.3 V and back.
+     - Bench ``ref_start`` (ramps of 1 us to 1 ms and two dips). Planted fault
+       startup_open.
+     - Met at every corner (iref_ratio 1.0), and the fault is caught.
+   * - S1
+     - An amplitude rise from 1.25 to 2.4 V while the clamp is idle overstresses the
+       switches.
+     - high
+     - The coil shunt MX and four recorded attempts (docs/notes/clamp.md section 6,
+       docs/notes/coil-shunt.md). The revision's fast comparator with its own shunt
+       follows (R16, R17).
+     - Bench ``amp_step``, project row amp_step_stress at 3.3 V.
+     - Open (pending mbar:spec:amp_step_stress): 3.35 to 4.15 V.
+   * - S2
+     - PCE, VCE and stress can pass on the schematic core and never be held after
+       extraction.
+     - medium
+     - mbar_core is drawn (layout/core.tcl) and every bench of signoff/mbar.toml
+       simulates its extraction, with the fingers merged back (``make extracted``).
+     - signoff/core.toml (DRC 0, LVS match), and every RF row.
+     - Closed: every RF row's figure is on the extracted core.
+   * - S3
+     - Power-good may stay high when the amplitude drops quickly.
+     - high
+     - A whole-circuit drop with a row of its own.
+     - Bench ``pg_amp``: 1.8 V to 1.0 V in 0.1 us. Project row pg_drop_low.
+     - Met at every corner (PG ends at 2 mV or less).
+   * - S4
+     - With VREFC and VREFP from a PMU powered by VOUT, the clamp holds the rail and PG
+       reads high.
+     - medium
+     - By the port definition, both references are valid before RF-on, from a supply
+       independent of VOUT (spice/mbar.spice, benches/common.sp).
+     - Every bench applies them from t = 0.
+     - Closed by the port definition. A start with references that come up later is
+       not simulated.
+   * - R11
+     - At RF-on the coupling capacitors lift GB, which discharges only through a 50 nA
+       diode. At slow V_GB falls from 0.500 V at 10 us to 0.480 V at 45 us, so PCE was
+       read with V_GB about 10 mV high.
+     - medium
+     - mbar_gbias redesigned (a replica less a drop, GB at MR's 1/gm). ``pce`` and
+       ``whole`` fail unless V_GB moved less than 1 mV over their last 10 us, and the
+       step benches print V_GB before each step.
+     - mbar.measure.drift with tests/test_measure.py. docs/notes/gate-bias.md.
+     - Met: drift -0.13 / -0.06 / -0.08 mV in 25 us ``pce`` runs. GB is within 1 mV of
+       its final value 6.8 / 10.0 / 8.3 us after RF-on, so slow sits at the 10 us aim
+       with no margin.
+   * - R12
+     - A replica at 17 pA/um sits 0.25 / 0.31 / 0.385 V below Vth, a gap that grows with
+       temperature while the window wants about 0.45 to 0.5 V at every corner. At slow
+       PCE is 67.9 % with 13 mA of reverse current.
+     - high
+     - A gate bias whose gap to threshold is flat or grows when cold, V_GB = Vgs(MR) -
+       IBG RD, re-centred by the trim.
+     - docs/notes/r1-window.md, attempt 2: PCE against an ideal V_GB, optimum 0.187 /
+       0.113 / 0.068 V.
+     - Met: V_GB 0.177 / 0.110 / 0.084 V, within -10 / -3 / +16 mV of the optimum.
+   * - R13
+     - k is 0.457 at fast, 0.007 above its floor before extraction, and 0.15 pF more of
+       gate wiring takes it below 0.45.
+     - medium
+     - Sized for k of at least 0.47 at the extracted fast corner: Cc 7.0 pF, a fixed
+       1.2 pF MIM, trim 1 and 2 pF.
+     - Row coupling_ratio on the extraction, in ``pce`` (signoff/mbar.toml) and ``core_k``
+       (signoff/core.toml).
+     - Met: 0.483 at fast against 0.47, and 0.488 in ``core_k``.
+   * - R14
+     - Stress reads 3.251 V at fast and ``load_step`` 3.288 V. ff transistors with wcs MIM
+       add about 0.05 V, and the clamp's offset up to 28 mV on the peak.
+     - medium
+     - The coil shunt MX across LA-LB from SG (docs/notes/coil-shunt.md), the clamp's set
+       point over mismatch, the stress crossings recorded.
+     - Project rows clamp_set_light and clamp_set_full (30 fixed-seed samples, mean plus
+       3 sigma). docs/notes/crossings.md (``make crossings``).
+     - Met: stress 3.13 V at fast (3.30 V without MX) and 3.23 V at ff_wcs, the worst of
+       seven corners. Set point mean plus 3 sigma 1.255 and 1.259 V at worst (slow).
+   * - R15
+     - ``iq`` averages the current into VOUT only. With the reference stuck off it falls
+       to the dividers' 1.2 uA and the 20 uA row passes.
+     - high
+     - ``iq`` is judged by mbar.measure.quiescent: VOUT 1.2 V +- 10 mV, with IBC and IBP
+       at their running levels in the same window.
+     - benches/iq_post.py. tests/test_quiescent.py feeds a dead reference, which fails.
+     - Closed: iq 6.51 uA at tt with the reference up.
+   * - R16
+     - At 2.4 V and 100 uA the ripple peak reaches 1.31 V, above a 1.30 V trip. A kick
+       that only pulls SG up fires on it, dips VOUT by 0.2 to 0.5 V and keeps it from
+       settling.
+     - high
+     - mbar_ovp, a comparator with hysteresis driving its own shunt MF push-pull. The
+       trip's mean less 3 sigma sits at least 10 mV above the steady ripple peak.
+     - ``amp_step``'s steady runs at 1.8 V with 1 kohm and 2.4 V with 100 uA count MF's
+       firings (none allowed). Bench ``ovp_trip``, 30 samples at each corner.
+     - Open.
+   * - R17
+     - A 3 us RF gap at 2.4 V and 12 kohm leaves VOUT at 0.49 V, below the reference's
+       0.79 V start at slow, so a comparator biased from the reference is off when RF
+       returns.
+     - high
+     - The comparator is biased from VOUT by its own resistor and works from VOUT =
+       0.6 V.
+     - ``amp_step`` with gaps of 2 and 5 us at every corner, the 5 us gap ending below
+       the reference's start. Row amp_step_stress.
+     - Open (pending mbar:spec:amp_step_stress).
+   * - R18
+     - At 1.0 V, 1 kohm and slow the coil leaves about 0.76 V of loaded amplitude. VOUT
+       reaches 0.75 to 0.78 V at best against a reference start of 0.79 V.
+     - high
+     - mbar_iref starts and holds its current within 10 % down to VOUT = 0.72 V at
+       ss/-40 C, its PMOS mirror deeper in weak inversion.
+     - Row pg_low at slow. The reference's lowest start voltage at ss/-40 C and a bound
+       run with ideal switches, recorded.
+     - Open (pending mbar:spec:pg_low).
+   * - R19
+     - A resistive modulator is paid from the surplus that the clamp sheds. 10 % depth at
+       2.4 V needs about 500 ohm, which takes VOUT to about 0.8 V at 1.8 V and 1 kohm.
+     - high
+     - A switched capacitor of about 12 pF across LA-LB (an estimate), which the clamp
+       cannot mask because it regulates real power only.
+     - Bench ``lsk``: the modulator's rows at both points and every corner.
+     - Open.
+   * - R20
+     - With TX inverted the two states differ by the same amount and the driver draws no
+       static current, so the planted fault moves no row.
+     - high
+     - The depth row is signed in the direction that the design gives, and the fault
+       entry names it.
+     - ``lsk``'s static depth row and the planted fault with TX's driver inverted.
+     - Open.
+   * - R21
+     - After RF stops at slow, 1.8 V and 1 kohm, PG stays high until VOUT is 0.75 V, then
+       sits up to 0.38 V above VOUT and falls below 0.3 V only with VOUT at 4 mV.
+     - high
+     - A falling path in mbar_pgood that needs no bias, a fast falling edge through FBP's
+       filter, and a driver that cannot hold PG above VOUT.
+     - A project row: PG below 0.3 V before VOUT falls through 0.85 V, after RF stops at
+       1.8 V with 1 kohm and in ``amp_step``'s gaps, at every corner.
+     - Open.
+   * - R22
+     - sigma(V_GB) is 17.6 mV at tt over ten samples. At fast the nominal 0.085 V less 2
+       sigma reaches the 0.05 V that the stress row needs, and ff_wcs puts V_GB at
+       0.015 V.
+     - medium
+     - A drop set by a ratio of matched rhigh segments, for sigma(V_GB) of at most 10 mV.
+     - ``stress`` with 30 samples at fast and at ff_wcs, recorded.
+     - Open.
+   * - R23
+     - In ``amp_step`` at slow and 2.4 V the reference drops out in the 3 us gap. GB falls
+       to -0.039 V, overshoots to 0.341 V on restart, and the return alone reaches
+       3.398 V drain-gate.
+     - high
+     - A gate bias that is right with the reference off, its drop set by VOUT.
+     - ``amp_step``'s gap returns at every corner, with GB's level printed during the
+       gap. Row amp_step_stress.
+     - Open (pending mbar:spec:amp_step_stress).
+   * - R24
+     - At 2.4 V and 100 uA, MS carries 1.38 to 1.50 mA and MX the rest, while
+       ``clamp_ac`` holds MX off, so its 5 mA point describes no state that occurs.
+     - medium
+     - The full point at the total shunt current with MX's path in the analysis,
+       cross-checked by steps of VREFC and of the load in the whole circuit.
+     - ``clamp_ac``'s full point, and the whole-circuit steps at both points.
+     - Open.
+   * - R25
+     - After an RF gap that collapses VOUT at 1 kohm and slow, the reference reaches
+       90 % about 17 us after RF returns and PG about 20 us, against 6.5 us from a cold
+       start.
+     - medium
+     - A start-up circuit that re-arms whenever VOUT falls below the reference's start.
+     - A whole-circuit RF gap at 1 kohm at every corner, PG's return time printed beside
+       its cold start's.
+     - Open.
+   * - R26
+     - ``pce`` passed 1 kohm to the conversion and ``model`` ran the model at
+       +rload=1000, while the deck's load is rload from benches/common.sp. A 500 ohm run
+       would print half the true PCE.
+     - medium
+     - benches/rf.py reads rload and cload once from the ``.param`` line of
+       benches/common.sp, which every RF deck includes. ``pce``, ``curves`` and
+       tools/vgb_sweep.py take P_out at that rload, and ``model`` hands both to the
+       model. A missing, repeated or garbled definition fails.
+     - tests/test_measure.py (PCE 51.94 % at 500 ohm) and tests/test_load.py (the
+       reader, and ``pce``, ``curves`` and the model at a 500 ohm load).
+     - Closed by the tests. ``signoff sim signoff/mbar.toml pce --corner tt``, and the
+       same for ``model``, give the same decks and figures as before the change (on
+       commit 01b0279: PCE 90.019 %, the model's 90.475 % against 90.016 %).

@@ -100,8 +100,8 @@ VCE from 1.0 to 1.6 V at every corner, and reads PCE up to 3.0 points low in the
 
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI
 prints. The design notes (`docs/notes/`) keep each design failure with its cause and
-fix, and `docs/review.md` maps each design-review finding to the run or test that covers
-it.
+fix, and `doc/design_review.rst` keeps each design-review finding with its severity, its
+fix and the run or test that covers it.
 
 ## Use
 
@@ -146,4 +146,5 @@ While designing, run one bench at one corner:
 | signoff/ | mbar.toml and core.toml (the configurations), the locked mbar.limits.toml, parts/ (benches and the project's rows), pending |
 | sweeps/ | the configurations of `make mismatch`, `make crossings`, `make curves` (with its bench benches/curves.py) and `make trim` |
 | tools/ | merge_fingers.py (the extraction's fingers back into devices), cpu_sum.py (the CPU the sign-off's simulations report), area.py (`make area`: the drawn core's area, the other blocks estimated), loss_budget.py (the datasheet's loss budget from bench model's runs), datasheet_plots.py (`make datasheet-plots`), and the experiments of the notes: window_sweep.py, vgb_sweep.py, gbias_dc.py |
-| docs/ | datasheet.md (with its plots in datasheet/), review.md, notes/, layout/ (the core's picture and its generator) |
+| doc/ | design_review.rst, the design review's table |
+| docs/ | datasheet.md (with its plots in datasheet/), notes/, layout/ (the core's picture and its generator) |

@@ -101,4 +101,4 @@ So the row stays open, with four recorded attempts; its best figure is attempt 3
 the gate resistors of rhigh, 3.35 to 4.15 V over the corners and amplitudes: `make
 test`, 2026-12-25). What would close
 it is named above: a path from VOUT to the shunts with gain at MHz rates and no idle
-current. The review table (docs/review.md, S1) carries it.
+current. The review table (doc/design_review.rst, S1) carries it.
