@@ -129,3 +129,10 @@ def test_broken_subcircuit_fails(tmp_path, text):
         area.block_devices(p, "blk")
     with pytest.raises(area.AreaError):
         area.block_devices(tmp_path / "missing.spice", "blk")
+
+
+def test_inline_dollar_comment_is_dropped():
+    lines = area.logical_lines("XM D G S B sg13_hv_nmos w=2u l=1u ng=1   $ the switch's L\n"
+                               "XR A B VSS rhigh w=0.5u l=10u b=0 ; a note\n")
+    assert [line for _, line in lines] == ["XM D G S B sg13_hv_nmos w=2u l=1u ng=1",
+                                           "XR A B VSS rhigh w=0.5u l=10u b=0"]

@@ -83,7 +83,7 @@ def logical_lines(text):
     """(line number, line) with '+' continuations joined, comments and blanks dropped."""
     out = []
     for i, raw in enumerate(text.splitlines(), 1):
-        s = raw.split(";", 1)[0].strip()
+        s = re.split(r";|\s\$", raw, maxsplit=1)[0].strip()
         if not s or s.startswith("*"):
             continue
         if s.startswith("+"):

@@ -92,8 +92,8 @@ XREF VOUT IBC IBP VSS mbar_iref
 XDIV VOUT FBC FBP HYS VSS mbar_div
 XCL FBC VREFC IBC SG VOUT VSS mbar_clamp
 XPG FBP VREFP IBP PG HYS VOUT VSS mbar_pgood
-XR1 GB G1 VSS rhigh w=0.5u l=110u b=0
-XR2 GB G2 VSS rhigh w=0.5u l=110u b=0
+XR1 GB G1 VSS rhigh w=0.5u l=18.3u b=0
+XR2 GB G2 VSS rhigh w=0.5u l=18.3u b=0
 .ends mbar_vgb
 XCOIL CA CB VOUT mbar_coil va={va:.6g}
 VLA CA LA 0
