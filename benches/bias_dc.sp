@@ -43,6 +43,24 @@ XDB VOUT FBCB FBPB VOUT 0 mbar_div
 CFB FBCB 0 0.3p
 .nodeset v(xpg.nbd)=0.5
 
+* gate bias alone on its own VOUT, the switch for vth_sw, the core for k_eff
+VG VG 0 1.2
+XGBL VG GL1 GL2 0 mbar_gbias
+CGL1 GL1 0 4p
+CGL2 GL2 0 4p
+XSW SWD SWG 0 0 sg13_hv_nmos w=3000u l=0.6u ng=150
+VSWD SWD 0 0.1
+VSWG SWG 0 0.5
+XCORE KA KB KG1 KG2 KV KS KT1 0 0 mbar_core
+VKA KA 0 dc 1.2 ac -1
+VKB KB 0 dc 1.2 ac 1
+VKV KV 0 1.2
+VKS KS 0 0
+VKT1 KT1 0 1.2
+VKGB KGB 0 0.12
+RK1 KGB KG1 50k
+RK2 KGB KG2 50k
+
 .control
 op
 let i12 = i(vmp)
@@ -106,5 +124,61 @@ echo "fbp_corner_mhz = $&fbp_corner_mhz"
 echo "fbp_27m_db = $&fbp_27m_db"
 echo "fbc_ph04_lo_deg = $&fbc_ph04_lo_deg"
 echo "fbc_ph04_hi_deg = $&fbc_ph04_hi_deg"
+* gate bias against VOUT beside the window line vth_sw - k_eff VOUT
+dc VSWG 0.2 1.2 0.002
+let isw = -i(VSWD)
+meas dc vth_sw when isw=300e-6
+echo "vth_sw = $&vth_sw"
+set svth = $&vth_sw
+ac lin 1 13.56meg 13.56meg
+let k_eff_ac = mag(v(kg1))
+echo "k_eff_ac = $&k_eff_ac"
+set skeff = $&k_eff_ac
+alter VG dc=0.7
+op
+let v_gb_0p7 = v(xgbl.gb)
+let line_0p7 = $svth - $skeff*0.7
+echo "v_gb_0p7 = $&v_gb_0p7"
+echo "line_0p7 = $&line_0p7"
+alter VG dc=0.8
+op
+let v_gb_0p8 = v(xgbl.gb)
+let line_0p8 = $svth - $skeff*0.8
+echo "v_gb_0p8 = $&v_gb_0p8"
+echo "line_0p8 = $&line_0p8"
+alter VG dc=0.9
+op
+let v_gb_0p9 = v(xgbl.gb)
+let line_0p9 = $svth - $skeff*0.9
+echo "v_gb_0p9 = $&v_gb_0p9"
+echo "line_0p9 = $&line_0p9"
+alter VG dc=1.0
+op
+let v_gb_1p0 = v(xgbl.gb)
+let line_1p0 = $svth - $skeff*1.0
+echo "v_gb_1p0 = $&v_gb_1p0"
+echo "line_1p0 = $&line_1p0"
+alter VG dc=1.1
+op
+let v_gb_1p1 = v(xgbl.gb)
+let line_1p1 = $svth - $skeff*1.1
+echo "v_gb_1p1 = $&v_gb_1p1"
+echo "line_1p1 = $&line_1p1"
+alter VG dc=1.2
+op
+let v_gb_1p2 = v(xgbl.gb)
+let line_1p2 = $svth - $skeff*1.2
+echo "v_gb_1p2 = $&v_gb_1p2"
+echo "line_1p2 = $&line_1p2"
+alter VG dc=1.3
+op
+let v_gb_1p3 = v(xgbl.gb)
+let line_1p3 = $svth - $skeff*1.3
+echo "v_gb_1p3 = $&v_gb_1p3"
+echo "line_1p3 = $&line_1p3"
+alter VG dc=1.2
+op
+let i_gb_ua = -i(VG)*1e6
+echo "i_gb_ua = $&i_gb_ua"
 .endc
 .end

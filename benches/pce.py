@@ -31,7 +31,8 @@ transient runs and the k run use it.
 Also printed (review R1, R2, R11): k_ratio, the coupling ratio k at that code from
 an .ac run of the core at the measured V_GB (the specification puts it in 0.45 to 0.6);
 k_eff, the gate's amplitude over Va; v_gb, the mean of GB; v_gb_drift_mv, GB's drift over
-the last 10 us; vth_sw, the switch's threshold (Vgs at 0.1 uA per um of width, Vds 0.1 V,
+the last 10 us; gb_settle_us, the time from RF-on after which GB stays within 1 mV of its
+final value (mbar.measure.settle_time); vth_sw, the switch's threshold (Vgs at 0.1 uA per um of width, Vds 0.1 V,
 from a DC run at the same corner); phase_err_deg, the phase by which MN1's gate rises
 through vth_sw before LA falls through 0 V (positive: the switch turns on early, while its
 drain is still above ground, and carries reverse current); search_runs, and each run's
@@ -49,7 +50,7 @@ from benches import rf  # noqa: E402
 from mbar import measure  # noqa: E402
 
 TARGET, TOLERANCE, RUNS = 1.200, 0.005, 6
-STOP = 25e-6        # RF-on to settled: GB is within 1 mV of its final value 7 to 10 us after RF-on
+STOP = 30e-6        # RF-on to settled: GB follows VOUT, which settles last at slow
 GB_SPAN = 10e-6     # GB's drift is judged over the run's last 10 us (review R11)
 START = 1.50        # first amplitude: VOUT 1.10 to 1.15 V at every corner, below the clamp
 SLOPE = 0.85        # nominal VOUT per volt of amplitude, for the second run
@@ -174,6 +175,8 @@ def main():
     v_gb = float(np.mean(s[GB]))
     print(f"v_gb = {v_gb:.4f}")
     print(f"v_gb_drift_mv = {got['v_gb_drift'] * 1e3:.4f}")
+    settle = measure.settle_time(w["t"], w[GB], rf.PERIOD)
+    print(f"gb_settle_us = {settle * 1e6:.2f}")
     header = rf.env("SIGNOFF_HEADER")
     k = rf.kratio(f'.include "{header}"', code, v_gb, "kratio")
     print(f"trim_code = {code}")

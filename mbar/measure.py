@@ -591,3 +591,34 @@ def drift(t, y, period, span=10e-6, limit=1e-3, what="V_GB"):
             f"drift: {what} moved {1e3 * moved:+.3f} mV over the last {1e6 * span:g} us "
             f"(limit {1e3 * limit:g} mV): not settled")
     return moved
+
+
+def settle_time(t, y, period, t_start=0.0, band=1e-3, what="V_GB"):
+    """Seconds from t_start until a node stays within `band` of its final value.
+
+    The node is taken as its mean over each whole RF cycle from t_start on (a uniform
+    grid, as in drift), and the final value is the last cycle's mean. Returns the end of
+    the last cycle whose mean lay outside the band, less t_start (0 when every cycle lay
+    inside it). A run with fewer than three whole cycles after t_start, or whose last two
+    cycles already differ by `band` or more (not settled), raises MeasureError.
+    """
+    t, y = _check_wave(t, y)
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError(f"settle_time: period must be positive, not {period}")
+    if not (band > 0):
+        raise MeasureError(f"settle_time: the band must be positive, not {band}")
+    cycles = int(math.floor((t[-1] - t_start) / period + 1e-9))
+    if t_start < t[0] - 1e-6 * period or cycles < 3:
+        raise MeasureError(f"settle_time: the run holds {cycles} whole cycles after "
+                           f"{1e6 * t_start:g} us, fewer than 3")
+    t1 = float(t[-1])
+    starts = t1 - period * np.arange(cycles, 0, -1)
+    means = np.array([np.interp(_grid(s, period, 1), t, y).mean() for s in starts])
+    final = means[-1]
+    if abs(means[-1] - means[-2]) >= band:
+        raise MeasureError(f"settle_time: {what} still moves {1e3 * (means[-1] - means[-2]):+.3f} "
+                           f"mV in its last cycle: not settled")
+    outside = np.nonzero(np.abs(means - final) >= band)[0]
+    if outside.size == 0:
+        return 0.0
+    return float(starts[outside[-1]] + period - t_start)

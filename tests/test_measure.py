@@ -521,3 +521,52 @@ def test_drift_garbled_input_fails(bad):
         y = y[:-1]
     with pytest.raises(MeasureError):
         m.drift(t, y, P)
+
+
+# --- settle time of a bias node -----------------------------------------------------------
+
+def _exp_node(tau, step, ripple=0.02, final=0.25, stop=30e-6):
+    t = np.linspace(0, stop, int(stop / P) * 200 + 1)
+    return t, final + step * np.exp(-t / tau) + ripple * np.sin(2 * np.pi * t / P)
+
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_settle_time_known_answer(step):
+    # 100 mV decaying with tau = 2 us reaches 1 mV at tau ln(100) = 9.21 us, either sign;
+    # the RF ripple on the node does not count
+    t, y = _exp_node(2e-6, step)
+    got = m.settle_time(t, y, P)
+    assert got == pytest.approx(2e-6 * np.log(100), abs=2 * P)
+
+
+def test_settle_time_from_a_later_start():
+    t, y = _exp_node(2e-6, 0.1)
+    got = m.settle_time(t, y, P, t_start=5e-6)
+    assert got == pytest.approx(2e-6 * np.log(100) - 5e-6, abs=2 * P)
+
+
+def test_settle_time_wider_band_is_sooner():
+    t, y = _exp_node(2e-6, 0.1)
+    assert m.settle_time(t, y, P, band=2e-3) == pytest.approx(2e-6 * np.log(50), abs=2 * P)
+
+
+def test_settle_time_already_settled_is_zero():
+    t, y = _exp_node(2e-6, 0.0)
+    assert m.settle_time(t, y, P) == 0.0
+
+
+def test_settle_time_not_settled_fails():
+    t, y = _exp_node(10e-6, 0.5, stop=10e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        m.settle_time(t, y, P)
+
+
+def test_settle_time_short_or_garbled_fails():
+    t, y = _exp_node(2e-6, 0.1, stop=2 * P)
+    with pytest.raises(MeasureError):
+        m.settle_time(t, y, P)
+    t, y = _exp_node(2e-6, 0.1)
+    y = y.copy()
+    y[100] = np.nan
+    with pytest.raises(MeasureError):
+        m.settle_time(t, y, P)
