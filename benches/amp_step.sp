@@ -26,6 +26,9 @@
 *   step_peak_v    the highest VOUT over 20 to 32 us
 *   gap_peak_v     the highest VOUT over 32 to 52 us
 *   gap_min_v      the lowest VOUT over 42 to 47 us (the long gap's droop)
+*   gb_gap_min_v   the lowest gate bias over the gaps and returns, 32 to 52 us
+*   gb_return_over_mv  the gate bias's highest value after the 3 us gap's return over
+*                  its mean at the end, 50 to 52 us
 .include "spice/mbar.spice"
 .include "benches/common.sp"
 .include "benches/coil.sp"
@@ -62,6 +65,10 @@ CLOAD VOUT 0 {cload}
 .meas tran step_peak_v max v(vout) from=20u to=32u
 .meas tran gap_peak_v max v(vout) from=32u to=52u
 .meas tran gap_min_v min v(vout) from=42u to=47u
+.meas tran gb_gap_min_v min v(xdut.xgb.gb) from=32u to=52u
+.meas tran gb_ret_max_v max v(xdut.xgb.gb) from=45.1u to=52u
+.meas tran gb_end_v avg v(xdut.xgb.gb) from=50u to=52u
+.meas tran gb_return_over_mv param='(gb_ret_max_v - gb_end_v)*1000'
 .meas tran vdg_peak_v param='max(max(dg1, dg2), max(ds1, ds2))'
 .meas tran vdg_step_v param='max(max(sdg1, sdg2), max(sds1, sds2))'
 .meas tran vdg_gap_v param='max(max(gdg1, gdg2), max(gds1, gds2))'

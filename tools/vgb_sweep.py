@@ -1,19 +1,17 @@
-"""Design experiment for the gate bias (review R12): PCE at 1.2 V out against an ideal V_GB.
+"""Design experiment for the gate bias: PCE and VOUT against an ideal V_GB.
 
 The whole of mbar as spice/mbar.spice joins it, except that mbar_gbias is replaced by an
-ideal DC source VGB through two rhigh gate resistors of 0.5 x 110 um (357 kohm at tt),
-those of mbar_gbias up to commit 249e85e; the reference's IBG leg sinks into that source.
-The coil of benches/coil.sp and the PMU and load of benches/common.sp (rload || cload,
-1 kohm || 400 pF) are those of benches/rf.py, and P_out is taken at that rload. For each
+ideal DC source VGB through two rhigh gate resistors of 0.5 x 18.3 um (50 kohm at tt),
+those of mbar_gbias. The coil of benches/coil.sp and the PMU and load of
+benches/common.sp are those of benches/rf.py, and P_out is taken at that rload. For each
 V_GB, a search on the coil's open-circuit amplitude (at most 6 runs) to VOUT = 1.200 V
 +- 5 mV, then PCE, VCE, k_eff, the switch's threshold and the turn-on phase, by
-mbar.measure as the `pce` bench takes them.
+mbar.measure as the `pce` bench takes them. With --amplitude VA there is no search: one
+run at that amplitude for each V_GB, which gives the V_GB that makes the most VOUT there.
 
-Each run starts from the operating point with VOUT held at 1.2 V (.ic), so the coupling
+Each run starts from the operating point with VOUT held at --ic (1.2 V), so the coupling
 capacitors start charged and V_GB is ideal from t = 0; RF is on from t = 0 and each run
-lasts 20 us (--stop). Checked once at slow, V_GB 0.30 V, 1.6 V: PCE 86.94 % and VOUT
-1.1795 V against 86.97 % and 1.1797 V from a 70 us run that starts at RF-on with VOUT at
-0 V (--from-rf-on). A run that has not settled (mbar.measure.settled) gives no figure.
+lasts --stop. A run that has not settled (mbar.measure.settled) gives no figure.
 
 The corner comes from signoff's own header: run a deck bench that includes every leaf
 block at the corner first, then point this script at its run folder, whose run.sp gives
@@ -21,11 +19,14 @@ the header (models, .temp, seed, options) and cells.spice the leaf blocks:
 
     signoff sim signoff/mbar.toml iq --corner tt,slow,fast --out build/hdr
     python3 tools/vgb_sweep.py --corner slow --run build/hdr/spec/iq/slow \
-        --gap 0.60 0.55 0.50 0.45 0.40 0.35 0.30 0.25
+        --gap 0.60 0.55 0.50 0.45 0.40 0.35
+    python3 tools/vgb_sweep.py --corner slow --run build/hdr/spec/iq/slow \
+        --amplitude 1.0 --ic 0.75 --stop 40e-6 --vgb 0.30 0.36 0.42 0.48
 
 --gap lists the V_GB points as gaps below the switch's threshold at that corner (Vgs at
 0.1 uA per um, Vds 0.1 V, as `pce` prints vth_sw); --vgb gives them in volts instead.
-Output: build/vgb/<corner>.csv and one line a point; runs in build/vgb/<corner>/.
+Output: build/vgb/<corner>.csv (or <corner>_va<VA>.csv) and one line a point; runs in
+build/vgb/<corner>/.
 """
 
 import argparse
@@ -78,8 +79,8 @@ def spiceinit(folder, pdk_root):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(header, cells, va, vgb, stop, preset=True):
-    ic = f".ic v(vout)={TARGET}\n" if preset else ""
+def deck(header, cells, va, vgb, stop, preset=True, ic_vout=TARGET):
+    ic = f".ic v(vout)={ic_vout}\n" if preset else ""
     return f"""* mbar with an ideal gate bias {vgb:.4f} V, RF-on at {va:.6g} V per half-winding
 .include "{header}"
 .include "{cells}"
@@ -114,10 +115,10 @@ def threshold(header, folder):
     return rf.threshold(header, folder)
 
 
-def one(header, cells, folder, va, vgb, stop, vth, preset=True):
+def one(header, cells, folder, va, vgb, stop, vth, preset=True, ic_vout=TARGET):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, os.environ.get("PDK_ROOT", "/opt/pdk"))
-    rf.run(deck(header, cells, va, vgb, stop, preset), folder.name, folder)
+    rf.run(deck(header, cells, va, vgb, stop, preset, ic_vout), folder.name, folder)
     w = measure.load_wrdata(folder / "wave.txt", SAVES)
     if w["t"][-1] < stop * (1 - 1e-6):
         raise rf.RunFailed(f"{folder} stopped at {w['t'][-1]:.4g} s, before {stop:g} s")
@@ -176,6 +177,17 @@ def point(args):
         return dict(vgb=vgb, gap=vth - vgb, va_open=float("nan"), pce_pct=float("nan"))
 
 
+def fixed(args):
+    """One run at a fixed amplitude: VOUT, PCE and VCE there (no search)."""
+    header, cells, work, vgb, stop, vth, va, preset, ic_vout = args
+    try:
+        got = one(header, cells, work / f"vgb{vgb:.4f}_va{va:g}", va, vgb, stop, vth, preset, ic_vout)
+        return dict(vgb=vgb, gap=vth - vgb, va_open=va, runs=1, **got)
+    except (measure.MeasureError, rf.RunFailed) as error:
+        print(f"V_GB {vgb:.4f}: no figure: {error}", file=sys.stderr)
+        return dict(vgb=vgb, gap=vth - vgb, va_open=va, pce_pct=float("nan"))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", required=True, help="the name the run folder's corner has")
@@ -185,7 +197,9 @@ def main():
     parser.add_argument("--stop", type=float, default=20e-6, help="each run's length from RF-on, s")
     parser.add_argument("--start", type=float, default=1.5, help="first amplitude tried, V")
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--from-rf-on", action="store_true", help="start with VOUT at 0 V, not 1.2 V")
+    parser.add_argument("--from-rf-on", action="store_true", help="start with VOUT at 0 V, not --ic")
+    parser.add_argument("--amplitude", type=float, help="one run at this amplitude, no search")
+    parser.add_argument("--ic", type=float, default=TARGET, help="VOUT at the start, V")
     args = parser.parse_args()
     header_text, cells = corner_files(args.run)
     work = ROOT / "build" / "vgb" / args.corner
@@ -197,12 +211,19 @@ def main():
     points = [vth - g for g in args.gap] + list(args.vgb)
     if not points:
         raise SystemExit("give --gap or --vgb")
-    jobs = [(header, cells, work, v, args.stop, vth, args.start, not args.from_rf_on) for v in points]
     with ThreadPoolExecutor(args.jobs) as pool:
-        rows = list(pool.map(point, jobs))
+        if args.amplitude is None:
+            if args.ic != TARGET:
+                raise SystemExit("--ic goes with --amplitude: the search starts at the target")
+            rows = list(pool.map(point, [(header, cells, work, v, args.stop, vth, args.start,
+                                          not args.from_rf_on) for v in points]))
+        else:
+            rows = list(pool.map(fixed, [(header, cells, work, v, args.stop, vth, args.amplitude,
+                                          not args.from_rf_on, args.ic) for v in points]))
     keys = ["vgb", "gap", "pce_pct", "vce_pct", "va_open", "va_v", "vout_v", "k_eff",
             "phase_deg", "runs", "cpu_s"]
-    out = ROOT / "build" / "vgb" / f"{args.corner}.csv"
+    name = args.corner if args.amplitude is None else f"{args.corner}_va{args.amplitude:g}"
+    out = ROOT / "build" / "vgb" / f"{name}.csv"
     with out.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, keys, extrasaction="ignore")
         writer.writeheader()

@@ -145,6 +145,6 @@ While designing, run one bench at one corner:
 | tests/ | their tests; tests/cases holds the project's own inputs (with the generator of its small layouts), tests/faults the planted faults |
 | signoff/ | mbar.toml and core.toml (the configurations), the locked mbar.limits.toml, parts/ (benches and the project's rows), pending |
 | sweeps/ | the configurations of `make mismatch`, `make crossings`, `make curves` (with its bench benches/curves.py) and `make trim` |
-| tools/ | merge_fingers.py (the extraction's fingers back into devices), cpu_sum.py (the CPU the sign-off's simulations report), area.py (`make area`: the drawn core's area, the other blocks estimated), loss_budget.py (the datasheet's loss budget from bench model's runs), datasheet_plots.py (`make datasheet-plots`), and the experiments of the notes: window_sweep.py, vgb_sweep.py, gbias_dc.py |
+| tools/ | merge_fingers.py (the extraction's fingers back into devices), cpu_sum.py (the CPU the sign-off's simulations report), area.py (`make area`: the drawn core's area, the other blocks estimated), loss_budget.py (the datasheet's loss budget from bench model's runs), datasheet_plots.py (`make datasheet-plots`), and the experiment of the notes, vgb_sweep.py (PCE and VOUT against an ideal gate bias) |
 | doc/ | design_review.rst, the design review's table |
 | docs/ | datasheet.md (with its plots in datasheet/), notes/, layout/ (the core's picture and its generator) |

@@ -1,6 +1,6 @@
 # The gate bias settles slowly after RF-on
 
-**Seen.** A core + gate-bias run at typical (tools/window_sweep.py's deck, IBG an ideal
+**Seen.** A core + gate-bias run at typical (tools/window_sweep.py's deck, a script removed with the reference-fed gate bias and kept in the history at commit 01b0279; IBG an ideal
 50 nA, transient from the operating point, 60 us) took about 50 us before VOUT drifted
 less than 1 mV over 20 cycles: VOUT 1.068 V at 10 us, 1.187 V at 30 us, 1.206 V at 50 us,
 1.209 V at 60 us; the gate-bias node GB fell from 0.41 V to 0.31 V over the same time. The

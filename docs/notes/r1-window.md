@@ -4,7 +4,7 @@ Reviews R1 and R2. The rectifier (`mbar_core`) and its gate bias (`mbar_gbias`, 
 replica diode) on the coil of `benches/coil.sp`, into 1 kohm || 400 pF, with the gate-bias
 current IBG from an ideal source so that it can be swept; a secant search on the coil
 amplitude to VOUT = 1.200 V +- 5 mV at each point. Made by
-`python3 tools/window_sweep.py --corner tt` (60 us runs from the operating point; the
+`python3 tools/window_sweep.py --corner tt` (a script of the reference-fed gate bias, removed with it; commit 01b0279 holds it) (60 us runs from the operating point; the
 table is its output, build/window_tt.csv, with the core as committed: Cc = 4.77 pF,
 Ct = 0.77 pF, W = 3 mm).
 
