@@ -2,15 +2,19 @@
 *
 * Run outside CI, once per corner, by hand:
 *   signoff sim signoff/mbar.toml bias_dc --corner slow   (and fast, tt)
-* Its figures are recorded in the header comments of spice/mbar_iref.spice,
-* spice/mbar_pgood.spice and spice/mbar_div.spice. No row reads them.
+* Its figures are recorded in docs/notes/reference.md (mbar_iref) and the header comments
+* of spice/mbar_pgood.spice and spice/mbar_div.spice. No row reads them.
 *
-* mbar_iref feeds mbar_gbias (IBG), an NMOS diode standing for the clamp's bias input
-* (IBC, through ammeter VMC) and mbar_pgood (IBP, ammeter VMP). mbar_pgood's FBP is
+* mbar_iref feeds an NMOS diode of the clamp's bias input, W/L = 4/2 (IBC, through ammeter
+* VMC), and mbar_pgood (IBP, ammeter VMP). mbar_pgood's FBP is
 * driven by VF (swept for the trip); mbar_div has its own HYS source VH.
 * Figures:
 *   ref_i12_na, ref_i10_na   IBP current at VOUT = 1.2 V and 1.0 V
 *   ref_i09_pct              IBP at 0.9 V over IBP at 1.2 V, per cent
+*   ref_i072_pct, ref_ibc072_pct   IBP and IBC at 0.72 V over their 1.2 V values, per cent
+*   ref_mn2_vds072_v, ref_mp4_vsd072_v, ref_ibp_vsd072_v, ref_ibc_vsd072_v
+*                            MN2's Vds, MP4's Vsd and the two legs' Vsd at 0.72 V
+*   ref_startup_na           the start-up's current at 1.2 V (RS through MNS)
 *   ref_vn_v, ref_vp_v       the mirror gates at 1.0 V
 *   ref_mn2_vds_v            VP - V(R): MN2's drain-source voltage at 1.0 V
 *   ref_mp4_vsd_v            VOUT - VN: MP4's source-drain voltage at 1.0 V
@@ -29,7 +33,7 @@ XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
 XREF VOUT IBC IBP 0 mbar_iref
 XGB VOUT G1 G2 0 mbar_gbias
 VMC IBC IBCD 0
-XDC IBCD IBCD 0 0 sg13_hv_nmos w=10u l=2u ng=1
+XDC IBCD IBCD 0 0 sg13_hv_nmos w=4u l=2u ng=1
 VMP IBP IBPD 0
 VF FBP 0 0.8
 XPG FBP VREFP IBPD PG HYS VOUT 0 mbar_pgood
@@ -47,6 +51,24 @@ CFB FBCB 0 0.3p
 op
 let i12 = i(vmp)
 set si12 = $&i12
+let c12 = i(vmc)
+set sc12 = $&c12
+let su12 = @n.xref.xmns.nsg13_hv_nmos[ids]
+set ssu12 = $&su12
+alter VS dc=0.72
+op
+let ref_i072_pct = 100*i(vmp)/$si12
+let ref_ibc072_pct = 100*i(vmc)/$sc12
+let ref_mn2_vds072_v = v(xref.vp) - v(xref.nr)
+let ref_mp4_vsd072_v = 0.72 - v(xref.vn)
+let ref_ibp_vsd072_v = 0.72 - v(ibpd)
+let ref_ibc_vsd072_v = 0.72 - v(ibcd)
+echo "ref_i072_pct = $&ref_i072_pct"
+echo "ref_ibc072_pct = $&ref_ibc072_pct"
+echo "ref_mn2_vds072_v = $&ref_mn2_vds072_v"
+echo "ref_mp4_vsd072_v = $&ref_mp4_vsd072_v"
+echo "ref_ibp_vsd072_v = $&ref_ibp_vsd072_v"
+echo "ref_ibc_vsd072_v = $&ref_ibc_vsd072_v"
 alter VS dc=0.9
 op
 let i09 = i(vmp)
@@ -61,6 +83,7 @@ let ref_vp_v = v(xref.vp)
 let ref_mn2_vds_v = v(xref.vp) - v(xref.nr)
 let ref_mp4_vsd_v = 1.0 - v(xref.vn)
 let ref_ibc_vsd_v = 1.0 - v(ibc)
+let ref_startup_na = $ssu12*1e9
 let div_lo = v(fbd)/1.0
 let div_c = v(fbc)/1.0
 echo "ref_i12_na = $&ref_i12_na"
@@ -71,6 +94,7 @@ echo "ref_vp_v = $&ref_vp_v"
 echo "ref_mn2_vds_v = $&ref_mn2_vds_v"
 echo "ref_mp4_vsd_v = $&ref_mp4_vsd_v"
 echo "ref_ibc_vsd_v = $&ref_ibc_vsd_v"
+echo "ref_startup_na = $&ref_startup_na"
 echo "div_lo = $&div_lo"
 echo "div_c = $&div_c"
 alter VH dc=1.0

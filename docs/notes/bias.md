@@ -2,8 +2,10 @@
 
 Blocks: `spice/mbar_iref.spice`, `spice/mbar_div.spice`, `spice/mbar_pgood.spice`.
 Benches: `pg`, `ref_start`, `iq` (rows pg_rise, ref_startup, iq) and `bias_dc` (no row;
-the headroom figures recorded in the blocks' headers). Runs below are
-`signoff sim signoff/mbar.toml BENCH --corner C` unless a private run is named.
+the headroom figures recorded in the blocks' headers, and the reference's in
+docs/notes/reference.md). Runs below are `signoff sim signoff/mbar.toml BENCH --corner C`
+unless a private run is named. Section 1 concerns the reference's earlier start-up, an
+inverter on VN; docs/notes/reference.md gives the present one and why it replaced it.
 
 ## 1. Reference stuck below full current at ss/-40 C (start-up device returned to VN)
 
@@ -67,12 +69,15 @@ sweep's first point did not converge (the kit notes warn that a failed operating
 silently becomes something else). Fix: `.nodeset v(xpg.nbd)=0.5` in `bias_dc`. The
 transient benches are unaffected.
 
-## 6. The planted fault is caught at slow only
+## 6. The planted fault is caught at tt and slow
 
 `tests/faults/startup_open.patch` leaves MSU's drain on a net of its own. On a copy of
-the project, `ref_start` gives iref_ratio = 1 at tt and fast and 1e-8 at slow: at tt and
-ff/105 C the core leaks out of its zero-current state within the ramps, at ss/-40 C it
-does not. The row ref_startup holds at every corner, so the fault fails it.
+the project, `ref_start` gives iref_ratio = 1.4e-5 at tt, 3.3e-9 at slow and 1 at fast:
+at ff/105 C the wide mirror's leakage lifts the core out of its zero-current state within
+the ramps, at tt and ss/-40 C it does not. start_v and hold_v are none at tt and slow,
+since the crossings that they read never happen. The row ref_startup holds at every
+corner, so the fault fails it. (With the earlier start-up the fault was caught at slow
+only.)
 
 ## Mismatch and threshold (run pg, 30 samples each corner)
 
