@@ -5,7 +5,7 @@
 * Its figures are recorded in docs/notes/reference.md (mbar_iref) and the header comments
 * of spice/mbar_pgood.spice and spice/mbar_div.spice. No row reads them.
 *
-* mbar_iref feeds an NMOS diode of the clamp's bias input, W/L = 4/2 (IBC, through ammeter
+* mbar_iref feeds an NMOS diode of the clamp's bias input, 16/2 in four fingers (IBC, through ammeter
 * VMC), and mbar_pgood (IBP, ammeter VMP). mbar_pgood's FBP is
 * driven by VF (swept for the trip); mbar_div has its own HYS source VH.
 * Figures:
@@ -33,7 +33,7 @@ XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
 XREF VOUT IBC IBP 0 mbar_iref
 XGB VOUT G1 G2 0 mbar_gbias
 VMC IBC IBCD 0
-XDC IBCD IBCD 0 0 sg13_hv_nmos w=4u l=2u ng=1
+XDC IBCD IBCD 0 0 sg13_hv_nmos w=16u l=2u ng=4
 VMP IBP IBPD 0
 VF FBP 0 0.8
 XPG FBP VREFP IBPD PG HYS VOUT 0 mbar_pgood

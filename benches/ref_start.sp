@@ -10,7 +10,7 @@
 .subckt refcase VOUT
 XREF VOUT IBC IBP 0 mbar_iref
 VMC IBC IBCD 0
-XDC IBCD IBCD 0 0 sg13_hv_nmos w=4u l=2u ng=1
+XDC IBCD IBCD 0 0 sg13_hv_nmos w=16u l=2u ng=4
 VM IBP IBPD 0
 XDP IBPD IBPD 0 0 sg13_hv_nmos w=10u l=2u ng=1
 .ends refcase

@@ -51,10 +51,10 @@
 *        VOUT   the rail, this block's supply
 *        VSS    ground
 .subckt mbar_clamp FBC VREFC IBC SG VOUT VSS
-* Bias: MN6 is the diode at IBC, MN5 the tail, 8 copies of MN6's finger (2 uA).
-* W/L = 4/2: weak inversion at 250 nA, Vds(sat) about 0.1 V; L = 2 um for matching.
-XMN6 IBC IBC VSS VSS sg13_hv_nmos w=4u l=2u ng=1
-XMN5 TAIL IBC VSS VSS sg13_hv_nmos w=32u l=2u ng=8
+* Bias: MN6 is the diode at IBC, four fingers of 4/2; MN5 the tail, 32 of them (2 uA).
+* MN6 is wide so that its Vgs leaves the reference's IBC leg its Vsd at VOUT = 0.72 V, cold.
+XMN6 IBC IBC VSS VSS sg13_hv_nmos w=16u l=2u ng=4
+XMN5 TAIL IBC VSS VSS sg13_hv_nmos w=128u l=2u ng=32
 * Input pair, W/L = 4/2 (see above); 8 um^2 each: sigma(Vos) about 3.5 mV for the pair
 * from 7 mV.um per device, 4.6 mV at VOUT.
 XMN1 D1 FBC TAIL VSS sg13_hv_nmos w=4u l=2u ng=1

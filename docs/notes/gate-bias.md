@@ -63,7 +63,7 @@ The whole circuit at 1.2 V out (`pce`):
 | PCE | 90.91 % | 90.02 % | 83.12 % |
 | VCE | 91.31 % | 90.74 % | 90.19 % |
 | turn-on phase error | +3.2 deg | +5.8 deg | +12.8 deg |
-| GB within 1 mV of its final value from RF-on | 16.5 us | 12.7 us | 9.5 us |
+| GB within 1 mV of its final value from RF-on | 14.7 us | 11.1 us | 7.3 us |
 
 At 1.0 V amplitude at slow the whole circuit (`signoff sim signoff/mbar.toml whole --corner
 slow`) settles at VOUT 0.742 V with V_GB 0.375 V, the optimum's VOUT: the row `pg_low`
