@@ -1,31 +1,5 @@
-* bias_dc: DC headroom of mbar_iref, mbar_pgood and mbar_div at VOUT = 1.0 V
-*
-* Run outside CI, once per corner, by hand:
-*   signoff sim signoff/mbar.toml bias_dc --corner slow   (and fast, tt)
-* Its figures are recorded in docs/notes/reference.md (mbar_iref) and the header comments
-* of spice/mbar_pgood.spice and spice/mbar_div.spice. No row reads them.
-*
-* mbar_iref feeds an NMOS diode of the clamp's bias input, 16/2 in four fingers (IBC, through ammeter
-* VMC), and mbar_pgood (IBP, ammeter VMP). mbar_pgood's FBP is
-* driven by VF (swept for the trip); mbar_div has its own HYS source VH.
-* Figures:
-*   ref_i12_na, ref_i10_na   IBP current at VOUT = 1.2 V and 1.0 V
-*   ref_i09_pct              IBP at 0.9 V over IBP at 1.2 V, per cent
-*   ref_i072_pct, ref_ibc072_pct   IBP and IBC at 0.72 V over their 1.2 V values, per cent
-*   ref_mn2_vds072_v, ref_mp4_vsd072_v, ref_ibp_vsd072_v, ref_ibc_vsd072_v
-*                            MN2's Vds, MP4's Vsd and the two legs' Vsd at 0.72 V
-*   ref_startup_na           the start-up's current at 1.2 V (RS through MNS)
-*   ref_vn_v, ref_vp_v       the mirror gates at 1.0 V
-*   ref_mn2_vds_v            VP - V(R): MN2's drain-source voltage at 1.0 V
-*   ref_mp4_vsd_v            VOUT - VN: MP4's source-drain voltage at 1.0 V
-*   ref_ibc_vsd_v            VOUT - V(IBC): the IBC leg's source-drain voltage at 1.0 V
-*   pg_trip_mv               FBP at the trip minus VREFP's 0.875 V, mV, at 1.0 V
-*   pg_trip09_mv             the same at VOUT = 0.9 V
-*   pg_tail_v, pg_pair_vds_v the tail node and D1 - T at the trip, 1.0 V
-*   div_lo, div_hi, div_c    FBP/VOUT with HYS low and high, FBC/VOUT, at 1.0 V
-*   fbp_corner_mhz           FBP's -3 dB frequency from VOUT (HYS high, 1.2 V)
-*   fbp_27m_db               FBP/VOUT at 27.12 MHz, dB (the ripple's frequency)
-*   fbc_ph04_lo_deg, _hi_deg FBC's phase from VOUT at 0.4 MHz, Cin 0.1 and 0.3 pF
+* bias_dc: DC headroom of the bias blocks at low VOUT, and the gate bias against VOUT
+* Run by hand at each corner; docs/notes/bias.md says what each figure is.
 .include "benches/common.sp"
 
 VS VOUT 0 1.2 ac 1

@@ -1,43 +1,4 @@
-"""Bench pce: PCE and VCE at 1.2 V out and 1 kohm || 400 pF, on the whole circuit.
-
-The load is rload || cload of benches/common.sp: the deck includes that file, and P_out
-is taken at the rload that benches/rf.py (load) reads from the same line.
-
-A search on the coil's open-circuit amplitude (at most 6 runs, 3 as a rule) finds the one
-at which settled VOUT is 1.200 V +- 5 mV; a search that does not converge is a failed run,
-never a figure. It starts below the clamp at every corner (review R12): a first run at
-START, a second one a nominal slope away, then the secant through the last two runs whose
-VOUT lay below the clamp, kept inside the bracket that the runs so far give (bisection
-when it leaves it). Each run starts at RF-on, so the reference and the gate bias start in
-it, and lasts STOP.
-
-A circuit that cannot make 1.2 V out is told from a search that failed: when a run at
-the highest amplitude searched, TOP = 3.0 V (25 % above the specification's 2.4 V), leaves
-VOUT below 1.2 V and not rising (mbar.measure.out_of_reach), no power is delivered at
-1.2 V out, and the bench prints pce_pct = 0 and vce_pct = 0 with reach_vout_v, the VOUT
-reached, and says why on stderr (the planted fault c1_from_la does this). A run below
-1.2 V that does not settle gives no figure; if its VOUT is not rising, the next run is at
-TOP. Anything else that leaves the search short of 1.2 V is a failed run.
-
-A run gives a figure only if it settled (review R11): VOUT moved less than 1 mV over its
-last 20 cycles (mbar.measure.settled) and the gate bias, the node GB that the gate
-resistors return to, less than 1 mV over its last 10 us (mbar.measure.drift).
-PCE and VCE come from mbar.measure over the settled cycles (architecture, definitions).
-
-The trim code is the default, 10, unless the corner gives parameters trim1 and trim0
-(benches/rf.py, trim_code; sweeps/trim.toml); it is printed as trim_code, and both the
-transient runs and the k run use it.
-
-Also printed (review R1, R2, R11): k_ratio, the coupling ratio k at that code from
-an .ac run of the core at the measured V_GB (the specification puts it in 0.45 to 0.6);
-k_eff, the gate's amplitude over Va; v_gb, the mean of GB; v_gb_drift_mv, GB's drift over
-the last 10 us; gb_settle_us, the time from RF-on after which GB stays within 1 mV of its
-final value (mbar.measure.settle_time); vth_sw, the switch's threshold (Vgs at 0.1 uA per um of width, Vds 0.1 V,
-from a DC run at the same corner); phase_err_deg, the phase by which MN1's gate rises
-through vth_sw before LA falls through 0 V (positive: the switch turns on early, while its
-drain is still above ground, and carries reverse current); search_runs, and each run's
-ngspice analysis time (run_N_cpu_s) and their sum (cpu_s).
-"""
+"""Bench pce: PCE and VCE at 1.2 V out into rload || cload, on the whole circuit."""
 
 import resource
 import sys
@@ -50,7 +11,7 @@ from benches import rf  # noqa: E402
 from mbar import measure  # noqa: E402
 
 TARGET, TOLERANCE, RUNS = 1.200, 0.005, 6
-STOP = 30e-6        # RF-on to settled: GB follows VOUT, which settles last at slow
+STOP = 30e-6        # GB follows VOUT, which settles last at slow
 GB_SPAN = 10e-6     # GB's drift is judged over the run's last 10 us (review R11)
 START = 1.50        # first amplitude: VOUT 1.10 to 1.15 V at every corner, below the clamp
 SLOPE = 0.85        # nominal VOUT per volt of amplitude, for the second run

@@ -90,3 +90,36 @@ only.)
 Row pg_rise (1.0 .. 1.1 V): met at all three corners on the schematic, with about 39 mV
 to spare at each end. The comparator alone was estimated at 2.2 mV sigma at VOUT, so the
 divider's rhigh mismatch is about as large (the two add to the 3.45 mV measured).
+
+
+## The figures of bench bias_dc
+
+`signoff sim signoff/mbar.toml bias_dc --corner C` runs the bias blocks without RF:
+mbar_iref into an NMOS diode like the clamp's bias input (IBC, ammeter VMC) and into
+mbar_pgood (IBP, ammeter VMP), whose FBP is swept by VF; mbar_div with its own HYS
+source; mbar_gbias alone on its own VOUT source VG; the switch for its threshold; and
+mbar_core at the bias point for the gate's small-signal swing. No row reads them.
+
+| figure | what it is |
+|---|---|
+| ref_i12_na, ref_i10_na | IBP at VOUT = 1.2 V and 1.0 V, nA |
+| ref_i09_pct | IBP at 0.9 V over IBP at 1.2 V, per cent |
+| ref_i072_pct, ref_ibc072_pct | IBP and IBC at 0.72 V over their 1.2 V values, per cent |
+| ref_mn2_vds072_v, ref_mp4_vsd072_v, ref_ibp_vsd072_v, ref_ibc_vsd072_v | MN2's Vds, MP4's Vsd and the two legs' Vsd at 0.72 V |
+| ref_startup_na | the start-up's current at 1.2 V (RS through MNS) |
+| ref_vn_v, ref_vp_v | the mirror gates at 1.0 V |
+| ref_mn2_vds_v | VP - V(R), MN2's drain-source voltage at 1.0 V |
+| ref_mp4_vsd_v | VOUT - VN, MP4's source-drain voltage at 1.0 V |
+| ref_ibc_vsd_v | VOUT - V(IBC), the IBC leg's source-drain voltage at 1.0 V |
+| pg_trip_mv | FBP at the trip less VREFP's 0.875 V, mV, at 1.0 V |
+| pg_trip09_mv | the same at VOUT = 0.9 V |
+| pg_tail_v, pg_pair_vds_v | the tail node and D1 - T at the trip, 1.0 V |
+| div_lo, div_hi, div_c | FBP/VOUT with HYS low and high, FBC/VOUT, at 1.0 V |
+| fbp_corner_mhz | FBP's -3 dB frequency from VOUT (HYS high, 1.2 V) |
+| fbp_27m_db | FBP/VOUT at 27.12 MHz, dB (the ripple's frequency) |
+| fbc_ph04_lo_deg, fbc_ph04_hi_deg | FBC's phase from VOUT at 0.4 MHz, with 0.1 and 0.3 pF at the tap |
+| vth_sw | the switch's Vgs at 0.1 uA per um, Vds 0.1 V |
+| k_eff_ac | G1's small-signal amplitude with LB driven by +1 and LA by -1 at 13.56 MHz, drains at 1.2 V, code 10 |
+| v_gb_0p7 ... v_gb_1p3 | GB at VOUT = 0.7 to 1.3 V |
+| line_0p7 ... line_1p3 | the window line vth_sw - k_eff_ac VOUT at the same VOUT |
+| i_gb_ua | the gate bias's current from VOUT at 1.2 V, uA |
