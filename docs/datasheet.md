@@ -198,12 +198,12 @@ stress run of section 4 includes.
 | block | area | view, run |
 |---|---:|---|
 | mbar_core (switches, coupling and trim capacitors, shunts; drawn, with its tie ring) | 60,686 um² (380.0 x 159.7 um) | layout, [A] |
-| mbar_gbias | 8,200 um² | estimate, [A] |
-| mbar_iref | 4,900 um² | estimate, [A] |
+| mbar_gbias | 9,700 um² | estimate, [A] |
+| mbar_iref | 27,400 um² | estimate, [A] |
 | mbar_div | 10,900 um² | estimate, [A] |
-| mbar_clamp | 26,100 um² | estimate, [A] |
+| mbar_clamp | 26,900 um² | estimate, [A] |
 | mbar_pgood | 7,600 um² | estimate, [A] |
-| total | about 118,400 um² | drawn core and estimates |
+| total | about 143,100 um² | drawn core and estimates |
 
 The estimates are each block's device area (MOS channels and their diffusion, resistors
 with their heads, MIM squares; tools/area.py) times 3.0 for spacing, wells, rings and

@@ -6,12 +6,12 @@ unedited:
 | block | devices | device area (um²) | area (um²) | area from |
 |---|---:|---:|---:|---|
 | mbar_core | 16 | 22,430 | 60,686 | drawn: GDS bounding box 380.0 x 159.7 um |
-| mbar_gbias | 5 | 2,734 | 8,202 | estimate: device area x 3.0 |
-| mbar_iref | 11 | 1,634 | 4,903 | estimate: device area x 3.0 |
+| mbar_gbias | 7 | 3,225 | 9,675 | estimate: device area x 3.0 |
+| mbar_iref | 12 | 9,120 | 27,360 | estimate: device area x 3.0 |
 | mbar_div | 21 | 3,624 | 10,873 | estimate: device area x 3.0 |
-| mbar_clamp | 8 | 8,708 | 26,123 | estimate: device area x 3.0 |
+| mbar_clamp | 8 | 8,965 | 26,894 | estimate: device area x 3.0 |
 | mbar_pgood | 16 | 2,538 | 7,614 | estimate: device area x 3.0 |
-| total | 77 | 41,668 | 118,401 | drawn core + estimates |
+| total | 80 | 49,902 | 143,102 | drawn core + estimates |
 
 Packing factor of the estimates: 3.0. The drawn core's bounding box is 2.71 times its own device area by the same count.
 
@@ -29,11 +29,12 @@ rounded up. Read the estimates as good to perhaps +-50 %. The estimated wire loa
 (cparasitic) have no area and are not counted as devices.
 
 Where the estimates go: mbar_clamp's is mostly its 10 pF Miller capacitor CC, an 81.6 um
-MIM square (6,659 um² of its 8,708 um² of devices), and its 10 Mohm pull-down RPD (0.5 x
-3676 um of rhigh); mbar_gbias's is its 4.0 pF GB capacitor (51.6 um square); mbar_div's is
-mostly its two rhigh strings, mbar_pgood's its 10 Mohm pull-down RPG, and mbar_iref's its
-PMOS mirror, the IBG leg MPG (320 / 2 um) the largest.
+MIM square (6,659 um² of its 8,965 um² of devices), and its 10 Mohm pull-down RPD (0.5 x
+3676 um of rhigh); mbar_gbias's is its 4.0 pF GB capacitor (51.6 um square) and R1's 516 um of rppd;
+mbar_div's is mostly its two rhigh strings, mbar_pgood's its 10 Mohm pull-down RPG, and
+mbar_iref's its 20 Mohm start-up resistor RS (0.5 x 7350 um of rhigh over an n-well),
+its two 1.5 pF ripple filters and its wide PMOS mirror.
 
-The total, 118,401 um², is the drawn core plus the five estimates. It leaves out what
+The total, 143,102 um², is the drawn core plus the five estimates. It leaves out what
 joins the blocks, since no top level is drawn: their spacing, the wiring between them and
 any pads.
