@@ -22,7 +22,41 @@ out, `stress` runs at 2.4 V and `whole` at 1.8 and 1.0 V at every corner, so at
 slow_low and fast_low those benches repeat the sign-off's slow and fast; the lowest
 supply is exercised by `whole` at 1.0 V.
 
-## Figures
+## With the gate bias fed from VOUT and the reference that starts at 0.70 V
+
+Run: `make crossings` on the tree with spice/mbar_gbias.spice fed from VOUT and the new
+spice/mbar_iref.spice (2026-12-25, logs in build/sweeps/crossings_BENCH.log). Every bench
+ran and every row is met at every crossing, `pg_low` included.
+
+| bench, figure | slow_low | fast_low | ss_bcs | ff_wcs | row |
+|---|---|---|---|---|---|
+| pce: PCE at 1.2 V out | 90.92 % | 83.13 % | 88.42 % | 82.77 % | >= 70 %: met |
+| pce: VCE | 91.31 % | 90.19 % | 91.54 % | 90.13 % | >= 80 %: met |
+| pce: coupling ratio at code 10 | 0.525 | 0.482 | 0.501 | 0.507 | 0.45 to 0.6: met |
+| pce: V_GB | 0.199 V | 0.071 V | 0.311 V | 0.013 V | |
+| pce: turn-on phase error | 3.2 deg | 12.8 deg | 15.7 deg | 8.2 deg | |
+| pce: GB within 1 mV of final from | 14.7 us | 7.2 us | 12.5 us | 7.5 us | |
+| stress: worst sg13_hv pair, 2.4 V | 3.092 V | 3.147 V | 2.943 V | 3.230 V | <= 3.3 V: met |
+| stress: clamp level | 1.241 V | 1.239 V | 1.243 V | 1.237 V | <= 1.3 V: met |
+| whole at 1.8 V: works | yes | yes | yes | yes | met |
+| whole at 1.8 V: PG rises at | 4.5 us | 1.7 us | 2.7 us | 2.4 us | |
+| whole at 1.0 V: PG (pg_low) | 2.5 mV | 2.4 mV | 2.2 mV | 2.5 mV | <= 0.3 V: met |
+| whole at 1.0 V: VOUT, V_GB | 0.742 V, 0.375 V | 0.715 V, 0.177 V | 0.733 V, 0.344 V | 0.712 V, 0.132 V | |
+| ref_start: start ratio, start_v | | | 1.00, 0.710 V | 1.00, 0.495 V | >= 0.9: met |
+| pg: falling threshold, hysteresis | | | 0.999 V, 51 mV | 0.999 V, 51 mV | |
+| clamp_set: VOUT at 5 mA | | | 1.248 V | 1.241 V | <= 1.3 V |
+
+The gate bias's ratio of rppd to rhigh follows the sign-off corners' pairing of cold with
+wcs and hot with bcs, and the crossings pair them the other way: V_GB is 0.311 V at ss_bcs
+(0.12 V above slow's optimum, PCE 88.4 %, 2.5 points under slow) and 0.013 V at ff_wcs
+(0.06 V under fast's optimum, PCE 82.8 %). Stress is worst at ff_wcs, 3.230 V, 70 mV
+under the limit, as with the reference-fed bias (3.227 V). The reference starts at 0.710 V
+at ss_bcs, so at 1.0 V amplitude it runs at both cold corners (up 8.3 and 8.9 us after
+RF-on), which closes the failure below.
+
+## The reference-fed gate bias (the run before)
+
+### Figures
 
 | bench, figure | slow_low | fast_low | ss_bcs | ff_wcs | row |
 |---|---|---|---|---|---|
@@ -51,7 +85,7 @@ fast. At ss_bcs V_GB is 0.32 V, some 0.13 V above slow's optimum of 0.187 V
 rhigh's corner was not tried); the switches turn on early (phase error +16.8 deg, reverse current) and PCE is
 87.8 %, 3 points under slow and well over the row.
 
-## Failures
+### Failures
 
 1. **pg_low at slow_low and ss_bcs: no figure.** At 1.0 V amplitude and -40 C with ss
    transistors VOUT sits at 0.74 V over the last 10 us of the 50 us run; at slow_low the
