@@ -67,7 +67,9 @@ The whole circuit at 1.2 V out (`pce`):
 
 At 1.0 V amplitude at slow the whole circuit (`signoff sim signoff/mbar.toml whole --corner
 slow`) settles at VOUT 0.742 V with V_GB 0.375 V, the optimum's VOUT: the row `pg_low`
-gets its figure there (2.5 mV), the reference having started 42 us after RF-on.
+gets its figure there (2.5 mV). With the reference of that time it started only 42 us
+after RF-on; with docs/notes/reference.md's, which runs from 0.70 V, 8.8 us after. The
+same holds at every corner and at the crossings (docs/notes/crossings.md).
 
 Against the plan's targets: within 20 mV of the optimum at 1.2 V, met at every corner;
 never below 0.05 V at fast, met up to the clamp's 1.24 V (0.061 V; 0.048 V only at
