@@ -7,11 +7,12 @@ coil end through a MIM coupling capacitor (after "A High-Efficient Low-Voltage R
 for CMOS Technology", Jendernalik et al., Metrology and Measurement Systems, 2016,
 section 2): source and body are grounded, so only one on-resistance lies in the current
 path and no body diode conducts backwards. What sets MBAR apart is the gate bias: the
-gates return through rhigh resistors to GB, a diode-connected replica of the switch
-(8 um at L 0.6 um) less a resistor drop, both fed from the reference, so the conduction
-window follows the switch's threshold over process and temperature; a 2-bit trim of the
-coupling ratio re-centres it. A coil shunt from the clamp's gate node holds the switches'
-stress at 2.4 V amplitude.
+gates return through rhigh resistors to GB, the drain of a replica of the switch (L 0.6
+um) whose gate is fed from VOUT through rppd and whose drop to GB, through rhigh, grows
+with VOUT, so the conduction window follows the switch's threshold over process and the
+window's line over VOUT, with no reference; a 2-bit trim of the coupling ratio
+re-centres it. A coil shunt from the clamp's gate node holds the switches' stress at
+2.4 V amplitude.
 
 ```
  bench:  50 ohm -- primary == secondary, Q 20, tuned to 13.56 MHz     load: 1 kohm || 400 pF
@@ -22,8 +23,8 @@ stress at 2.4 V amplitude.
  |   C1 7.0 pF: LB -> G1    CF1, CF2 1.2 pF: G1, G2 -> VSS (fixed gate load)    |
  |   trim: G1,G2 -> {1 pF, 2 pF} -> switch(TRIM0, TRIM1) -> VSS                 |
  |   MS  d=VOUT g=SG s,b=VSS 600/0.5 (VOUT shunt)   MX d=LA g=SG s=LB 1000/0.6 (coil shunt)
- | mbar_gbias:  IBG -> RD (rhigh) -> GB = Vgs(MR) - IBG RD;  GB -rhigh- G1, G2   |
- | mbar_iref:   beta multiplier (rppd) + start-up, from VOUT -> IBG, IBC, IBP   |
+ | mbar_gbias:  VOUT -R1-> MR's gate -RD-> GB = V_A - (RD/R1)(VOUT - V_A); GB -> G1,G2 |
+ | mbar_iref:   beta multiplier (rppd) + start-up that re-arms, from VOUT -> IBC, IBP |
  | mbar_div:    VOUT -> FBC (clamp tap), FBP (power-good tap, hysteresis by HYS)|
  | mbar_clamp:  five-transistor OTA, FBC vs VREFC, IBC -> SG; Cc from VOUT to SG|
  | mbar_pgood:  comparator with hysteresis, FBP vs VREFP, IBP -> PG, HYS        |
