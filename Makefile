@@ -16,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all run test pytest signoff clean layout layout-png extracted mismatch crossings \
-  model-params area curves trim datasheet-plots
+  model-params area curves trim datasheet-plots gbias-mismatch stress-mismatch
 
 all: layout extracted
 
@@ -66,6 +66,22 @@ mismatch:
 	@mkdir -p build/sweeps
 	$(SIGNOFF) sim sweeps/mismatch.toml pce --corner tt --out build/sweeps/mismatch \
 	  2>&1 | tee build/sweeps/mismatch.log
+
+# gbias-mismatch: bench gb_dc (V_GB at VOUT = 1.2 and 0.74 V) over 30 fixed-seed mismatch
+# samples at tt, slow and fast, the rows of sweeps/gbias.toml (docs/notes/mismatch.md).
+# Each sample's figures are in its run.log under build/sweeps/gbias/spec/gb_dc/.
+gbias-mismatch:
+	@mkdir -p build/sweeps
+	@set -o pipefail; $(SIGNOFF) sim sweeps/gbias.toml gb_dc --corner tt,slow,fast -j 3 \
+	  --out build/sweeps/gbias 2>&1 | tee build/sweeps/gbias.log
+
+# stress-mismatch: bench stress at 2.4 V over 30 fixed-seed mismatch samples at fast and
+# at the crossing ff_wcs, the rows of sweeps/stress_mismatch.toml (docs/notes/mismatch.md).
+# About a minute of ngspice a sample: start it in the background.
+stress-mismatch:
+	@mkdir -p build/sweeps
+	@set -o pipefail; $(SIGNOFF) sim sweeps/stress_mismatch.toml stress --corner fast,ff_wcs \
+	  -j 3 --out build/sweeps/stress_mismatch 2>&1 | tee build/sweeps/stress_mismatch.log
 
 # crossings: each block's shortest bench where the specification's ranges cross
 # (docs/notes/crossings.md). The RF benches (the whole circuit, stress, pce with the
