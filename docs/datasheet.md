@@ -103,52 +103,58 @@ Read with it:
 
 ![PCE and VCE against amplitude](datasheet/pce_amplitude.png)
 
-Points: the transistors (extracted), [C], 25 us RF-on runs at each amplitude, settled.
-Lines: the model, [P], the settled point at each amplitude (0.05 V steps). The same
-figures in numbers, transistors / model:
+Points: the transistors (extracted), [C], 30 us RF-on runs at each amplitude, settled.
+Lines: the model, [P], the settled point at each amplitude (0.05 V steps). The model's
+parameters in model/params are those of `make model-params` after the gate bias was
+redesigned (2026-12-25, bench model at tt, slow and fast, every row of it met), not
+those of [M]. The same figures in numbers, transistors / model:
 
 | Va open V | tt: PCE % | tt: VCE % | slow: PCE % | slow: VCE % | fast: PCE % | fast: VCE % |
 |---|---|---|---|---|---|---|
-| 1.0 | 83.3 / 83.5 | 83.9 / 82.6 | no figure / 88.0 | no figure / 87.1 | 80.9 / 82.0 | 81.5 / 81.7 |
-| 1.2 | 83.0 / 83.7 | 83.1 / 82.9 | 85.1 / 86.8 | 85.9 / 85.8 | 85.2 / 85.8 | 85.6 / 86.0 |
-| 1.4 | 87.5 / 88.3 | 87.4 / 87.5 | 88.1 / 89.0 | 87.9 / 88.1 | 87.4 / 87.6 | 88.6 / 88.8 |
-| 1.6 | 90.0 / 90.5 | 90.2 / 90.2 | 90.8 / 91.5 | 90.8 / 90.9 | 85.0 / 84.4 | 90.2 / 90.2 |
-| 1.8 | 58.9 / 56.4 | 90.5 / 90.6 | 58.5 / 56.1 | 91.1 / 91.2 | 58.8 / 55.8 | 90.2 / 90.4 |
-| 2.0 | 39.9 / 38.4 | 89.9 / 90.6 | 39.8 / 38.3 | 90.5 / 91.2 | 40.1 / 38.1 | 89.5 / 90.4 |
-| 2.2 | 30.1 / 29.1 | 89.2 / 90.6 | 30.1 / 29.1 | 89.9 / 91.2 | 30.3 / 29.0 | 88.8 / 90.5 |
-| 2.4 | 24.1 / 23.4 | 88.6 / 90.6 | 24.1 / 23.5 | 89.3 / 91.2 | 24.2 / 23.4 | 88.2 / 90.5 |
+| 1.0 | 87.1 / 87.9 | 89.2 / 87.9 | no figure / 89.2 | no figure / 88.7 | 84.8 / 85.2 | 85.9 / 86.0 |
+| 1.2 | 88.3 / 89.1 | 89.6 / 89.6 | no figure / 89.4 | no figure / 90.7 | 86.6 / 86.8 | 88.0 / 88.1 |
+| 1.4 | 89.3 / 89.9 | 90.3 / 90.2 | 89.9 / 90.8 | 91.3 / 91.1 | 87.4 / 87.5 | 89.3 / 89.3 |
+| 1.6 | 90.0 / 90.6 | 90.7 / 90.7 | 90.9 / 91.6 | 91.3 / 91.3 | 85.0 / 84.5 | 90.1 / 90.1 |
+| 1.8 | 58.8 / 56.0 | 90.5 / 90.9 | 58.5 / 55.6 | 91.0 / 91.5 | 58.8 / 55.9 | 90.0 / 90.3 |
+| 2.0 | 39.9 / 38.2 | 89.9 / 90.9 | 39.8 / 38.1 | 90.5 / 91.5 | 40.1 / 38.2 | 89.4 / 90.3 |
+| 2.2 | 30.1 / 29.0 | 89.3 / 90.9 | 30.1 / 29.0 | 89.9 / 91.5 | 30.2 / 29.0 | 88.7 / 90.3 |
+| 2.4 | 24.1 / 23.4 | 88.7 / 90.9 | 24.1 / 23.4 | 89.3 / 91.5 | 24.2 / 23.4 | 88.1 / 90.4 |
 
-- Up to 1.6 V the rectifier sets VOUT and PCE rises with it; from 1.8 V the clamp holds
-  VOUT at 1.24 V and its coil shunt takes the surplus, so PCE falls, about as
-  1/(Va open - Va), while VCE stays near 90 %.
+- Up to 1.6 V the rectifier sets VOUT and PCE rises with it, from 87.1 % at 1.0 V to
+  90.0 % at 1.6 V at tt. The gate bias follows VOUT (at tt V_GB is 0.29 V at VOUT
+  0.74 V and 0.13 V at 1.2 V), which keeps PCE high at the low amplitudes: with the
+  earlier, reference-fed gate bias it was 83 % at tt at 1.0 and 1.2 V
+  (docs/notes/curves.md). From 1.8 V the clamp holds VOUT at 1.24 V and its coil shunt
+  takes the surplus, so PCE falls, about as 1/(Va open - Va), while VCE stays near 90 %.
 - At fast PCE falls from 87.4 % at 1.4 V to 85.0 % at 1.6 V: VOUT rises from 1.03 to
   1.18 V and SG, the coil shunt's gate, with it (from about 0.18 to 0.31 V, the bias
-  run's table of [M]), and the shunt's leakage grows exponentially. The model, whose SG follows VOUT by a table measured on
-  the bias blocks, shows the same (84.4 %).
-- The model lies within 1.7 points of the transistors' PCE and 1.3 points of their VCE
-  from 1.0 to 1.6 V at every corner with a figure, and reads PCE up to 3.0 points low and
+  run's table in model/params/fast.txt), and the shunt's leakage grows exponentially.
+  The model, whose SG follows VOUT by that table, shows the same (84.5 %).
+- The model lies within 0.9 points of the transistors' PCE and 1.3 points of their VCE
+  from 1.0 to 1.6 V at every point with a figure, and reads PCE up to 2.9 points low and
   VCE up to 2.3 points high in the clamp (1.8 to 2.4 V), where its clamp takes the
   surplus as an in-phase current across the tank (docs/notes/model.md).
-- Slow at 1.0 V: the transistors' run did not settle (the gate bias still rising at
-  0.40 V: the reference does not start there when cold, the open row of section 1).
+- Slow at 1.0 and 1.2 V: the transistors' runs did not settle. GB was still falling at
+  the end of the 30 us run, by 1.4 and 2.9 mV over its last 10 us against the bench's
+  1 mV (docs/notes/curves.md, the failure).
 
 ![PCE and VCE at 1.2 V out against load](datasheet/pce_load.png)
 
-Against load, model only ([P]): at each load resistance (|| 400 pF) the amplitude is
-searched for 1.2 V out, as bench pce does on the transistors.
+Against load, model only ([P], the same parameters): at each load resistance (|| 400 pF)
+the amplitude is searched for 1.2 V out, as bench pce does on the transistors.
 
 | load ohm | tt: Va open V, PCE %, VCE % | slow: Va open V, PCE %, VCE % | fast: Va open V, PCE %, VCE % |
 |---|---|---|---|
-| 500 | 1.891, 88.7, 86.7 | 1.881, 89.6, 87.3 | 1.928, 82.3, 86.8 |
-| 1000 | 1.593, 90.5, 90.2 | 1.585, 91.4, 90.8 | 1.612, 83.9, 90.3 |
-| 2000 | 1.434, 90.9, 92.7 | 1.426, 92.1, 93.2 | 1.448, 82.0, 92.6 |
-| 5000 | 1.328, 88.3, 94.9 | 1.321, 90.5, 95.4 | 1.345, 72.8, 94.4 |
-| 12000 | 1.282, 80.6, 96.2 | 1.276, 84.5, 96.6 | 1.303, 56.6, 95.3 |
+| 500 | 1.884, 89.1, 87.1 | 1.873, 90.0, 87.8 | 1.933, 81.9, 86.6 |
+| 1000 | 1.588, 90.5, 90.6 | 1.579, 91.5, 91.2 | 1.613, 83.9, 90.1 |
+| 2000 | 1.430, 90.5, 93.0 | 1.422, 91.8, 93.6 | 1.448, 82.6, 92.5 |
+| 5000 | 1.327, 86.8, 95.1 | 1.320, 89.1, 95.6 | 1.343, 74.6, 94.4 |
+| 12000 | 1.283, 77.4, 96.2 | 1.276, 81.5, 96.6 | 1.300, 59.4, 95.4 |
 
-At light load the fixed losses weigh more: at fast, the coil shunt's leakage (about
-80 uW at 1.2 V) against 120 uW delivered at 12 kohm leaves 57 %. The model is checked
-against the transistors only at 1 kohm ([M], [C]); its figures at other loads are the
-model's.
+At light load the fixed losses weigh more: at fast, the coil shunt's leakage (86 uW at
+the 1.2 V, 1 kohm point of bench model) against 120 uW delivered at 12 kohm leaves 59 %.
+The model is checked against the transistors only at 1 kohm (bench model, [C]); its
+figures at other loads are the model's.
 
 ## 4. Device stress margins
 
