@@ -64,7 +64,7 @@ test: pytest signoff
 # mismatch: pce at typical over 10 fixed-seed samples (docs/notes/mismatch.md).
 mismatch:
 	@mkdir -p build/sweeps
-	$(SIGNOFF) sim sweeps/mismatch.toml pce --corner tt --out build/sweeps/mismatch \
+	set -o pipefail; $(SIGNOFF) sim sweeps/mismatch.toml pce --corner tt --out build/sweeps/mismatch \
 	  2>&1 | tee build/sweeps/mismatch.log
 
 # gbias-mismatch: bench gb_dc (V_GB at VOUT = 1.2 and 0.74 V) over 30 fixed-seed mismatch
@@ -138,7 +138,7 @@ trim:
 # model's self-checking bench (tt) and the datasheet's curves read them. The files are
 # generated: each names the bench and corner that wrote it.
 model-params: all
-	$(SIGNOFF) sim signoff/mbar.toml model --corner tt,slow,fast --out build/sweeps/model \
+	set -o pipefail; $(SIGNOFF) sim signoff/mbar.toml model --corner tt,slow,fast --out build/sweeps/model \
 	  2>&1 | tee build/sweeps/model.log
 	for c in tt slow fast; do cp build/sweeps/model/spec/model/$$c/params.txt model/params/$$c.txt; done
 

@@ -1,6 +1,6 @@
 """Bench curves: PCE and VCE against the coil's open-circuit amplitude, 1 kohm || 400 pF.
 
-One RF-on run of STOP (25 us) at each amplitude of AMPLITUDES, one after the other, at
+One RF-on run of STOP (30 us, benches/pce.py) at each amplitude of AMPLITUDES, one after the other, at
 the corner's trim code (the default, 10, unless the corner sets trim1 and trim0: benches/
 rf.py, trim_code). Each run is bench pce's (pce.one): the same deck, the same settling
 check on VOUT (its last 20 cycles, mbar.measure.settled inside mbar.measure.conversion)
