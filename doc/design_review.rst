@@ -13,8 +13,9 @@ row passes without margin or a figure is of the wrong circuit, and low when a re
 cross-check is missing. Figures are from the clean-clone sign-off of 2026-12-25 (``make
 test`` under ``.ci/run``, mbar_core extracted, the other blocks as schematics) unless the
 row names another run, and are given as tt / slow / fast. Tests run with ``python3 -m
-pytest -q tests``. R16 to R25 are open, and their figures will come from the run that
-closes them.
+pytest -q tests``. R16, R17, R19, R20, R21 and R24 are open: their parts (the fast
+overvoltage path, the modulator, power-good's falling path) are not built yet and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +95,8 @@ closes them.
        file states its headroom at ss/-40 C and ff/105 C.
      - Benches ``bias_dc`` and ``clamp_dc`` at slow and fast, run by hand (no row).
      - Closed on the schematic at the blocks' design points (reference and power-good at
-       1.0 V, clamp at 1.2 V). VOUT below 0.8 V at slow is R18.
+       1.0 V, clamp at 1.2 V). The reference holds IBC and IBP within 10 % down to 0.72 V
+       at slow (``bias_dc``, docs/notes/reference.md).
    * - R8
      - With RF, VOUT carries about 70 mV of ripple near 1.05 V. A slow comparator
        rectifies it, which shifts the threshold by up to 35 mV, and chatters on a slow
@@ -116,15 +118,17 @@ closes them.
      - tests/test_measure.py, test_quiescent.py and test_post.py feed a truncated run, a
        dead VOUT, an empty device list, garbled files, a drift over 1 mV and a dead
        reference.
-     - Closed by the tests. The rule refuses the 1.0 V case at slow, where the
-       reference is not up (pending mbar:spec:pg_low).
+     - Closed by the tests. The 1.0 V case now runs with the reference up at every
+       corner (R18).
    * - R10
      - If VOUT dips when RF drops out and returns, a start-up circuit that fires only on
        the first ramp may leave the reference in its zero-current state.
      - high
-     - The start-up bench includes dips of VOUT to 0.3 V and back.
-     - Bench ``ref_start`` (ramps of 1 us to 1 ms and two dips). Planted fault
-       startup_open.
+     - The start-up bench includes dips of VOUT to 0.3 V and back. The start-up senses
+       the core's current through a node that follows VOUT, so it re-arms whenever the
+       core stops (R25).
+     - Bench ``ref_start`` (ramps of 1 us to 1 ms, two dips and a ramp down). Planted
+       fault startup_open.
      - Met at every corner (iref_ratio 1.0), and the fault is caught.
    * - S1
      - An amplitude rise from 1.25 to 2.4 V while the clamp is idle overstresses the
@@ -163,23 +167,27 @@ closes them.
        diode. At slow V_GB falls from 0.500 V at 10 us to 0.480 V at 45 us, so PCE was
        read with V_GB about 10 mV high.
      - medium
-     - mbar_gbias redesigned (a replica less a drop, GB at MR's 1/gm). ``pce`` and
-       ``whole`` fail unless V_GB moved less than 1 mV over their last 10 us, and the
-       step benches print V_GB before each step.
-     - mbar.measure.drift with tests/test_measure.py. docs/notes/gate-bias.md.
-     - Met: drift -0.13 / -0.06 / -0.08 mV in 25 us ``pce`` runs. GB is within 1 mV of
-       its final value 6.8 / 10.0 / 8.3 us after RF-on, so slow sits at the 10 us aim
-       with no margin.
+     - GB is the replica's drain, at its 1/gm, fed from VOUT with 2.6 uA. ``pce`` and
+       ``whole`` fail unless V_GB moved less than 1 mV over their last 10 us, ``pce``
+       prints GB's settling time, and the step benches print V_GB before each step.
+     - mbar.measure.drift and mbar.measure.settle_time with tests/test_measure.py.
+       docs/notes/gate-bias.md.
+     - Met: drift under 0.08 mV in 30 us ``pce`` runs. GB is within 1 mV of its final
+       value 11.1 / 14.7 / 7.3 us after RF-on, over the plan's 10 us at tt and slow,
+       since GB now follows VOUT (pending gbias_settle).
    * - R12
      - A replica at 17 pA/um sits 0.25 / 0.31 / 0.385 V below Vth, a gap that grows with
        temperature while the window wants about 0.45 to 0.5 V at every corner. At slow
        PCE is 67.9 % with 13 mA of reverse current.
      - high
-     - A gate bias whose gap to threshold is flat or grows when cold, V_GB = Vgs(MR) -
-       IBG RD, re-centred by the trim.
-     - docs/notes/r1-window.md, attempt 2: PCE against an ideal V_GB, optimum 0.187 /
-       0.113 / 0.068 V.
-     - Met: V_GB 0.177 / 0.110 / 0.084 V, within -10 / -3 / +16 mV of the optimum.
+     - A gate bias whose gap grows when cold: V_GB = V_A - (RD/R1)(VOUT - V_A), R1 of
+       rppd and RD of rhigh, whose ratio falls from cold to hot as the optimum does.
+     - tools/vgb_sweep.py on today's extracted core: optimum 0.121 / 0.196 / 0.074 V at
+       1.2 V out (docs/notes/gate-bias.md). ``bias_dc`` prints V_GB against VOUT beside
+       the window line.
+     - Met at 1.2 V out: V_GB 0.131 / 0.199 / 0.071 V, within +10 / +3 / -3 mV of the
+       optimum. The plan's 40 mV to the line vth_sw - k_eff VOUT is not met (pending
+       gbias_line): the line lies 38 to 82 mV below the optimum.
    * - R13
      - k is 0.457 at fast, 0.007 above its floor before extraction, and 0.15 pF more of
        gate wiring takes it below 0.45.
@@ -233,9 +241,11 @@ closes them.
      - high
      - mbar_iref starts and holds its current within 10 % down to VOUT = 0.72 V at
        ss/-40 C, its PMOS mirror deeper in weak inversion.
-     - Row pg_low at slow. The reference's lowest start voltage at ss/-40 C and a bound
-       run with ideal switches, recorded.
-     - Open (pending mbar:spec:pg_low).
+     - Row pg_low at slow. ``ref_start`` prints the lowest VOUT at which the reference
+       runs. The gate bias, set by VOUT, gives the window that 1.0 V needs (V_GB 0.375 V
+       at slow). No bound run was needed.
+     - Met: pg_low 2.3 / 2.5 / 2.4 mV with the reference up, VOUT 0.742 V at slow
+       against a start of 0.704 V; met at the crossings too (docs/notes/crossings.md).
    * - R19
      - A resistive modulator is paid from the surplus that the clamp sheds. 10 % depth at
        2.4 V needs about 500 ohm, which takes VOUT to about 0.8 V at 1.8 V and 1 kohm.
@@ -266,18 +276,27 @@ closes them.
        sigma reaches the 0.05 V that the stress row needs, and ff_wcs puts V_GB at
        0.015 V.
      - medium
-     - A drop set by a ratio of matched rhigh segments, for sigma(V_GB) of at most 10 mV.
-     - ``stress`` with 30 samples at fast and at ff_wcs, recorded.
-     - Open.
+     - A drop set by a resistor ratio fed from VOUT, with no reference, for sigma(V_GB)
+       of at most 10 mV.
+     - ``make gbias-mismatch`` (bench ``gb_dc``, 30 samples a corner) and ``make
+       stress-mismatch`` (30 samples at fast and ff_wcs), docs/notes/mismatch.md.
+     - sigma(V_GB) 4.9 / 5.5 / 3.3 mV: met. Stress mean + 3 sigma 3.181 V at fast and
+       3.260 V at ff_wcs: met. V_GB's mean - 3 sigma at the stress peak, 0.049 V at fast
+       and 0.007 V at ff_wcs, misses the plan's 0.05 V floor (pending gbias_floor).
    * - R23
      - In ``amp_step`` at slow and 2.4 V the reference drops out in the 3 us gap. GB falls
        to -0.039 V, overshoots to 0.341 V on restart, and the return alone reaches
        3.398 V drain-gate.
      - high
      - A gate bias that is right with the reference off, its drop set by VOUT.
-     - ``amp_step``'s gap returns at every corner, with GB's level printed during the
-       gap. Row amp_step_stress.
-     - Open (pending mbar:spec:amp_step_stress).
+     - ``amp_step``'s gap returns at every corner, with GB's lowest level over the gaps
+       and its excursion after the return printed. Row amp_step_stress.
+     - Open. GB no longer depends on the reference's restart. In the gaps at 2.4 V it
+       falls to 14 / -7 / -9 mV at slow / tt / fast (was -39 mV), so a few mV below VSS
+       at tt and fast, and after the 3 us gap's return it stands 40 to 99 mV above its
+       final value while it follows VOUT's recovery from 0.57 V, against the plan's
+       20 mV (pending gbias_gap). The switches' stress through the returns stays open
+       (pending mbar:spec:amp_step_stress).
    * - R24
      - At 2.4 V and 100 uA, MS carries 1.38 to 1.50 mA and MX the rest, while
        ``clamp_ac`` holds MX off, so its 5 mA point describes no state that occurs.
@@ -291,10 +310,12 @@ closes them.
        90 % about 17 us after RF returns and PG about 20 us, against 6.5 us from a cold
        start.
      - medium
-     - A start-up circuit that re-arms whenever VOUT falls below the reference's start.
-     - A whole-circuit RF gap at 1 kohm at every corner, PG's return time printed beside
-       its cold start's.
-     - Open.
+     - A start-up circuit that re-arms whenever VOUT falls below the reference's start:
+       a node that follows VOUT while the core is off (docs/notes/reference.md).
+     - Bench ``rf_gap``: a whole-circuit RF gap at 1 kohm at every corner, PG's return
+       time beside its cold start's; project row gap_return at most 1.25.
+     - Met: return over cold start 0.89 / 0.78 / 0.84 (PG back 2.3 / 3.5 / 1.4 us after
+       RF returns).
    * - R26
      - ``pce`` passed 1 kohm to the conversion and ``model`` ran the model at
        +rload=1000, while the deck's load is rload from benches/common.sp. A 500 ohm run

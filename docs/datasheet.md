@@ -4,7 +4,7 @@ MBAR is a wireless-power receiver front end on IHP SG13G2: it rectifies 13.56 MH
 a centre-tapped coil into VOUT, a 1.2 V rail clamped at 1.3 V, with its own reference,
 gate bias, clamp and power-good. The rectifier is two sg13_hv NMOS switches gated from
 the opposite coil ends through MIM capacitors, their gates biased from a replica of the
-switch (README.md, "MBAR"). Ports: LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG.
+switch fed from VOUT, whose drop grows with VOUT (README.md, "MBAR"). Ports: LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG.
 
 **Where each figure comes from.** Every figure names its run and its view:
 - *extracted*: mbar_core simulated from its drawn layout's extraction (capacitance only,
@@ -17,13 +17,11 @@ switch (README.md, "MBAR"). Ports: LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG.
 Runs (all 2026-12-25, on the project's root with the kit under `$PDK_ROOT`):
 - **[S]** the sign-off, `make test` (`signoff run signoff/mbar.toml`), in the clean-clone CI
   run whose times README.md gives;
-- **[M]** bench `model` at tt, slow, fast: `signoff sim signoff/mbar.toml model --corner
-  tt,slow,fast`; the same bench runs in [S], and its figures there were the same to the
-  last digit (parameters, PCEs and the loss budget, compared);
+- **[M]** bench `model` at tt, slow, fast as it runs in [S] (build/signoff/mbar/spec/model);
 - **[C]** `make curves` (docs/notes/curves.md); **[P]** `make datasheet-plots` (the model's
-  curves, model/params from [M]);
+  curves, model/params from `make model-params` on the same tree as [S]);
 - **[T]** `make trim` (docs/notes/trim.md); **[ST]** `signoff sim signoff/mbar.toml stress
-  --corner tt,slow,fast` (docs/notes/stress-margins.md); **[A]** `make area`
+  --corner tt,slow,fast`, the stress bench of [S] (docs/notes/stress-margins.md); **[A]** `make area`
   (docs/notes/area.md).
 
 Corners: tt 27 C; slow = ss, -40 C, wcs passives; fast = ff, 105 C, bcs passives.
@@ -35,23 +33,26 @@ unless said. Trim code 10 unless said.
 
 | figure | condition | view, run | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
-| PCE | 1.2 V out, 1 kohm | extracted, [S] | 90.0 % | 90.8 % | 83.1 % | >= 70 % |
-| VCE | same | extracted, [S] | 90.3 % | 90.9 % | 90.3 % | >= 80 % |
-| PCE, model | same, the model's own 1.2 V point | model, [S] | 90.5 % | 91.4 % | 83.9 % | |
-| model against transistors | PCE at 1.2 V out | model and extracted, [S] | 0.46 | 0.56 | 0.58 points | <= 3 points |
+| PCE | 1.2 V out, 1 kohm | extracted, [S] | 90.0 % | 90.9 % | 83.1 % | >= 70 % |
+| VCE | same | extracted, [S] | 90.7 % | 91.3 % | 90.2 % | >= 80 % |
+| PCE, model | same, the model's own 1.2 V point | model, [S] | 90.6 % | 91.6 % | 84.0 % | |
+| model against transistors | PCE at 1.2 V out | model and extracted, [S] | 0.53 | 0.64 | 0.68 points | <= 3 points |
 | model's self-checking bench | 258 checks | model, [S] | 0 failures | | | 0 |
-| worst sg13_hv terminal pair | 2.4 V, 100 uA, from RF-on | extracted, [S] | 3.13 V | 3.09 V | 3.13 V | <= 3.3 V |
-| clamp level, mean VOUT | 2.4 V, 100 uA | extracted, [S] | 1.240 V | 1.242 V | 1.239 V | <= 1.3 V |
-| quiescent current | VOUT 1.2 V, no RF | extracted, [S] | 6.51 uA | | | <= 20 uA |
-| power-good rising threshold | mean +- 3 sigma, 30 samples | schematic, [S] | 1.041 to 1.061 V | 1.041 to 1.062 V | 1.041 to 1.061 V | 1.05 V +- 50 mV |
-| power-good at 1.0 V amplitude | from RF-on | extracted, [S] | 2.3 mV | **no figure** | 2.4 mV | <= 0.3 V |
-| clamp phase margin | 100 uA / 5 mA of shunt | extracted, [S] | 89.9 / 90.9 deg | 90.4 / 92.6 deg | 96.6 / 88.4 deg | >= 50 deg |
+| worst sg13_hv terminal pair | 2.4 V, 100 uA, from RF-on | extracted, [S] | 3.13 V | 3.09 V | 3.15 V | <= 3.3 V |
+| clamp level, mean VOUT | 2.4 V, 100 uA | extracted, [S] | 1.240 V | 1.241 V | 1.239 V | <= 1.3 V |
+| quiescent current | VOUT 1.2 V, no RF | extracted, [S] | 6.89 uA | | | <= 20 uA |
+| power-good rising threshold | mean +- 3 sigma, 30 samples | schematic, [S] | 1.042 to 1.059 V | 1.042 to 1.059 V | 1.041 to 1.058 V | 1.05 V +- 50 mV |
+| power-good at 1.0 V amplitude | from RF-on | extracted, [S] | 2.3 mV | 2.5 mV | 2.4 mV | <= 0.3 V |
+| VOUT at 1.0 V amplitude | 1 kohm, from RF-on | extracted, [S] | 0.736 V | 0.742 V | 0.715 V | |
+| power-good's return after an RF gap, over its cold start | 1.8 V, 1 kohm | extracted, [S] | 0.89 | 0.78 | 0.84 | <= 1.25 (project) |
+| clamp phase margin | 100 uA / 5 mA of shunt | extracted, [S] | 90.3 / 91.2 deg | 90.8 / 92.8 deg | 96.3 / 88.9 deg | >= 50 deg |
 | core area | | layout, [A] | 60,686 um² | | | |
 
-Power-good at 1.0 V at slow gives no figure: the reference does not start at VOUT
-0.74 V when cold (signoff/pending; docs/notes/gate-bias.md). The switches' stress through
-an amplitude step from 1.25 V while the clamp is idle reaches 3.94 / 4.15 / 3.62 V
-(project row `amp_step_stress`, open; docs/notes/clamp.md section 6): the stress margins
+At 1.0 V amplitude the reference runs at every corner (it starts at VOUT 0.70 V when
+cold, docs/notes/reference.md) and the gate bias gives the window that amplitude needs
+(docs/notes/gate-bias.md). The switches' stress through an amplitude step from 1.25 V
+while the clamp is idle reaches 3.87 / 4.05 / 3.61 V at 2.4 V (project row
+`amp_step_stress`, open; docs/notes/clamp.md section 6): the stress margins
 of section 4 hold from RF-on and through a load release, not through such a step.
 
 ## 2. Efficiency loss budget at 1.2 V out
@@ -63,41 +64,40 @@ with a zero-volt ammeter in each block's VOUT pin, bias legs and gate returns
 from their channel currents. A loss in points is its share of P_in; the points and the
 PCE add up to 100. *Other* is P_in - P_out less every loss named (junctions, the MIM
 capacitors, the resampling of the windows). Table printed by `python3 tools/loss_budget.py
-build/signoff/mbar/spec/model` from [S] (and the same from [M]):
+build/signoff/mbar/spec/model` from [S]:
 
 | loss | tt: transistors, uW (points) | tt: model, uW | slow: transistors, uW (points) | slow: model, uW | fast: transistors, uW (points) | fast: model, uW |
 |---|---:|---:|---:|---:|---:|---:|
-| switch conduction (drain below VSS) | 132.5 (8.28) | 128.8 | 123.5 (7.79) | 118.2 | 140.8 (8.19) | 137.0 |
-| reverse conduction (drain above VSS) | 6.2 (0.39) | 5.4 | 4.2 (0.27) | 3.2 | 28.5 (1.66) | 29.8 |
-| gate drive (gate resistors, closed trim switches) | 9.3 (0.58) | 9.3 | 8.9 (0.56) | 8.8 | 10.7 (0.62) | 10.7 |
-| quiescent: reference | 0.6 (0.04) |  | 0.4 (0.03) |  | 1.0 (0.06) |  |
-| quiescent: gate bias (IBG leg) | 2.4 (0.15) |  | 1.7 (0.11) |  | 3.3 (0.19) |  |
-| quiescent: clamp OTA (with its IBC leg) | 2.6 (0.16) |  | 1.7 (0.11) |  | 3.6 (0.21) |  |
-| quiescent: power-good (with its IBP leg) | 0.7 (0.05) |  | 0.5 (0.03) |  | 1.1 (0.06) |  |
+| switch conduction (drain below VSS) | 127.4 (7.98) | 123.2 | 117.6 (7.44) | 111.9 | 140.8 (8.20) | 137.4 |
+| reverse conduction (drain above VSS) | 10.5 (0.66) | 9.3 | 8.0 (0.51) | 6.4 | 22.6 (1.32) | 22.6 |
+| gate drive (gate resistors, closed trim switches) | 9.3 (0.58) | 9.2 | 8.8 (0.56) | 8.7 | 10.8 (0.63) | 10.7 |
+| quiescent: reference | 0.4 (0.02) |  | 0.3 (0.02) |  | 0.5 (0.03) |  |
+| quiescent: gate bias | 3.1 (0.19) |  | 2.3 (0.15) |  | 4.0 (0.23) |  |
+| quiescent: clamp OTA (with its IBC leg) | 2.6 (0.16) |  | 1.8 (0.11) |  | 3.7 (0.21) |  |
+| quiescent: power-good (with its IBP leg) | 0.7 (0.05) |  | 0.5 (0.03) |  | 1.1 (0.07) |  |
 | quiescent: dividers | 1.4 (0.09) |  | 1.0 (0.06) |  | 2.3 (0.13) |  |
-| *quiescent, all of the above* | 7.8 (0.48) | 7.8 | 5.3 (0.34) | 5.4 | 11.4 (0.67) | 18.0 |
-| shunt: coil shunt MX (leakage across LA-LB) | 0.3 (0.02) | 0.3 | 0.0 (0.00) | 0.0 | 83.6 (4.86) | 80.9 |
-| shunt: VOUT shunt MS | 0.0 (0.00) | 0.0 | 0.0 (0.00) | 0.0 | 7.3 (0.43) | 0.0 |
-| other (junctions, capacitors, resampling) | 3.6 (0.23) |  | 3.4 (0.21) |  | 4.2 (0.25) |  |
-| P_in | 1599.8 |  | 1585.7 |  | 1717.9 |  |
-| P_out | 1440.1 |  | 1440.4 |  | 1431.3 |  |
-| **PCE** | **90.02 %** | 90.47 % | **90.83 %** | 91.39 % | **83.32 %** | 83.90 % |
+| *quiescent, all of the above* | 8.2 (0.51) | 8.3 | 5.9 (0.37) | 5.9 | 11.6 (0.68) | 18.2 |
+| shunt: coil shunt MX (leakage across LA-LB) | 0.2 (0.01) | 0.2 | 0.0 (0.00) | 0.0 | 89.2 (5.19) | 85.5 |
+| shunt: VOUT shunt MS | 0.0 (0.00) | 0.0 | -0.0 (-0.00) | 0.0 | 7.3 (0.42) | 0.0 |
+| other (junctions, capacitors, resampling) | 3.6 (0.23) |  | 3.3 (0.21) |  | 4.3 (0.25) |  |
+| P_in | 1596.8 |  | 1580.8 |  | 1718.2 |  |
+| P_out | 1437.6 |  | 1437.2 |  | 1431.6 |  |
+| **PCE** | **90.03 %** | 90.56 % | **90.92 %** | 91.55 % | **83.32 %** | 84.00 % |
 
 Read with it:
 - The model's quiescent figure is the current into the VOUT pin with no RF, which holds
   the VOUT shunt MS's leakage (7.3 uW at fast); its MS row is the clamp's take above its
   set point, zero here.
-- The transistors' run at fast settled at VOUT 1.196 V, inside the search's 1.200 V
-  +- 5 mV; at 1.196 V the coil shunt leaks 83.6 uW, at 1.200 V 93 uW (an earlier run
-  of the same bench), since SG, which gates it, follows VOUT (docs/notes/model.md). The
-  pce bench's own search at fast gave 83.1 % [S].
+- The transistors' run at fast settled inside the search's 1.200 V +- 5 mV; the coil
+  shunt's leakage there follows VOUT within that window, since SG, which gates it,
+  follows VOUT (docs/notes/model.md). The pce bench's own search at fast gave 83.1 % [S].
 - At fast the coil shunt MX costs about 5 points: its gate SG idles at 0.33 V, the clamp
   OTA's low end, some 0.17 V under MX's threshold at 105 C (0.50 V, the fit of [M]),
-  with up to 2.7 V across it (docs/notes/coil-shunt.md). Reverse conduction is 1.7 points there: the switch turns
-  on 14.8 degrees before its drain crosses VSS (review R1).
-- Conduction is the main loss at every corner, 7.8 to 8.3 points; the gates' 50 kohm
+  with up to 2.7 V across it (docs/notes/coil-shunt.md). Reverse conduction is 1.3 points
+  there: the switch turns on 12.8 degrees before its drain crosses VSS (review R1).
+- Conduction is the main loss at every corner, 7.4 to 8.2 points; the gates' 50 kohm
   return resistors and the closed trim switches take about 0.6 points, the bias and
-  detector blocks 0.3 to 0.7.
+  detector blocks 0.4 to 0.7, of which the gate bias, fed from VOUT, takes 0.15 to 0.23.
 
 ## 3. PCE and VCE against amplitude and load
 
@@ -105,20 +105,19 @@ Read with it:
 
 Points: the transistors (extracted), [C], 30 us RF-on runs at each amplitude, settled.
 Lines: the model, [P], the settled point at each amplitude (0.05 V steps). The model's
-parameters in model/params are those of `make model-params` after the gate bias was
-redesigned (2026-12-25, bench model at tt, slow and fast, every row of it met), not
-those of [M]. The same figures in numbers, transistors / model:
+parameters in model/params are [M]'s, copied from the sign-off run as `make model-params`
+copies them. The same figures in numbers, transistors / model:
 
 | Va open V | tt: PCE % | tt: VCE % | slow: PCE % | slow: VCE % | fast: PCE % | fast: VCE % |
 |---|---|---|---|---|---|---|
-| 1.0 | 87.1 / 87.9 | 89.2 / 87.9 | no figure / 89.2 | no figure / 88.7 | 84.8 / 85.2 | 85.9 / 86.0 |
+| 1.0 | 87.1 / 87.9 | 89.2 / 87.9 | no figure / 89.2 | no figure / 88.7 | 84.8 / 85.3 | 85.9 / 86.0 |
 | 1.2 | 88.3 / 89.1 | 89.6 / 89.6 | no figure / 89.4 | no figure / 90.7 | 86.6 / 86.8 | 88.0 / 88.1 |
 | 1.4 | 89.3 / 89.9 | 90.3 / 90.2 | 89.9 / 90.8 | 91.3 / 91.1 | 87.4 / 87.5 | 89.3 / 89.3 |
-| 1.6 | 90.0 / 90.6 | 90.7 / 90.7 | 90.9 / 91.6 | 91.3 / 91.3 | 85.0 / 84.5 | 90.1 / 90.1 |
-| 1.8 | 58.8 / 56.0 | 90.5 / 90.9 | 58.5 / 55.6 | 91.0 / 91.5 | 58.8 / 55.9 | 90.0 / 90.3 |
-| 2.0 | 39.9 / 38.2 | 89.9 / 90.9 | 39.8 / 38.1 | 90.5 / 91.5 | 40.1 / 38.2 | 89.4 / 90.3 |
-| 2.2 | 30.1 / 29.0 | 89.3 / 90.9 | 30.1 / 29.0 | 89.9 / 91.5 | 30.2 / 29.0 | 88.7 / 90.3 |
-| 2.4 | 24.1 / 23.4 | 88.7 / 90.9 | 24.1 / 23.4 | 89.3 / 91.5 | 24.2 / 23.4 | 88.1 / 90.4 |
+| 1.6 | 90.0 / 90.6 | 90.7 / 90.7 | 90.9 / 91.6 | 91.3 / 91.3 | 85.0 / 84.6 | 90.1 / 90.1 |
+| 1.8 | 58.7 / 56.0 | 90.5 / 90.9 | 58.4 / 55.6 | 91.0 / 91.5 | 58.7 / 55.9 | 90.0 / 90.3 |
+| 2.0 | 39.9 / 38.2 | 89.9 / 90.9 | 39.7 / 38.1 | 90.5 / 91.5 | 40.0 / 38.2 | 89.4 / 90.3 |
+| 2.2 | 30.1 / 29.0 | 89.3 / 90.9 | 30.0 / 29.0 | 89.9 / 91.5 | 30.2 / 29.0 | 88.7 / 90.3 |
+| 2.4 | 24.1 / 23.4 | 88.7 / 90.9 | 24.0 / 23.4 | 89.3 / 91.5 | 24.1 / 23.4 | 88.0 / 90.4 |
 
 - Up to 1.6 V the rectifier sets VOUT and PCE rises with it, from 87.1 % at 1.0 V to
   90.0 % at 1.6 V at tt. The gate bias follows VOUT (at tt V_GB is 0.29 V at VOUT
@@ -131,8 +130,8 @@ those of [M]. The same figures in numbers, transistors / model:
   run's table in model/params/fast.txt), and the shunt's leakage grows exponentially.
   The model, whose SG follows VOUT by that table, shows the same (84.5 %).
 - The model lies within 0.9 points of the transistors' PCE and 1.3 points of their VCE
-  from 1.0 to 1.6 V at every point with a figure, and reads PCE up to 2.9 points low and
-  VCE up to 2.3 points high in the clamp (1.8 to 2.4 V), where its clamp takes the
+  from 1.0 to 1.6 V at every point with a figure, and reads PCE up to 2.8 points low and
+  VCE up to 2.4 points high in the clamp (1.8 to 2.4 V), where its clamp takes the
   surplus as an in-phase current across the tank (docs/notes/model.md).
 - Slow at 1.0 and 1.2 V: the transistors' runs did not settle. GB was still falling at
   the end of the 30 us run, by 1.4 and 2.9 mV over its last 10 us against the bench's
@@ -145,11 +144,11 @@ the amplitude is searched for 1.2 V out, as bench pce does on the transistors.
 
 | load ohm | tt: Va open V, PCE %, VCE % | slow: Va open V, PCE %, VCE % | fast: Va open V, PCE %, VCE % |
 |---|---|---|---|
-| 500 | 1.884, 89.1, 87.1 | 1.873, 90.0, 87.8 | 1.933, 81.9, 86.6 |
-| 1000 | 1.588, 90.5, 90.6 | 1.579, 91.5, 91.2 | 1.613, 83.9, 90.1 |
-| 2000 | 1.430, 90.5, 93.0 | 1.422, 91.8, 93.6 | 1.448, 82.6, 92.5 |
-| 5000 | 1.327, 86.8, 95.1 | 1.320, 89.1, 95.6 | 1.343, 74.6, 94.4 |
-| 12000 | 1.283, 77.4, 96.2 | 1.276, 81.5, 96.6 | 1.300, 59.4, 95.4 |
+| 500 | 1.884, 89.1, 87.1 | 1.873, 90.0, 87.8 | 1.932, 81.9, 86.6 |
+| 1000 | 1.588, 90.6, 90.6 | 1.579, 91.6, 91.2 | 1.613, 84.0, 90.1 |
+| 2000 | 1.430, 90.5, 93.0 | 1.422, 91.8, 93.6 | 1.448, 82.7, 92.5 |
+| 5000 | 1.327, 86.8, 95.1 | 1.320, 89.2, 95.6 | 1.343, 74.8, 94.4 |
+| 12000 | 1.283, 77.5, 96.2 | 1.276, 81.6, 96.6 | 1.300, 59.6, 95.4 |
 
 At light load the fixed losses weigh more: at fast, the coil shunt's leakage (86 uW at
 the 1.2 V, 1 kohm point of bench model) against 120 uW delivered at 12 kohm leaves 59 %.
@@ -160,26 +159,27 @@ figures at other loads are the model's.
 
 Every sg13_hv device's worst terminal pair over 40 us from RF-on at 2.4 V amplitude,
 100 uA of load (12 kohm || 400 pF), code 10, and its margin to 3.3 V; mbar_core's devices
-extracted, the other blocks' schematic; run [ST] (the table of every device is in
+extracted, the other blocks' schematic; run [S] (the table of every device is in
 docs/notes/stress-margins.md).
 
 | device | worst pair | tt: peak, margin | slow: peak, margin | fast: peak, margin |
 |---|---|---|---|---|
-| MN1 (switch, LA) | d-g | 3.134 V, 0.166 V | 3.091 V, 0.209 V | 3.129 V, 0.171 V |
-| MN2 (switch, LB) | d-g | 3.134 V, 0.166 V | 3.091 V, 0.209 V | 3.129 V, 0.171 V |
-| MX (coil shunt) | d-s | 2.759 V, 0.541 V | 2.741 V, 0.559 V | 2.770 V, 0.530 V |
-| MS (VOUT shunt, L 0.5 um) | d-s | 1.301 V, 1.999 V | 1.301 V, 1.999 V | 1.311 V, 1.989 V |
-| trim switches, the worst (ST1A, ST1B) | d-g | 1.303 V, 1.997 V | 1.304 V, 1.996 V | 1.313 V, 1.986 V |
-| the other blocks' 33 devices, the worst (mbar_div MHI) | d-s | 1.301 V, 1.999 V | 1.301 V, 1.999 V | 1.311 V, 1.989 V |
+| MN1 (switch, LA) | d-g | 3.128 V, 0.172 V | 3.092 V, 0.208 V | 3.147 V, 0.153 V |
+| MN2 (switch, LB) | d-g | 3.128 V, 0.172 V | 3.092 V, 0.208 V | 3.147 V, 0.153 V |
+| MX (coil shunt) | d-s | 2.756 V, 0.544 V | 2.741 V, 0.559 V | 2.773 V, 0.527 V |
+| MS (VOUT shunt, L 0.5 um) | d-s | 1.339 V, 1.961 V | 1.332 V, 1.968 V | 1.341 V, 1.959 V |
+| trim switches, the worst of four | mbar_core ST1B d-g | 1.340 V, 1.960 V | 1.333 V, 1.967 V | 1.343 V, 1.957 V |
+| the other blocks' devices, the worst | mbar_div MHI d-s, mbar_div MHI g-s | 1.339 V, 1.961 V | 1.332 V, 1.968 V | 1.341 V, 1.959 V |
 
 The switches' drain-gate peak, VOUT's ripple peak plus Va (1 + k_eff) less V_GB, is the
 only pair within 0.6 V of the limit; it is settled at the end of the run (it rose under
-0.06 mV over the last 10 us). Other conditions, from [S]: a load release at 1.8 and
-2.4 V, 3.24 / 3.19 / 3.23 V (`load_step`); the crossing ff with wcs passives, 3.23 V
-(`make crossings`, docs/notes/crossings.md); an amplitude step from 1.25 V with the
-clamp idle, **3.94 / 4.15 / 3.62 V, over the limit** (open, section 1). MS's length is
-0.5 um, shorter than the 0.6 um at which the kit's process specification rates sg13_hv
-NMOS for 3.3 V; its peak is VOUT's, 1.31 V at most.
+0.06 mV over the last 10 us). Other conditions: a load release at 1.8 and 2.4 V, 3.18
+to 3.25 V (`load_step`, [S]); the crossing ff with wcs passives, 3.23 V (`make
+crossings`), and over 30 mismatch samples mean + 3 sigma 3.18 V at fast and 3.26 V at
+ff with wcs passives (`make stress-mismatch`, docs/notes/mismatch.md); an amplitude
+step from 1.25 V with the clamp idle, **3.36 to 4.05 V, over the limit** (open, section
+1). MS's length is 0.5 um, shorter than the 0.6 um at which the kit's process
+specification rates sg13_hv NMOS for 3.3 V; its peak is VOUT's, 1.34 V at most.
 
 ## 5. Trim settings
 
@@ -227,8 +227,8 @@ f0 of benches/coil.sp; the rectifier's input susceptance detuning it), each swit
 EKV channel over one RF cycle with its gate a sine about the gate bias, VOUT's ripple in
 the cycle, the gate resistors' and trim switches' loss, the coil shunt's leakage at SG,
 the quiescent current, the clamp taking the surplus across the tank, power-good's two
-thresholds. It agrees with the transistors within 0.6 points of PCE at 1.2 V out ([M],
-row model_pce) and within 1.7 points from 1.0 to 1.6 V (section 3); its self-checking
+thresholds. It agrees with the transistors within 0.7 points of PCE at 1.2 V out ([M],
+row model_pce) and within 0.9 points from 1.0 to 1.6 V (section 3); its self-checking
 bench model/mbar_tb.sv runs 258 checks with no failure (row model_bench, [S]). What it
 does not hold (start-up, the tank's harmonics, the gate's shape away from the pce point)
 is listed in docs/notes/model.md.

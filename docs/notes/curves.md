@@ -9,7 +9,9 @@ mismatch). Bench curves (benches/curves.py): one RF-on run of 30 us a point (ben
 run, pce.STOP) at the open-circuit amplitude per half-winding given, 1 kohm || 400 pF,
 default trim code 10 (the bench printed `trim_code = 10` at each corner), each run judged
 as in bench pce: VOUT settled over its last 20 cycles, V_GB moved less than 1 mV over its
-last 10 us. Va is the amplitude at the terminals (architecture, definitions); V_GB is
+last 10 us. The same target on the final tree of this change (the reference of
+docs/notes/reference.md and the clamp's wider bias diode) gave every figure below within
+0.1 point and the same two failures at slow. Va is the amplitude at the terminals (architecture, definitions); V_GB is
 GB's mean over the settled cycles. Corners as in signoff/mbar.limits.toml: tt 27 C;
 slow = ss, -40 C, wcs passives; fast = ff, 105 C, bcs passives.
 
