@@ -53,51 +53,59 @@ the trim table and the area, each figure with its run.
 
 | row | limit | view | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| PCE at 1.2 V out, 1 kohm | >= 70 % | extracted | 90.0 % | 90.8 % | 83.1 % | met |
-| VCE, same run | >= 80 % | extracted | 90.3 % | 90.9 % | 90.3 % | met |
+| PCE at 1.2 V out, 1 kohm | >= 70 % | extracted | 90.0 % | 90.9 % | 83.1 % | met |
+| VCE, same run | >= 80 % | extracted | 90.7 % | 91.3 % | 90.2 % | met |
 | stretch: PCE at typical | >= 80 % | extracted | 90.0 % | | | met (gates nothing) |
-| sg13_hv pair stress, 2.4 V, 100 uA, from RF-on | <= 3.3 V | extracted | 3.13 V | 3.09 V | 3.13 V | met |
-| clamp level (mean VOUT), 2.4 V, 100 uA | <= 1.3 V | extracted | 1.240 V | 1.242 V | 1.239 V | met |
-| clamp phase margin, 100 uA shunt | >= 50 deg | extracted | 89.9 | 90.4 | 96.6 | met |
-| clamp phase margin, 5 mA shunt | >= 50 deg | extracted | 90.9 | 92.6 | 88.4 | met |
-| power-good rising threshold, mean +- 3 sigma of 30 samples | 1.05 V +- 50 mV | schematic | 1.041 to 1.061 V | 1.041 to 1.062 V | 1.041 to 1.061 V | met |
-| quiescent current at 1.2 V | <= 20 uA | extracted | 6.51 uA | | | met |
+| sg13_hv pair stress, 2.4 V, 100 uA, from RF-on | <= 3.3 V | extracted | 3.13 V | 3.09 V | 3.15 V | met |
+| clamp level (mean VOUT), 2.4 V, 100 uA | <= 1.3 V | extracted | 1.240 V | 1.241 V | 1.239 V | met |
+| clamp phase margin, 100 uA shunt | >= 50 deg | extracted | 90.3 | 90.8 | 96.3 | met |
+| clamp phase margin, 5 mA shunt | >= 50 deg | extracted | 91.2 | 92.8 | 88.9 | met |
+| power-good rising threshold, mean +- 3 sigma of 30 samples | 1.05 V +- 50 mV | schematic | 1.042 to 1.059 V | 1.042 to 1.059 V | 1.041 to 1.058 V | met |
+| quiescent current at 1.2 V | <= 20 uA | extracted | 6.89 uA | | | met |
 | reference start-up (ramps, dips to 0.3 V) | >= 0.9 | schematic | 1.00 | 1.00 | 1.00 | met |
 | whole circuit from RF-on at 1.8 V | works | extracted | yes | yes | yes | met |
-| power-good at 1.0 V amplitude | <= 0.3 V | extracted | 2.3 mV | **no figure** | 2.4 mV | open at slow: the reference does not start at VOUT 0.74 V when cold |
-| model PCE against transistors, 1.2 V out | <= 3 points | model, extracted | 0.46 | 0.56 | 0.58 | met |
+| power-good at 1.0 V amplitude | <= 0.3 V | extracted | 2.3 mV | 2.5 mV | 2.4 mV | met (VOUT 0.736 / 0.742 / 0.715 V, the reference up) |
+| model PCE against transistors, 1.2 V out | <= 3 points | model, extracted | 0.53 | 0.64 | 0.68 | met |
 | model's self-checking Icarus bench: failed checks | 0 | model | 0 of 258 | | | met |
 | LU.b, N+ to substrate tie | <= 20 um | layout | 17.47 um | | | met |
 | wide-metal spacing errors | 0 | layout | 0 | | | met |
 | *core:* DRC, LVS, area | 0, match | layout | 0 errors, match, 60,686 um2 | | | SIGNOFF PASS |
 | *core:* coupling ratio k at code 10 (`core_k`) | 0.45 to 0.6 | extracted | 0.508 | 0.525 | 0.488 | met |
-| *project:* coupling ratio k at code 10 (in `pce`) | 0.45 to 0.6 | extracted | 0.505 | 0.524 | 0.483 | met |
+| *project:* coupling ratio k at code 10 (in `pce`) | 0.45 to 0.6 | extracted | 0.506 | 0.525 | 0.482 | met |
 | *project:* one power-good edge on a slow ramp, one on a drop | 0 extra | extracted | 0 | 0 | 0 | met |
-| *project:* power-good after a drop from 1.8 to 1.0 V | <= 0.3 V | extracted | 0 V | 2 mV | 0 V | met |
-| *project:* switch stress through a load release, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.24 V | 3.19 V | 3.23 V | met |
-| *project:* switch stress through an amplitude step from 1.25 V | <= 3.3 V | extracted | **3.94 V** | **4.15 V** | **3.62 V** | open |
+| *project:* power-good after a drop from 1.8 to 1.0 V | <= 0.3 V | extracted | 0 V | 0 V | 0 V | met |
+| *project:* power-good's return after an RF gap, over its cold start (`rf_gap`) | <= 1.25 | extracted | 0.89 | 0.78 | 0.84 | met |
+| *project:* switch stress through a load release, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.23 V | 3.19 V | 3.25 V | met |
+| *project:* switch stress through an amplitude step from 1.25 V | <= 3.3 V | extracted | **3.87 V** | **4.05 V** | **3.61 V** | open |
 | *project:* clamp set point, 100 uA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted | 1.253 V | 1.255 V | 1.248 V | met |
 | *project:* clamp set point, 5 mA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted | 1.258 V | 1.258 V | 1.258 V | met |
-| *project:* the model's own PCE at 1.2 V out | >= 70 % | model | 90.5 % | 91.4 % | 83.9 % | met |
+| *project:* the model's own PCE at 1.2 V out | >= 70 % | model | 90.6 % | 91.6 % | 84.0 % | met |
 | *project:* planted faults (start-up open, a tie segment left out, C1 returned from LA: on pce and on the model's PCE) | caught | | 4 of 4 | | | met |
 
-Outside CI (make targets, results in docs/notes/): `make mismatch`, PCE at typical over
-ten fixed-seed samples: mean 89.93 %, sigma 0.14 points, mean - 3 sigma 89.51 %
-(docs/notes/mismatch.md); `make crossings`, the blocks at slow and fast with amplitude
-1.0 V and with transistors against passives (ss with bcs, ff with wcs): every row met
-but power-good at 1.0 V at ss, -40 C, which gives no figure as at slow; stress 3.23 V at
-ff with wcs passives, the worst seen (docs/notes/crossings.md); `make curves`, PCE and VCE
-against the open-circuit amplitude 1.0 to 2.4 V at tt, slow and fast, code 10: PCE 90.0 /
-90.8 / 85.0 % at 1.6 V, 24 % at 2.4 V where the clamp takes the surplus, VCE 81 to 91 %;
-the point at 1.0 V at slow is not settled (V_GB still rising at 0.40 V, the state of a
-reference that has not started when cold, as for power-good at 1.0 V) (docs/notes/curves.md); `make trim`, pce at each trim code and
-corner: every code meets PCE and VCE at every corner, best PCE at 01 at tt and slow (by
-0.04 and 0.11 points over 10) and at 10 at fast; k at code 00 is 0.615 at slow
-(docs/notes/trim.md). A corner's parameters trim1 and trim0 set the code of benches
-pce, curves and model (benches/rf.py, trim_code); the other benches were not changed to
-read it. Against those curves the model lies within 1.7 points of PCE and 1.3 points of
-VCE from 1.0 to 1.6 V at every corner, and reads PCE up to 3.0 points low in the clamp
-(docs/datasheet.md, section 3; docs/notes/model.md).
+The gate bias, from the same run (`pce`; docs/notes/gate-bias.md): V_GB at 1.2 V out is
+0.131 / 0.199 / 0.071 V, within +10 / +3 / -3 mV of the optimum that an ideal bias gives
+(tools/vgb_sweep.py), and settles to 1 mV 11.1 / 14.7 / 7.3 us after RF-on. The
+reference starts at VOUT 0.611 / 0.704 / 0.506 V (`ref_start`, start_v) and holds IBC
+and IBP within 10 % down to 0.70 V at slow (docs/notes/reference.md).
+
+Outside CI (make targets, results in docs/notes/, failures too): `make gbias-mismatch`,
+V_GB at 1.2 V over 30 fixed-seed samples: sigma 4.9 / 5.5 / 3.3 mV (docs/notes/mismatch.md);
+`make stress-mismatch`, stress over 30 samples: mean + 3 sigma 3.18 V at fast and 3.26 V
+at ff with wcs passives, while V_GB's mean - 3 sigma there, 0.049 and 0.007 V, misses the
+plan's 0.05 V floor (pending); `make crossings`, the blocks at slow and fast with
+amplitude 1.0 V and with transistors against passives (ss with bcs, ff with wcs): every
+row met, power-good at 1.0 V included; stress 3.23 V at ff with wcs passives, the worst
+(docs/notes/crossings.md); `make curves`, PCE and VCE against the open-circuit amplitude
+1.0 to 2.4 V at tt, slow and fast, code 10: PCE 87.1 / 88.3 / 89.3 / 90.0 % at tt from
+1.0 to 1.6 V, 24 % at 2.4 V where the clamp takes the surplus; the points at 1.0 and
+1.2 V at slow are not settled in their 30 us runs, GB still falling (docs/notes/curves.md);
+`make trim`, pce at each trim code and corner on the reference-fed gate bias
+(docs/notes/trim.md, not run again); `make mismatch`, PCE at typical over ten samples, was
+likewise not run again on this gate bias (docs/notes/mismatch.md, section 3). A corner's parameters trim1 and trim0 set the code of
+benches pce, curves and model (benches/rf.py, trim_code); the other benches were not
+changed to read it. Against those curves the model lies within 0.9 points of PCE and 1.3
+points of VCE from 1.0 to 1.6 V at every corner, and reads PCE up to 2.8 points low in
+the clamp (docs/datasheet.md, section 3; docs/notes/model.md).
 
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI
 prints. The design notes (`docs/notes/`) keep each design failure with its cause and
@@ -119,17 +127,17 @@ pending list.
 
 Also: `make layout` (mbar_core's GDS, build/layout), `make extracted` (its extraction
 with the fingers merged, which every bench simulates), `make layout-png`
-(docs/layout/mbar_core.png), `make mismatch`, `make crossings`, `make curves` and `make trim`
-(outside CI), `make area` (the drawn core's area and the other blocks' estimates,
+(docs/layout/mbar_core.png), `make mismatch`, `make gbias-mismatch`, `make stress-mismatch`, `make crossings`,
+`make curves` and `make trim` (outside CI), `make area` (the drawn core's area and the other blocks' estimates,
 docs/notes/area.md), `make model-params` (the model's parameters at tt, slow and fast,
 copied to model/params) and `make datasheet-plots` (docs/datasheet/*.png; needs
 matplotlib).
 
 `.ci/run` installs what the tests use and calls `make test`. In a clean clone on 8 cores
-(2026-12-25) `make test` took 619 s of wall time (10 min 20 s for all of `.ci/run`), and
-the whole of `.ci/run` 3,582 s of CPU (user and system time of all its processes, from
+(2026-12-25) `make test` took 634 s of wall time (10 min 35 s for all of `.ci/run`), and
+the whole of `.ci/run` 3,534 s of CPU (user and system time of all its processes, from
 the shell's `time`), within the 8,000 s budget (an hour on 2 cores). `make signoff` also
-prints the ngspice time that the runs' logs report (tools/cpu_sum.py, 2,144 s), a lower
+prints the ngspice time that the runs' logs report (tools/cpu_sum.py, 2,044 s), a lower
 bound, as not every bench prints its time.
 While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
