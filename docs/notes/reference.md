@@ -42,7 +42,7 @@ level of the earlier, small mirror.
 | port | direction | level (tt) | use |
 |---|---|---|---|
 | VOUT | supply | 0.72 to 1.3 V | the rail; the block's own supply |
-| IBC | current out | 250 nA | the clamp's OTA, into its 4/2 um bias diode (about 0.59 V) |
+| IBC | current out | 250 nA | the clamp's OTA, into its 16/2 um bias diode (four fingers of 4/2) |
 | IBP | current out | 250 nA | the power-good comparator, into its 10/2 um bias diode (about 0.55 V) |
 | VSS | ground | | |
 
@@ -162,7 +162,7 @@ nodes, so their currents swing by a factor of three at 27 MHz.
 Fix: legs of 480/1 um and 1.5 pF MIM from each output to VSS: transfer 0.078 (IBP) and
 0.074 (IBC) at slow, private AC run.
 
-## 6. IBC falls 13 % at 0.72 V at slow (open)
+## 6. IBC falls 13 % at 0.72 V at slow (closed)
 
 Seen: `bias_dc` at slow: IBC at 0.72 V is 87.3 % of its 1.2 V value, and `ref_start`'s
 hold_ibc_v is 0.729 V. IBP, into power-good's 10/2 um diode, holds to 0.705 V.
@@ -172,9 +172,13 @@ sits at 0.677 V at slow, which leaves the IBC leg 48 mV of Vsd at 0.72 V, about 
 source in weak inversion gives at most 1 − exp(−Vsd/UT) of its saturated current there,
 about 0.9, whatever its size.
 
-Fix: none in this block. The clamp's OTA holds its own current only down to 0.869 V at
-slow (spice/mbar_clamp.spice), so IBC below that feeds nothing that works. A wider MN6 in
-mbar_clamp would move the limit.
+Fix: none in this block. MN6 in mbar_clamp was then made four times wider (16/2 um in
+four fingers, its tail MN5 with it, the ratio kept), which lowers its Vgs by about
+nUT ln 4: `ref_start` (IBC into a 16/2 um diode) gives hold_ibc_v 0.598 / 0.698 / 0.487 V
+at tt / slow / fast (`make test`, the clean-clone run of README.md), so both outputs now
+hold within 10 % below 0.72 V at every corner. The clamp's rows are unchanged in that run
+(phase margins 88.9 to 96.3 degrees, set point mean + 3 sigma 1.258 V at worst). The
+tables above are of the 4/2 um load.
 
 ## 7. After an RF gap the earlier reference returned late (review R25)
 
