@@ -108,6 +108,19 @@ by the slope. GB's settling and its spread over mismatch are below.
    GB 5 us after RF-on at slow). Fix: 2.5 times the current (2.6 uA at tt, resistors and
    replica scaled together, the voltages unchanged) and `pce` runs of 30 us.
 
+## Over mismatch and through RF gaps
+
+`make gbias-mismatch` (bench gb_dc, 30 fixed-seed samples a corner): sigma(V_GB) at 1.2 V
+is 4.9 / 5.5 / 3.3 mV at tt / slow / fast, within the plan's 10 mV, and mean - 3 sigma is
+0.058 V at fast. `make stress-mismatch`: at the stress peak (VOUT about 1.28 V) V_GB's
+mean - 3 sigma is 0.049 V at fast and 0.007 V at ff_wcs, under the plan's 0.05 V floor,
+while the stress itself is met with mean + 3 sigma 3.181 and 3.260 V
+(docs/notes/mismatch.md). In `amp_step` (the clean-clone run of README.md) GB falls to 14
+/ -7 / -9 mV in the RF gaps at 2.4 V (slow / tt / fast), no longer with the reference
+(it fell to -39 mV before), and after the 3 us gap's return it stands 40 to 99 mV above
+its final value while VOUT recovers from 0.57 V: it follows its law at the drooped VOUT.
+The plan asked for no dip below VSS and at most 20 mV of overshoot; both stay open.
+
 ## Open
 
 - The settling target, GB within 1 mV 5 us after RF-on (10 us at most), is missed at
