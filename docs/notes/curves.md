@@ -120,8 +120,8 @@ not within 1 mV of its final value 10 us after RF-on, the gate bias's settling t
 (architecture, "Revision after the model landed", step 2); why it settles more slowly
 cold and at low VOUT was not analysed further here.
 
-**Fix.** None made in this work, since the gate bias and bench curves are outside it.
-The two points stay failed in the table and on the plot.
+**Fix.** None yet. The two points stay failed in the table and on the plot, and the
+settling target stands in signoff/pending as gbias_settle.
 
 ## Not run
 

@@ -101,9 +101,8 @@ gates and was not analysed. At ff_wcs the passives' corner takes another 58 mV o
 passives (R1 is rppd, RD and the pull-down rhigh); which resistor moves V_GB by how much
 was not split out.
 
-**Fix.** None made in this work, since the gate bias itself (spice/mbar_gbias.spice) was
-not part of it. The row stays in sweeps/stress_mismatch.toml and is listed here as
-missed. The stress that the floor stands for holds: at ff_wcs, with V_GB near 0.01 V,
+**Fix.** None yet. The row stays in sweeps/stress_mismatch.toml, missed, and the target
+stands in signoff/pending as gbias_floor. The stress that the floor stands for holds: at ff_wcs, with V_GB near 0.01 V,
 mean + 3 sigma of the stress is 3.260 V against 3.3 V.
 
 ## 3. PCE over mismatch at typical, reference-fed gate bias (record)

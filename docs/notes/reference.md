@@ -95,7 +95,9 @@ three mismatch samples gives rise_v 1.0469 to 1.0572 V and pg_early_v at most 1.
 `whole` at slow and 1.8 V gives ok = 1, the reference up at 1.03 us and PG at 4.52 us
 (1.69 and 5.86 us with the earlier block). At 1.0 V and slow the reference now runs with
 VOUT at 0.71 to 0.72 V (IBC's diode at 0.665 V at the end), and the run still gives no
-figure because the gate bias moves by 2.7 mV over the last 10 us.
+figure because the gate bias moves by 2.7 mV over the last 10 us. With the gate bias fed
+from VOUT (docs/notes/gate-bias.md) the same case gives its figure, 2.5 mV, with VOUT at
+0.742 V and the reference up 8.9 us after RF-on (`make test`, README.md).
 
 The block's device area is 9,120 um² by the count of tools/area.py (its `block_devices`,
 run on this file; 1,634 um² before): RS, the two MIMs and the mirror take most of it.
