@@ -134,11 +134,11 @@ copied to model/params) and `make datasheet-plots` (docs/datasheet/*.png; needs
 matplotlib).
 
 `.ci/run` installs what the tests use and calls `make test`. In a clean clone on 8 cores
-(2026-12-25) `make test` took 818 s of wall time (13 min 41 s for all of `.ci/run`), and
-the whole of `.ci/run` 4,068 s of CPU (user and system time of all its processes, from
-the shell's `time`), within the 8,000 s budget (about 34 minutes on 2 cores). `make
+(2026-12-25) `make test` took 703 s of wall time (11 min 44 s for all of `.ci/run`), and
+the whole of `.ci/run` 3,845 s of CPU (user and system time of all its processes, from
+the shell's `time`), within the 8,000 s budget (about 32 minutes on 2 cores). `make
 signoff` also prints the ngspice time that the runs' logs report (tools/cpu_sum.py,
-2,440 s), a lower
+2,256 s), a lower
 bound, as not every bench prints its time.
 While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
