@@ -11,13 +11,13 @@ XDC IBCD IBCD 0 0 sg13_hv_nmos w=16u l=2u ng=4
 VMP IBP IBPD 0
 VF FBP 0 0.8
 XPG FBP VREFP IBPD PG HYS VOUT 0 mbar_pgood
-XDIV VOUT FBC FBD HYSD 0 mbar_div
+XDIV VOUT FBC FBO FBD HYSD 0 mbar_div
 VH HYSD 0 0
 * Two more dividers for the AC figures, HYS high, FBC loaded by 0.1 pF and 0.3 pF (the
 * clamp's input and wire, low and high estimates).
-XDA VOUT FBCA FBPA VOUT 0 mbar_div
+XDA VOUT FBCA FBOA FBPA VOUT 0 mbar_div
 CFA FBCA 0 0.1p
-XDB VOUT FBCB FBPB VOUT 0 mbar_div
+XDB VOUT FBCB FBOB FBPB VOUT 0 mbar_div
 CFB FBCB 0 0.3p
 .nodeset v(xpg.nbd)=0.5
 
@@ -29,7 +29,7 @@ CGL2 GL2 0 4p
 XSW SWD SWG 0 0 sg13_hv_nmos w=3000u l=0.6u ng=150
 VSWD SWD 0 0.1
 VSWG SWG 0 0.5
-XCORE KA KB KG1 KG2 KV KS KT1 0 0 mbar_core
+XCORE KA KB KG1 KG2 KV KS 0 KT1 0 0 mbar_core
 VKA KA 0 dc 1.2 ac -1
 VKB KB 0 dc 1.2 ac 1
 VKV KV 0 1.2

@@ -122,11 +122,11 @@ def rf_deck(va, vb0):
     return f"""* clamp_ac: the rectifier seen from VOUT at {va:.4g} V, shunt held off
 {includes()}.include "{ROOT}/benches/coil.sp"
 XCOIL LA LB VOUT mbar_coil va={va:.6g}
-XCORE LA LB G1 G2 VOUT SGOFF TRIM1 TRIM0 0 mbar_core
+XCORE LA LB G1 G2 VOUT SGOFF 0 TRIM1 TRIM0 0 mbar_core
 VSGOFF SGOFF 0 0
 XGB VOUT G1 G2 0 mbar_gbias
 XREF VOUT IBC IBP 0 mbar_iref
-XDIV VOUT FBC FBP HYS 0 mbar_div
+XDIV VOUT FBC FBO FBP HYS 0 mbar_div
 XCL FBC VREFC IBC SGX VOUT 0 mbar_clamp
 XPG FBP VREFP IBP PG HYS VOUT 0 mbar_pgood
 XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
@@ -256,10 +256,10 @@ def loop_deck(eq, rload, vth, inj, brk="fbc"):
                  f"wrdata {out} vfr vfi vcr vci ir ii")
     return out, f"""* clamp_ac: the clamp loop on the rectifier's equivalent
 {includes()}* mbar_core for its shunt MS (and wire load); the switches idle, all their pins at VSSC.
-XCORE VSSC VSSC VSSC VSSC VOUT SG TRIM1 TRIM0 VSSC mbar_core
+XCORE VSSC VSSC VSSC VSSC VOUT SG VSSC TRIM1 TRIM0 VSSC mbar_core
 VSSC VSSC 0 0
 XREF VOUT IBC IBP 0 mbar_iref
-XDIV VOUT {tap} FBP HYS 0 mbar_div
+XDIV VOUT {tap} FBO FBP HYS 0 mbar_div
 * Tian probe: series source from the return side {ret} to the forward side {fwd}.
 VI {ret} {fwd} dc 0 ac {vac}
 II 0 {fwd} dc 0 ac {iac}

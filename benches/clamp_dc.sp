@@ -31,7 +31,7 @@ XREF S IBC IBP 0 mbar_iref
 RIBP IBP 0 2.4Meg
 XCL FBC VREFC IBC SG CLV 0 mbar_clamp
 VISH S SD 0
-XCORE 0 0 0 0 SD SG TRIM1 TRIM0 0 mbar_core
+XCORE 0 0 0 0 SD SG 0 TRIM1 TRIM0 0 mbar_core
 
 .tran 0.1u 230u 0 0.2u
 .save v(sg) v(clv) v(xcl.tail) v(xcl.d1) i(viq) i(vish) v(ibc)

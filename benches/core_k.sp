@@ -9,7 +9,7 @@
 * capacitances but C1's, so |v(G1)| at 13.56 MHz is k. 300 kohm is some 350 times the
 * reactance of the gate's 14 pF at 13.56 MHz (840 ohm) and changes k by under 0.001 %.
 * Figure: k_ratio.
-XCORE LA LB G1 G2 VOUT SG TRIM1 TRIM0 0 mbar_core
+XCORE LA LB G1 G2 VOUT SG 0 TRIM1 TRIM0 0 mbar_core
 VLA LA 0 dc 1.2
 VLB LB 0 dc 1.2 ac 1
 VVO VOUT 0 dc 1.2

@@ -80,7 +80,7 @@ BIAS_STOP = 600e-6         # bias's settling (GB's is about 1 us), then held: SG
 VG_TABLE = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)   # V of VOUT: the gates' level in the ramp
 SG_STEP = 10e-3            # V, the VOUT step at the bias run's end that gives SG's share
 SG_SPAN = 5e-9             # read this long after the step, well inside one RF half-cycle
-AMMETERS = ["vpcore", "vpref", "vpdiv", "vpcl", "vppg", "vpgb", "vpibc", "vpibp",
+AMMETERS = ["vpcore", "vpref", "vpdiv", "vpcl", "vppg", "vpovp", "vpgb", "vpibc", "vpibp",
             "vpg1", "vpg2"]
 TR_SAVES = pce.SAVES + ["v(xdut.g2)", "v(xdut.sg)"] \
     + [DEV.format(d) for d in ("mn1", "mn2", "mx")] + [f"i(v.xdut.{a})" for a in AMMETERS] \
@@ -124,7 +124,7 @@ def printed(log, name):
 
 # --- switch and coil shunt: DC fits -----------------------------------------------------
 
-CORE_DC = """XCORE LA LB G1 G2 VO SG T1 T0 0 mbar_core
+CORE_DC = """XCORE LA LB G1 G2 VO SG 0 T1 T0 0 mbar_core
 VLA LA 0 0
 VLB LB 0 0
 VG1 G1 0 0
@@ -409,7 +409,7 @@ def budget(s, got):
     """Where P_in goes on the transistors, W (see the module's docstring)."""
     v = s["v(vout)"]
     la, lb = s["v(la)"], s["v(lb)"]
-    i1, i2, imx = (np.abs(s[DEV.format(d)]) for d in ("mn1", "mn2", "mx"))
+    i1, i2, imx, imf = (np.abs(s[DEV.format(d)]) for d in ("mn1", "mn2", "mx", "mf"))
     amp = {a: s[f"i(v.xdut.{a})"] for a in AMMETERS}
     p1, p2 = np.abs(la) * i1, np.abs(lb) * i2
     out = {
@@ -418,6 +418,7 @@ def budget(s, got):
         "gate": float(np.mean(s["v(xdut.g1)"] * amp["vpg1"]
                               + s["v(xdut.g2)"] * amp["vpg2"])) + trim_loss(s, "xdut.xcore"),
         "coil_shunt": float(np.mean(np.abs(la - lb) * imx)),
+        "fast_shunt": float(np.mean(np.abs(la - lb) * imf)),
         "vout_shunt": float(np.mean(v * amp["vpcore"])),
         "reference": float(np.mean(v * (amp["vpref"] - amp["vpibc"]
                                          - amp["vpibp"]))),
@@ -425,6 +426,7 @@ def budget(s, got):
         "clamp": float(np.mean(v * (amp["vpcl"] + amp["vpibc"]))),
         "pgood": float(np.mean(v * (amp["vppg"] + amp["vpibp"]))),
         "dividers": float(np.mean(v * amp["vpdiv"])),
+        "ovp": float(np.mean(v * amp["vpovp"])),
     }
     out["other"] = got["pin_w"] - got["pout_w"] - sum(out.values())
     return out

@@ -24,7 +24,7 @@ XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
 XREF VOUT IBC IBP 0 mbar_iref
 XGB VOUT G1 G2 0 mbar_gbias
 XDC IBC IBC 0 0 sg13_hv_nmos w=10u l=2u ng=1
-XDIV VOUT FBC FBP HYS 0 mbar_div
+XDIV VOUT FBC FBO FBP HYS 0 mbar_div
 XPG FBP VREFP IBP PG HYS VOUT 0 mbar_pgood
 CPG PG 0 20f
 CG1 G1 0 4p

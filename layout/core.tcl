@@ -38,6 +38,9 @@ set l_mx   0.6      ;# MX: w = 1000u l = 0.6u ng = 50
 set nf_mx  50
 set l_ms   0.5      ;# MS: w = 600u l = 0.5u ng = 30
 set nf_ms  30
+set w_mf   10.0     ;# MF: w = 200u l = 0.6u ng = 20
+set l_mf   0.6
+set nf_mf  20
 set w_st   10.0     ;# ST1A ST0A ST1B ST0B: w = 20u l = 0.6u ng = 2
 set l_st   0.6
 set nf_st  2
@@ -51,8 +54,10 @@ set pitch_sw [expr {$l_sw + 0.38}]       ;# finger pitch: l + 2 x 0.19 (gate to 
 set pitch_mx [expr {$l_mx + 0.38}]
 set pitch_ms [expr {$l_ms + 0.38}]
 set pitch_st [expr {$l_st + 0.38}]
+set pitch_mf [expr {$l_mf + 0.38}]
 set x_mn   104.3    ;# MN1 at -x_mn, MN2 at +x_mn; MX at 0 (6 um between the arrays)
 set y_ms   -38.1    ;# MS centre: its top 1 um under the VSS bus
+set y_mf   19.0     ;# MF centre, on the axis above the LA bar
 set x_st1  -98.35   ;# ST1A under CT1A
 set x_st0  -132.3   ;# ST0A under CT0A
 set y_st   19.0     ;# trim switches' centre
@@ -142,6 +147,7 @@ mos mbar_core_mn $wf $l_sw $nf_sw
 mos mbar_core_mx $wf $l_mx $nf_mx
 mos mbar_core_ms $wf $l_ms $nf_ms
 mos mbar_core_st $w_st $l_st $nf_st
+mos mbar_core_mf $w_mf $l_mf $nf_mf
 mim mbar_core_cc $c_cc
 mim mbar_core_cf $c_f
 mim mbar_core_ct1 $c_t1
@@ -156,6 +162,7 @@ place mbar_core_mn [expr {-$x_mn}] 0            ;# MN1: drains LA, gate G1
 place mbar_core_mn $x_mn 0 h                    ;# MN2: drains LB, gate G2
 place mbar_core_mx 0 0 v                        ;# MX: drains LA, sources LB, gate (below) SG
 place mbar_core_ms 0 $y_ms v                    ;# MS: drains VOUT, gate (below) SG
+place mbar_core_mf 0 $y_mf                      ;# MF: drains LA, sources LB, gate SX
 place mbar_core_st $x_st1 $y_st                 ;# ST1A: T1A, TRIM1
 place mbar_core_st $x_st0 $y_st                 ;# ST0A: T0A, TRIM0
 place mbar_core_st [expr {-$x_st1}] $y_st h     ;# ST1B
@@ -212,6 +219,22 @@ rect m4 [expr {-$xm}] -8.5 [expr {-$xb}] 8.5   ;# LB: Metal4 over MX, into MN2's
 rect m4 -7.0 8.0 -2.0 65.0
 rect m4 2.0 10.6 7.0 65.0
 rect via3 2.3 10.9 6.7 12.7
+
+# --- Fast coil shunt MF on the axis: drains down to the LA bar, sources up to LB ---------
+# Centred on the mirror line like MX, so LA and LB see the same device.
+for {set i 0} {$i <= $nf_mf} {incr i} {
+    set x [col 0 $i $nf_mf $pitch_mf]
+    rect via2 [expr {$x - 0.1}] [expr {$y_mf - 4.0}] [expr {$x + 0.1}] [expr {$y_mf + 3.8}]
+    if {$i % 2 == 0} {
+        rect m3 [expr {$x - 0.15}] 12.9 [expr {$x + 0.15}] [expr {$y_mf + 4.0}]
+    } else {
+        rect m3 [expr {$x - 0.15}] [expr {$y_mf - 5.0}] [expr {$x + 0.15}] [expr {$y_mf + 6.6}]
+    }
+}
+set xf2 [expr {$nf_mf / 2.0 * $pitch_mf + 0.4}]
+rect m3 [expr {-$xf2}] [expr {$y_mf + 5.6}] $xf2 [expr {$y_mf + 6.6}]  ;# LB strap
+rect via3 -6.7 [expr {$y_mf + 5.7}] -2.3 [expr {$y_mf + 6.5}]         ;# onto the LB riser
+rect m2 -0.98 [expr {$y_mf + 4.98}] 0.98 [expr {$y_mf + 5.6}]          ;# SX pad on the gate strip
 
 # --- VSS bus and the VOUT shunt MS (upside down, gate below) ------------------------------
 rect m2 [expr {-$x_ring}] -27.0 $x_ring -13.0
@@ -322,6 +345,7 @@ pin G1    m2 [expr {-$x_g}] 30.0
 pin G2    m2 $x_g 30.0
 pin VOUT  m3 0.0 [expr {$y_rb - 0.7}]
 pin SG    m4 $x_sg -21.5
+pin SX    m2 0.0 [expr {$y_mf + 5.3}]
 pin TRIM1 m3 0.0 26.5
 pin TRIM0 m3 0.0 29.0
 pin VSS   m2 0.0 -21.5

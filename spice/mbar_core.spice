@@ -41,8 +41,8 @@
 * ff/105 C), against 1/(w 2Ct) = 5.9 kohm. The shunt sinks 12 mA at ss/-40 C and 20 mA at
 * ff/105 C with SG = 1.1 V and VOUT = 1.3 V, against the 5 mA it must carry.
 *
-* Ports: LA LB G1 G2 VOUT SG TRIM1 TRIM0 VSS
-.subckt mbar_core LA LB G1 G2 VOUT SG TRIM1 TRIM0 VSS
+* Ports: LA LB G1 G2 VOUT SG SX TRIM1 TRIM0 VSS
+.subckt mbar_core LA LB G1 G2 VOUT SG SX TRIM1 TRIM0 VSS
 * Switches. W = 3 mm: Ron about 10 ohm at a gate only 0.2 V over threshold, where the
 * conduction window is right; L = 0.6 um, the length rated for 3.3 V drain-gate.
 * 150 fingers of 20 um.
@@ -83,4 +83,6 @@ XMS VOUT SG VSS VSS sg13_hv_nmos w=600u l=0.5u ng=30
 * at 0.33 V (ff/105 C) and leaks there: 4.9 points of PCE at fast, where the row has
 * 13 points of margin (a 1.2 um channel leaked 2.7 points but gave 3.19 V of stress).
 XMX LA SG LB VSS sg13_hv_nmos w=1000u l=0.6u ng=50
+* Fast coil shunt, gate SX from mbar_ovp: about 8 mA at 1.3 V of gate, against a 4 mA surplus.
+XMF LA SX LB VSS sg13_hv_nmos w=200u l=0.6u ng=20
 .ends mbar_core

@@ -65,7 +65,7 @@
 * 0.8 V. Ratios at VOUT = 1.0 V (benches/bias_dc.sp, run by hand with signoff sim ...
 * bias_dc --corner slow / fast): HYS low 0.83355 (ss/-40 C) and 0.8338 (ff/105 C),
 * from MSW's Ron; HYS high 0.8750; FBC 0.7539 at both.
-.subckt mbar_div VOUT FBC FBP HYS VSS
+.subckt mbar_div VOUT FBC FBO FBP HYS VSS
 * FBP string: eight identical units.
 XRP1 VOUT FBP VSS rhigh w=1u l=169u b=0
 XRP2 FBP P2 VSS rhigh w=1u l=169u b=0
@@ -93,6 +93,19 @@ XRC7 C6 C7 VSS rhigh w=1u l=169u b=0
 XRC8 C7 VSS VSS rhigh w=1u l=169u b=0
 * Speed-up capacitor across the FBC string's upper resistor.
 XCFC VOUT FBC cap_cmim w=25.8u l=25.8u
+* FBO string, the overvoltage tap: six upper segments of 0.933 unit, two units below,
+* FBO/VOUT = 2 / 7.6 = 0.2632, trip 0.35 V / 0.2632 = 1.33 V.
+XRO1 VOUT O1 VSS rhigh w=1u l=157.7u b=0
+XRO2 O1 O2 VSS rhigh w=1u l=157.7u b=0
+XRO3 O2 O3 VSS rhigh w=1u l=157.7u b=0
+XRO4 O3 O4 VSS rhigh w=1u l=157.7u b=0
+XRO5 O4 O5 VSS rhigh w=1u l=157.7u b=0
+XRO6 O5 FBO VSS rhigh w=1u l=157.7u b=0
+XRO7 FBO O7 VSS rhigh w=1u l=169u b=0
+XRO8 O7 VSS VSS rhigh w=1u l=169u b=0
+* capacitive divider across the string: FBO keeps the string's ratio through VOUT's fast edges
+XCFO VOUT FBO cap_cmim w=21u l=21u
+XCFL FBO VSS cap_cmim w=36u l=36u
 * Estimated wire loads: FBC runs about 150 um to the clamp, FBP about 150 um to the
 * comparator.
 XWC FBC VSS cparasitic c=20f

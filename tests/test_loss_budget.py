@@ -7,8 +7,8 @@ from tools import loss_budget as lb
 GOOD = {
     "tr_pin_uw": 1000.0, "tr_pout_uw": 900.0, "pce_tr_pct": 90.0, "pce_model_pct": 91.0,
     "tr_cond_uw": 60.0, "tr_rev_uw": 10.0, "tr_gate_uw": 5.0, "tr_reference_uw": 1.0,
-    "tr_gate_bias_uw": 2.0, "tr_clamp_uw": 3.0, "tr_pgood_uw": 1.0, "tr_dividers_uw": 3.0,
-    "tr_coil_shunt_uw": 8.0, "tr_vout_shunt_uw": 2.0, "tr_other_uw": 5.0,
+    "tr_gate_bias_uw": 2.0, "tr_clamp_uw": 3.0, "tr_pgood_uw": 1.0, "tr_dividers_uw": 2.0, "tr_ovp_uw": 1.0,
+    "tr_coil_shunt_uw": 8.0, "tr_fast_shunt_uw": 0.0, "tr_vout_shunt_uw": 2.0, "tr_other_uw": 5.0,
     "model_cond_uw": 55.0, "model_rev_uw": 9.0, "model_gate_uw": 5.0,
     "model_quiescent_uw": 10.0, "model_coil_shunt_uw": 7.0, "model_clamp_uw": 0.0,
 }

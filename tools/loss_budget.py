@@ -25,9 +25,12 @@ ROWS = [  # (label, transistor figures summed, model figure or None)
     ("quiescent: clamp OTA (with its IBC leg)", ["tr_clamp_uw"], None),
     ("quiescent: power-good (with its IBP leg)", ["tr_pgood_uw"], None),
     ("quiescent: dividers", ["tr_dividers_uw"], None),
+    ("quiescent: overvoltage comparator", ["tr_ovp_uw"], None),
     ("quiescent, all of the above", ["tr_reference_uw", "tr_gate_bias_uw", "tr_clamp_uw",
-                                     "tr_pgood_uw", "tr_dividers_uw"], "model_quiescent_uw"),
+                                     "tr_pgood_uw", "tr_dividers_uw", "tr_ovp_uw"],
+     "model_quiescent_uw"),
     ("shunt: coil shunt MX (leakage across LA-LB)", ["tr_coil_shunt_uw"], "model_coil_shunt_uw"),
+    ("shunt: fast coil shunt MF", ["tr_fast_shunt_uw"], None),
     ("shunt: VOUT shunt MS", ["tr_vout_shunt_uw"], "model_clamp_uw"),
     ("other (junctions, capacitors, resampling)", ["tr_other_uw"], None),
 ]
