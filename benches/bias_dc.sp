@@ -47,6 +47,10 @@ let c12 = i(vmc)
 set sc12 = $&c12
 let su12 = @n.xref.xmns.nsg13_hv_nmos[ids]
 set ssu12 = $&su12
+let pg_det_na = abs(@n.xpg.xma.nsg13_hv_pmos[ids])*1e9
+let pg_mpu_na = abs(@n.xpg.xmpu.nsg13_hv_pmos[ids])*1e9
+echo "pg_det_na = $&pg_det_na"
+echo "pg_mpu_na = $&pg_mpu_na"
 alter VS dc=0.72
 op
 let ref_i072_pct = 100*i(vmp)/$si12
@@ -103,11 +107,11 @@ let pg_pair_vds_v = td1 - ttail
 echo "pg_trip_mv = $&pg_trip_mv"
 echo "pg_tail_v = $&pg_tail_v"
 echo "pg_pair_vds_v = $&pg_pair_vds_v"
-alter VS dc=0.9
-dc VF 0.85 0.90 0.0001
-meas dc ftrip9 when v(xpg.o2)=0.45 fall=1
-let pg_trip09_mv = (ftrip9 - 0.875)*1000
-echo "pg_trip09_mv = $&pg_trip09_mv"
+* power-good's rail detector: VOUT where X falls through half VOUT
+alter VF dc=0.8
+dc VS 1.1 0.85 -0.0005
+let xdet = v(xpg.x) - 0.5*v(vout)
+meas dc pg_det_v when xdet=0 fall=1
 alter VS dc=1.2
 ac dec 50 10k 100meg
 meas ac fbp_c when vdb(fbpa)=-4.16

@@ -13,9 +13,8 @@ row passes without margin or a figure is of the wrong circuit, and low when a re
 cross-check is missing. Figures are from the clean-clone sign-off of 2026-12-25 (``make
 test`` under ``.ci/run``, mbar_core extracted, the other blocks as schematics) unless the
 row names another run, and are given as tt / slow / fast. Tests run with ``python3 -m
-pytest -q tests``. R16, R17, R19, R20, R21 and R24 are open: their parts (the fast
-overvoltage path, the modulator, power-good's falling path) are not built yet and stand in
-signoff/pending.
+pytest -q tests``. R16, R17, R19, R20 and R24 are open: their parts (the fast
+overvoltage path, the modulator) are not built yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -266,11 +265,17 @@ signoff/pending.
      - After RF stops at slow, 1.8 V and 1 kohm, PG stays high until VOUT is 0.75 V, then
        sits up to 0.38 V above VOUT and falls below 0.3 V only with VOUT at 4 mV.
      - high
-     - A falling path in mbar_pgood that needs no bias, a fast falling edge through FBP's
-       filter, and a driver that cannot hold PG above VOUT.
-     - A project row: PG below 0.3 V before VOUT falls through 0.85 V, after RF stops at
-       1.8 V with 1 kohm and in ``amp_step``'s gaps, at every corner.
-     - Open.
+     - A rail detector in mbar_pgood that needs no bias current takes PG low near 0.96 V
+       and resets the comparator. FBP's filter is kept: the falling edge no longer
+       passes through it. RPG is removed, and PG is driven only from VOUT and VSS.
+     - Bench ``pg_fall`` (RF stopped at 1.8 V, 1 kohm || 400 pF), project rows
+       pg_fall_low (PG at most 0.3 V when VOUT falls through 0.85 V), pg_fall_over (PG
+       at most 0.05 V above VOUT) and pg_fall_ready (PG high before the stop).
+       ``amp_step``'s gaps have no row yet.
+     - Met on the schematic (``signoff sim``, docs/notes/power-good.md): PG falls through
+       0.3 V at VOUT 0.892 / 0.884 / 0.896 V, and stands at most 9 / 12 / 7 mV above
+       VOUT. A private copy of ``amp_step`` at slow takes PG low at VOUT 0.959 V in both
+       gaps.
    * - R22
      - sigma(V_GB) is 17.6 mV at tt over ten samples. At fast the nominal 0.085 V less 2
        sigma reaches the 0.05 V that the stress row needs, and ff_wcs puts V_GB at

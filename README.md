@@ -27,7 +27,7 @@ re-centres it. A coil shunt from the clamp's gate node holds the switches' stres
  | mbar_iref:   beta multiplier (rppd) + start-up that re-arms, from VOUT -> IBC, IBP |
  | mbar_div:    VOUT -> FBC (clamp tap), FBP (power-good tap, hysteresis by HYS)|
  | mbar_clamp:  five-transistor OTA, FBC vs VREFC, IBC -> SG; Cc from VOUT to SG|
- | mbar_pgood:  comparator with hysteresis, FBP vs VREFP, IBP -> PG, HYS        |
+ | mbar_pgood:  comparator FBP vs VREFP, IBP -> PG, HYS; bias-free rail detector|
  +-----------------------------------------------------------------------------+
 ```
 

@@ -208,8 +208,8 @@ stress run of section 4 includes.
 | mbar_iref | 27,400 um² | estimate, [A] |
 | mbar_div | 10,900 um² | estimate, [A] |
 | mbar_clamp | 26,900 um² | estimate, [A] |
-| mbar_pgood | 7,600 um² | estimate, [A] |
-| total | about 143,100 um² | drawn core and estimates |
+| mbar_pgood | 2,700 um² | estimate, [A] |
+| total | about 138,200 um² | drawn core and estimates |
 
 The estimates are each block's device area (MOS channels and their diffusion, resistors
 with their heads, MIM squares; tools/area.py) times 3.0 for spacing, wells, rings and

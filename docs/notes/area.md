@@ -1,7 +1,7 @@
 # Area (datasheet input)
 
-Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-25. Its output,
-unedited:
+Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-25, again after the
+power-good revision removed RPG. Its output, unedited:
 
 | block | devices | device area (um²) | area (um²) | area from |
 |---|---:|---:|---:|---|
@@ -10,8 +10,8 @@ unedited:
 | mbar_iref | 12 | 9,120 | 27,360 | estimate: device area x 3.0 |
 | mbar_div | 21 | 3,624 | 10,873 | estimate: device area x 3.0 |
 | mbar_clamp | 8 | 8,965 | 26,894 | estimate: device area x 3.0 |
-| mbar_pgood | 16 | 2,538 | 7,614 | estimate: device area x 3.0 |
-| total | 80 | 49,902 | 143,102 | drawn core + estimates |
+| mbar_pgood | 25 | 890 | 2,670 | estimate: device area x 3.0 |
+| total | 89 | 48,254 | 138,158 | drawn core + estimates |
 
 Packing factor of the estimates: 3.0. The drawn core's bounding box is 2.71 times its own device area by the same count.
 
@@ -31,10 +31,10 @@ rounded up. Read the estimates as good to perhaps +-50 %. The estimated wire loa
 Where the estimates go: mbar_clamp's is mostly its 10 pF Miller capacitor CC, an 81.6 um
 MIM square (6,659 um² of its 8,965 um² of devices), and its 10 Mohm pull-down RPD (0.5 x
 3676 um of rhigh); mbar_gbias's is its 4.0 pF GB capacitor (51.6 um square) and R1's 516 um of rppd;
-mbar_div's is mostly its two rhigh strings, mbar_pgood's its 10 Mohm pull-down RPG, and
-mbar_iref's its 20 Mohm start-up resistor RS (0.5 x 7350 um of rhigh over an n-well),
-its two 1.5 pF ripple filters and its wide PMOS mirror.
+mbar_div's is mostly its two rhigh strings, mbar_pgood's its delay capacitor CBD and
+the comparator's pair and mirror, and mbar_iref's its 20 Mohm start-up resistor RS (0.5 x
+7350 um of rhigh over an n-well), its two 1.5 pF ripple filters and its wide PMOS mirror.
 
-The total, 143,102 um², is the drawn core plus the five estimates. It leaves out what
+The total, 138,158 um², is the drawn core plus the five estimates. It leaves out what
 joins the blocks, since no top level is drawn: their spacing, the wiring between them and
 any pads.

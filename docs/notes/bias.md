@@ -2,10 +2,11 @@
 
 Blocks: `spice/mbar_iref.spice`, `spice/mbar_div.spice`, `spice/mbar_pgood.spice`.
 Benches: `pg`, `ref_start`, `iq` (rows pg_rise, ref_startup, iq) and `bias_dc` (no row;
-the headroom figures recorded in the blocks' headers, and the reference's in
-docs/notes/reference.md). Runs below are `signoff sim signoff/mbar.toml BENCH --corner C`
-unless a private run is named. Section 1 concerns the reference's earlier start-up, an
-inverter on VN; docs/notes/reference.md gives the present one and why it replaced it.
+the headroom figures recorded in the blocks' headers, the reference's in
+docs/notes/reference.md and power-good's in docs/notes/power-good.md). Runs below are
+`signoff sim signoff/mbar.toml BENCH --corner C` unless a private run is named. Section
+1 concerns the reference's earlier start-up, an inverter on VN; docs/notes/reference.md
+gives the present one and why it replaced it.
 
 ## 1. Reference stuck below full current at ss/-40 C (start-up device returned to VN)
 
@@ -50,6 +51,9 @@ Fix: RPG, 10 Mohm of rhigh from PG to VSS (0.12 uA while PG is high at 1.2 V). W
 0.3 V of Vsg the inverter's PMOS passes far less than RPG does, so PG falls below 0.15 V
 within 3.5 us (tt) to 5.3 us (ss/-40 C) of the collapse. Only a passive pull-down acts at
 0.3 V: every transistor here needs 0.5 V or more.
+
+RPG was removed when the bias-free rail detector took PG low while VOUT still has its
+headroom (docs/notes/power-good.md).
 
 ## 4. FBP filter corner off the hand estimate
 
@@ -112,7 +116,8 @@ mbar_core at the bias point for the gate's small-signal swing. No row reads them
 | ref_mp4_vsd_v | VOUT - VN, MP4's source-drain voltage at 1.0 V |
 | ref_ibc_vsd_v | VOUT - V(IBC), the IBC leg's source-drain voltage at 1.0 V |
 | pg_trip_mv | FBP at the trip less VREFP's 0.875 V, mV, at 1.0 V |
-| pg_trip09_mv | the same at VOUT = 0.9 V |
+| pg_det_v | VOUT at which power-good's rail detector fires (X through half of VOUT), DC sweep down |
+| pg_det_na, pg_mpu_na | the detector's and MPU's currents at 1.2 V, nA |
 | pg_tail_v, pg_pair_vds_v | the tail node and D1 - T at the trip, 1.0 V |
 | div_lo, div_hi, div_c | FBP/VOUT with HYS low and high, FBC/VOUT, at 1.0 V |
 | fbp_corner_mhz | FBP's -3 dB frequency from VOUT (HYS high, 1.2 V) |
