@@ -104,8 +104,8 @@ XRO6 O5 FBO VSS rhigh w=1u l=157.7u b=0
 XRO7 FBO O7 VSS rhigh w=1u l=169u b=0
 XRO8 O7 VSS VSS rhigh w=1u l=169u b=0
 * capacitive divider across the string: FBO keeps the string's ratio through VOUT's fast edges
-XCFO VOUT FBO cap_cmim w=21u l=21u
-XCFL FBO VSS cap_cmim w=36u l=36u
+XCOH VOUT FBO cap_cmim w=21u l=21u
+XCOL FBO VSS cap_cmim w=36u l=36u
 * Estimated wire loads: FBC runs about 150 um to the clamp, FBP about 150 um to the
 * comparator.
 XWC FBC VSS cparasitic c=20f

@@ -1,0 +1,63 @@
+# The overvoltage comparator and its coil shunt
+
+`mbar_ovp` compares FBO (0.263 of VOUT, `mbar_div`) with VREFC and drives SX, the gate of MF
+(200/0.6 um across LA–LB in `mbar_core`). It is biased from VOUT by its own resistor, so it
+needs no reference, and it closes the amplitude-step and RF-gap stress that the clamp's OTA
+cannot reach in time ("MBAR architecture", "Revision after the model landed", step 1;
+`doc/design_review.rst`, S1, R16, R17).
+
+Runs: scratch copies of the `amp_step` and `ovp_trip` decks made by `signoff sim` (2.4 V, extracted
+core, the landed clamp with VREFC 0.93 V and the comparator fed 0.35 V from a source of its
+own), 2026-12-25; then the benches themselves as named. Figures below are of those runs.
+
+## How it works
+
+| part | what it does |
+|---|---|
+| FBO string and its capacitive divider | 0.263 of VOUT at DC and, through 0.66 and 1.9 pF of MIM, at VOUT's edges too |
+| bias | RB (rhigh) into a PMOS diode; tail twice that, about 0.34 uA at tt |
+| CT, 3.75 pF from VOUT to the tail | a fast rise of VOUT lends the pair its current: 9 uA at 2.5 mV/ns |
+| pair and mirror (PMOS 40/2, NMOS 16/4) | O falls when FBO passes VREFC; O idles high |
+| hysteresis | while SX is high a tenth of the bias current more leaves O |
+| inverters, SX driver | SX up at once through 40 um of PMOS; down by a bias-sized current over microseconds, then held at VSS |
+
+## 1. Turn-off as fast as turn-on lets the tank dump into VOUT
+
+Seen: a behavioural comparator (trip 1.34 V, 20 ns, 30 to 80 mV of hysteresis) and a push-pull
+driver gave `amp_step` 3.35 to 3.52 V at slow; VOUT went round a relaxation cycle, up to 1.45 V.
+Cause: while MF is on it carries the whole surplus, 4 to 6 mA. When it lets go, that current
+lands on the 400 pF load within a cycle or two (10 mV/ns), faster than any comparator here
+can answer. A slower release of 150 ns still gave 3.40 V.
+Fix: SX is released by a constant current of the comparator's bias, so MF hands the surplus
+back over microseconds; VOUT then comes back to the trip slowly and the comparator catches it
+within a few mV. The behavioural model with a 1 us release gave 3.24 / 3.26 V (slow / fast).
+
+## 2. A symmetric comparator was fast but far off its trip
+
+Seen: diode loads and output mirrors of 2/2 um gave 15 to 16 ns at 10 mV/ns but a trip spread
+of 21 to 24 mV (sigma, 30 samples) at VOUT.
+Cause: every small NMOS and PMOS mirror adds its mismatch at the input, and FBO's ratio of
+0.263 multiplies it by 3.8 at VOUT.
+Fix: a five-transistor stage with a 40/2 um pair and a 16/4 um mirror: 6.1 mV of sigma.
+
+## 3. A coupled tail made the comparator fire on VOUT's slope
+
+Seen: with CT and the five-transistor stage's output idling low, MF fired during the 1 us rise
+to 1.2 V of the `ovp_trip` bench, and the delay came out negative on some samples.
+Cause: FBO, behind 0.4 Mohm, was pulled up by the pair's gate capacitance to the tail, which
+CT moves with VOUT: FBO's ratio rose from 0.263 to 0.29 at 1.2 V/us, so the comparator read
+VOUT's slope as level; and while VOUT was too low for the mirror, O floated up with the
+junctions on it.
+Fix: a capacitive divider across the FBO string, so FBO keeps its ratio at every speed, and
+the stage turned round so that O idles high, where the junctions push it further from the
+trip.
+
+## 4. The delay at 2.5 mV/ns
+
+Seen: `ovp_trip` gives 50 to 53 ns from the crossing to 4 mA at 2.5 mV/ns, against the plan's
+20 ns; the row `ovp_delay` stays open.
+Cause: at 2.5 mV/ns FBO gains 0.66 mV/ns, and the pair's 0.34 uA plus CT's 9 uA must swing O
+by some 0.3 V through 0.15 pF of pair and mirror; the pair cannot shrink without losing its
+matching (section 2).
+What holds: in the step itself VOUT rises at 10 to 20 mV/ns, and `amp_step_stress` is met at
+every corner with CT at 3.75 pF (section 5). A CT of 2.2 pF left it at 3.33 V at tt.
