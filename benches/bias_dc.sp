@@ -13,12 +13,11 @@ VF FBP 0 0.8
 XPG FBP VREFP IBPD PG HYS VOUT 0 mbar_pgood
 XDIV VOUT FBC FBD HYSD 0 mbar_div
 VH HYSD 0 0
-* Two more dividers for the AC figures, HYS high, FBC loaded by 0.1 pF and 0.3 pF (the
-* clamp's input and wire, low and high estimates).
+* dividers for the AC figures, HYS high, FBC loaded by the clamp's pair (0.34 pF) less and more 0.1 pF
 XDA VOUT FBCA FBPA VOUT 0 mbar_div
-CFA FBCA 0 0.1p
+CFA FBCA 0 0.24p
 XDB VOUT FBCB FBPB VOUT 0 mbar_div
-CFB FBCB 0 0.3p
+CFB FBCB 0 0.44p
 .nodeset v(xpg.nbd)=0.5
 
 * gate bias alone on its own VOUT, the switch for vth_sw, the core for k_eff

@@ -18,6 +18,7 @@ SLOPE = 0.85        # nominal VOUT per volt of amplitude, for the second run
 CLAMPED = 1.222     # a VOUT at or above this is the clamp's (1.234 V), no slope to follow
 TOP = 3.0           # the highest amplitude searched, 25 % above the specification's 2.4 V
 GB = "v(xdut.xgb.gb)"  # mbar_gbias's node GB, to which the gate resistors return
+SG = "v(xdut.sg)"      # the shunts' gate, which must idle at VSS here
 SAVES = ["v(la)", "v(lb)", "v(vout)", "i(vla)", "i(vlb)", "v(xdut.g1)", GB]
 
 
@@ -113,7 +114,7 @@ def main():
     code = rf.trim_code()
     vth = threshold()
     try:
-        tried = search(START)
+        tried = search(START, saves=SAVES + [SG])
     except OutOfReach as why:
         print(f"pce: {why}", file=sys.stderr)
         print("pce_pct = 0")
@@ -135,6 +136,8 @@ def main():
     print(f"k_eff = {k_eff:.4f}")
     v_gb = float(np.mean(s[GB]))
     print(f"v_gb = {v_gb:.4f}")
+    print(f"sg_v = {float(np.mean(s[SG])):.4f}")
+    print(f"sg_drift_mv = {measure.drift(w['t'], w[SG], rf.PERIOD, GB_SPAN, 1.0, 'SG') * 1e3:.3f}")
     print(f"v_gb_drift_mv = {got['v_gb_drift'] * 1e3:.4f}")
     settle = measure.settle_time(w["t"], w[GB], rf.PERIOD)
     print(f"gb_settle_us = {settle * 1e6:.2f}")

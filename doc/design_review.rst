@@ -13,7 +13,7 @@ row passes without margin or a figure is of the wrong circuit, and low when a re
 cross-check is missing. Figures are from the clean-clone sign-off of 2026-12-25 (``make
 test`` under ``.ci/run``, mbar_core extracted, the other blocks as schematics) unless the
 row names another run, and are given as tt / slow / fast. Tests run with ``python3 -m
-pytest -q tests``. R16, R17, R19, R20, R21 and R24 are open: their parts (the fast
+pytest -q tests``. R16, R17, R19, R20 and R21 are open: their parts (the fast
 overvoltage path, the modulator, power-good's falling path) are not built yet and stand in
 signoff/pending.
 
@@ -83,16 +83,20 @@ signoff/pending.
      - high
      - A Miller capacitor from VOUT to SG. The bench takes the rectifier's equivalent
        from RF runs at the same corner, and an RF load step cross-checks it.
-     - Bench ``clamp_ac`` (Tian probe at FBC, at 100 uA and 5 mA) and
-       tests/test_clamp_ac.py. ``load_step`` prints the release overshoot.
-     - Met: 88 to 97 degrees at every corner and both points. MX's path is not in the
-       analysis (R24).
+     - Bench ``clamp_ac`` (Tian probe at FBC, at 100 uA and at the total shunt current
+       that runs at 2.4 V, MX's path included) and tests/test_clamp_ac.py. ``clamp_step``
+       prints the overshoot after a VREFC step and a load release at both points.
+     - Met with the PMOS-pair OTA (its own runs, docs/notes/clamp.md sections 15, 16):
+       88 to 106 degrees at every corner and both points; no overshoot after VREFC's
+       step (0.2 mV at most).
    * - R7
      - A PMOS power-good pair at VREFP 0.3 V needs VOUT of 1.1 to 1.24 V at ss/-40 C, and
        the clamp's NMOS pair at VREFC 0.8 V leaves 0 to 70 mV for its tail.
      - high
      - VREFC 0.93 V, and power-good with an NMOS pair at VREFP 0.875 V. Every block's
-       file states its headroom at ss/-40 C and ff/105 C.
+       headroom at ss/-40 C and ff/105 C is recorded. The clamp's PMOS pair (step 1 of
+       the revision) works at VREFC 0.35 V: 52 mV of headroom at 1.2 V and 0.14 V at the
+       set point at slow (``clamp_dc``, docs/notes/clamp.md section 9).
      - Benches ``bias_dc`` and ``clamp_dc`` at slow and fast, run by hand (no row).
      - Closed on the schematic at the blocks' design points (reference and power-good at
        1.0 V, clamp at 1.2 V). The reference holds IBC and IBP within 10 % down to 0.72 V
@@ -207,6 +211,9 @@ signoff/pending.
        3 sigma). docs/notes/crossings.md (``make crossings``).
      - Met: stress 3.13 V at fast (3.30 V without MX) and 3.23 V at ff_wcs, the worst of
        seven corners. Set point mean plus 3 sigma 1.255 and 1.259 V at worst (slow).
+       With the PMOS-pair OTA (its own runs): stress 3.155 V at fast, ``load_step``
+       3.268 V at fast and 1.8 V, set point mean plus 3 sigma 1.261 V at worst (fast,
+       5 mA); the crossings were not run again.
    * - R15
      - ``iq`` averages the current into VOUT only. With the reference stuck off it falls
        to the dividers' 1.2 uA and the 20 uA row passes.
@@ -303,8 +310,12 @@ signoff/pending.
      - medium
      - The full point at the total shunt current with MX's path in the analysis,
        cross-checked by steps of VREFC and of the load in the whole circuit.
-     - ``clamp_ac``'s full point, and the whole-circuit steps at both points.
-     - Open.
+     - ``clamp_ac``'s full point, and the whole-circuit steps at both points
+       (``clamp_step``).
+     - Closed with the PMOS-pair OTA (its own runs): the full point is the closed loop at
+       2.4 V and 100 uA, 4.83 to 4.93 mA of MS and MX together; pm_full 93 to 106
+       degrees; ``clamp_step`` shows no ringing at either point (docs/notes/clamp.md
+       sections 15, 16).
    * - R25
      - After an RF gap that collapses VOUT at 1 kohm and slow, the reference reaches
        90 % about 17 us after RF returns and PG about 20 us, against 6.5 us from a cold

@@ -1,5 +1,4 @@
-"""Tests of the clamp_ac bench's own measurements: the Tian combination and the fit of the
-rectifier's equivalent. Hand-written; the inputs are made here, with known answers."""
+"""Tests of clamp_ac's own measurements: the Tian combination and the rectifier's fit."""
 
 import math
 
@@ -72,61 +71,86 @@ def test_tian_is_not_the_voltage_ratio_alone_when_the_input_loads_the_tap():
 
 # --- the rectifier's equivalent ---------------------------------------------------------
 
-def synthetic(r_o=150.0, r_f=15.0, tau=380e-9, vth=1.9, ripple=0.05, stop=None):
-    """The stepped RF run of clamp_ac on a rectifier that is exactly
-    Z(s) = r_f + (r_o - r_f)/(1 + s tau): bench source V_B behind R_B; ripple at twice
-    the carrier on both the current and VOUT (zero mean over each half period)."""
-    stop = ca.T_STEP + ca.T_AFTER if stop is None else stop
-    dt = ca.STEP / 2
-    t = np.arange(0, stop + dt / 2, dt)
-    vb0 = ca.V_SET - ca.R_B * 3e-3
-    i1 = (vth - vb0) / (r_o + ca.R_B)
-    i2 = (vth - vb0 - ca.DV_B) / (r_o + ca.R_B)
-    di0 = -ca.DV_B / (r_f + ca.R_B)
-    tau_p = tau * (r_f + ca.R_B) / (r_o + ca.R_B)
-    after = t >= ca.T_STEP
-    i = np.where(after, i2 + (di0 - (i2 - i1)) * np.exp(-(t - ca.T_STEP) / tau_p), i1)
-    i = i + ripple * i1 * np.sin(4 * np.pi * ca.F0 * t)
-    vb = np.where(after, vb0 + ca.DV_B, vb0)
-    v = vb + ca.R_B * i
-    return t, v, i
+def rise(t, t0, tau):
+    return np.where(t >= t0, 1 - np.exp(-np.clip(t - t0, 0, None) / tau), 0.0)
+
+
+def synthetic(g_f=30e-3, g_1=-20e-3, tau_1=0.15e-6, g_2=4e-3, tau_2=2e-6,
+              gx_1=8e-3, tau_x1=0.1e-6, gx_2=1e-3, tau_x2=3e-6, stop=None):
+    """The open run of clamp_ac on a rectifier that is exactly the bench's model: VOUT
+    steps by DV_B at T_STEP and stays; the current from CT answers with the admittance
+    and, from T_SG, with MX's path to the gate's step DSG; ripple at twice the carrier
+    on both (zero mean over each half period)."""
+    stop = ca.T_SG + ca.T_AFTER if stop is None else stop
+    t = np.arange(0, stop, ca.STEP / 2)
+    v0, i0 = 1.24, 1.5e-3
+    step = rise(t, ca.T_STEP, 1e-12)
+    v = v0 + ca.DV_B * step
+    i = i0 - ca.DV_B * (g_f * step + g_1 * rise(t, ca.T_STEP, tau_1)
+                        + g_2 * rise(t, ca.T_STEP, tau_2))
+    i -= ca.DSG * (gx_1 * rise(t, ca.T_SG, tau_x1) + gx_2 * rise(t, ca.T_SG, tau_x2))
+    ripple = np.sin(4 * np.pi * ca.F0 * t)
+    return t, v + 0.03 * ripple, i + 2e-3 * ripple
 
 
 def test_fit_recovers_a_known_rectifier():
-    t, v, i = synthetic()
-    eq = ca.fit_equivalent(t, v, i)
-    assert eq["r_o"] == pytest.approx(150.0, rel=0.01)
-    assert eq["r_f"] == pytest.approx(15.0, rel=0.05)
-    assert eq["tau"] == pytest.approx(380e-9, rel=0.05)
+    eq, mx = ca.fit_rectifier(*synthetic())
+    assert eq["g_f"] == pytest.approx(30e-3, rel=0.1)
+    assert eq["r_o"] == pytest.approx(1 / 14e-3, rel=0.05)
+    assert eq["tau_2"] == pytest.approx(2e-6, rel=0.3)
+    assert mx["g_x"] == pytest.approx(9e-3, rel=0.05)
+    assert mx["g_1"] == pytest.approx(8e-3, rel=0.15)
+
+
+def test_fit_keeps_a_negative_fast_conductance():
+    # G_F + G_1 below zero between the two poles, as at the full point
+    eq, _ = ca.fit_rectifier(*synthetic(g_1=-36e-3, g_2=8e-3))
+    assert eq["g_f"] + eq["g_1"] < -3e-3
+    assert eq["r_o"] == pytest.approx(500, rel=0.05)
 
 
 def test_fit_tells_two_rectifiers_apart():
-    # Twice the output resistance and half the time constant must show as such.
-    a = ca.fit_equivalent(*synthetic(r_o=100.0, tau=500e-9))
-    b = ca.fit_equivalent(*synthetic(r_o=200.0, tau=250e-9))
-    assert b["r_o"] / a["r_o"] == pytest.approx(2.0, rel=0.02)
-    assert a["tau"] / b["tau"] == pytest.approx(2.0, rel=0.1)
+    # Twice the conductance, and MX's path with the opposite split, must show as such.
+    a_eq, a_mx = ca.fit_rectifier(*synthetic())
+    b_eq, b_mx = ca.fit_rectifier(*synthetic(g_f=60e-3, g_1=-40e-3, g_2=8e-3, gx_1=4e-3,
+                                             gx_2=2e-3))
+    assert a_eq["r_o"] / b_eq["r_o"] == pytest.approx(2.0, rel=0.05)
+    assert a_mx["g_x"] / b_mx["g_x"] == pytest.approx(1.5, rel=0.05)
+
+
+def test_fit_refuses_a_gate_step_that_raises_the_current():
+    # MX's path with its sign swapped: the gate's step raises the rectifier's current
+    with pytest.raises(ca.BenchError):
+        ca.fit_rectifier(*synthetic(gx_1=-8e-3, gx_2=-1e-3))
 
 
 def test_fit_fails_on_a_truncated_run():
     t, v, i = synthetic()
-    keep = t <= ca.T_STEP + 0.3e-6
+    keep = t <= ca.T_SG + 0.3e-6
     with pytest.raises(ca.BenchError):
-        ca.fit_equivalent(t[keep], v[keep], i[keep])
+        ca.fit_rectifier(t[keep], v[keep], i[keep])
 
 
 def test_fit_fails_on_a_dead_output():
     t, _, _ = synthetic()
     zero = np.zeros_like(t)
     with pytest.raises(ca.BenchError):
-        ca.fit_equivalent(t, zero, zero)
+        ca.fit_rectifier(t, zero, zero)
 
 
-def test_fit_fails_on_a_response_that_does_not_decay():
-    # r_f = r_o: no envelope, the current steps straight to its final value.
-    t, v, i = synthetic(r_f=150.0)
+def test_fit_fails_on_a_response_that_no_model_explains():
+    # a current that swings as a square wave after the step
+    t, v, i = synthetic()
+    square = 1e-3 * np.sign(np.sin(2 * np.pi * t / 0.7e-6))
     with pytest.raises(ca.BenchError):
-        ca.fit_equivalent(t, v, i)
+        ca.fit_rectifier(t, v, np.where(t > ca.T_STEP, i + square, i))
+
+
+def test_lowpass_is_a_first_order_lag():
+    h = 1e-9
+    y = ca.lowpass(np.ones(2000), h, 100e-9)
+    assert y[99] == pytest.approx(1 - np.exp(-1), rel=0.01)
+    assert y[-1] == pytest.approx(1.0, rel=1e-6)
 
 
 def test_load_columns_refuses_a_garbled_file(tmp_path):

@@ -30,7 +30,7 @@ def test_a_good_run_returns():
 
 
 @pytest.mark.parametrize("script", ["benches/whole_post.py", "benches/pg_amp_post.py",
-                                    "benches/clamp_set_post.py",
+                                    "benches/clamp_set_post.py", "benches/clamp_step_post.py",
                                     "benches/iq_post.py"])
 def test_missing_waveform_is_no_figure(tmp_path, script):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))

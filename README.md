@@ -32,7 +32,7 @@ re-centres it. A coil shunt from the clamp's gate node holds the switches' stres
 ```
 
 Ports of `mbar` (spice/mbar.spice): LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG. VREFC
-(0.93 V) and VREFP (0.875 V) come from the PMU and must be valid before RF-on, from a
+(0.35 V) and VREFP (0.875 V) come from the PMU and must be valid before RF-on, from a
 supply that does not depend on VOUT. TRIM1:0 are static, tied to VOUT or VSS; code 10 is
 the default.
 

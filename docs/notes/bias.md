@@ -117,9 +117,58 @@ mbar_core at the bias point for the gate's small-signal swing. No row reads them
 | div_lo, div_hi, div_c | FBP/VOUT with HYS low and high, FBC/VOUT, at 1.0 V |
 | fbp_corner_mhz | FBP's -3 dB frequency from VOUT (HYS high, 1.2 V) |
 | fbp_27m_db | FBP/VOUT at 27.12 MHz, dB (the ripple's frequency) |
-| fbc_ph04_lo_deg, fbc_ph04_hi_deg | FBC's phase from VOUT at 0.4 MHz, with 0.1 and 0.3 pF at the tap |
+| fbc_ph04_lo_deg, fbc_ph04_hi_deg | FBC's phase from VOUT at 0.4 MHz, with 0.24 and 0.44 pF at the tap (the clamp's 0.34 pF less and more 0.1 pF) |
 | vth_sw | the switch's Vgs at 0.1 uA per um, Vds 0.1 V |
 | k_eff_ac | G1's small-signal amplitude with LB driven by +1 and LA by -1 at 13.56 MHz, drains at 1.2 V, code 10 |
 | v_gb_0p7 ... v_gb_1p3 | GB at VOUT = 0.7 to 1.3 V |
 | line_0p7 ... line_1p3 | the window line vth_sw - k_eff_ac VOUT at the same VOUT |
 | i_gb_ua | the gate bias's current from VOUT at 1.2 V, uA |
+
+## 7. The dividers and the references, as their netlists had them
+
+These figures stood in the heads of spice/mbar_div.spice and benches/common.sp until the
+clamp's PMOS pair came; they are kept here with their runs. The FBP string and VREFP
+are unchanged; the FBC string changed with the clamp (section 8).
+
+VREFP is 0.875 V, so the rising threshold of 1.05 V sits at a tap of 0.8333, inside the
+NMOS pair's 0.85 to 0.9 V window. `bias_dc` at slow and fast found the comparator
+tripping within 0.54 mV of 0.875 V for VOUT from 0.9 to 1.3 V.
+
+The FBP string is eight units of rhigh, 1 um by 169 um, 250 kohm each at tt (364 kohm
+at slow, 156 kohm at fast), 0.60 uA at 1.2 V with HYS high. With HYS low MSW shorts
+the bottom two units and FBP/VOUT is 5/6; with HYS high it is 7/8, which puts the
+falling threshold at 1.000 V. MSW has about 3 kohm at VOUT = 1.0 V, which lowers the
+rising threshold by 0.3 to 0.6 mV (ratios 0.83355 at slow and 0.8338 at fast in
+`bias_dc`). Both strings use units of one width, drawn as one interleaved array with
+dummies, so that gradients cancel; a width of 1 um rather than 0.5 um halves the
+mismatch (about 0.2 % sigma on the FBP ratio, 2 mV at VOUT).
+
+FBP's filter is CFP, 0.36 pF, against the tap's 208 to 219 kohm and the strings' own
+capacitance of about 0.1 pF. `bias_dc` gives its corner at 1.58 / 1.01 / 2.76 MHz
+(tt / slow / fast) and FBP/VOUT at 27.12 MHz of -25.0 / -28.9 / -20.2 dB. The 70 mV of
+ripple near the threshold then leaves at most 7.9 mV at VOUT's scale against 50 mV of
+hysteresis, and the filter's 0.06 to 0.16 us lets FBP follow a collapsing rail within a
+fraction of a microsecond (review R8, case S3).
+
+The FBC string had two segments of 165.5 um above the tap and six of 169 um below: a tap
+of 0.7540 for VREFC 0.93 V, and CFC of 1.0 pF across the upper part, which kept FBC's
+phase at 0.4 MHz within +3.1 and -2.1 deg for 0.1 to 0.3 pF at the tap (`bias_dc`);
+without it the tap would have lagged 6 to 16 deg there (hand estimate).
+
+## 8. The FBC string for the PMOS pair
+
+The clamp compares FBC with VREFC = 0.35 V, so the tap is 0.35 / 1.234 = 0.2836. The
+string keeps its total of about 2 Mohm (1345 um of 1 um rhigh) in seven segments of
+nearly one length, five of 192.69 um above the tap and two of 190.72 um below, so that
+the contacts' share cancels in the ratio: a private `.op` of the divider gives 0.28362
+at tt, slow and fast (0.28363 wanted).
+
+The capacitive divider is matched to the resistive one: CFC (0.50 pF) across the upper
+segments, CFL (0.90 pF) with the clamp's input (0.34 pF, from the pair's 160 um by 2 um
+gates, a private `.ac` of mbar_clamp) and the wire below. A tap that is flat in
+frequency needs CFC R_upper = C_lower R_lower. `bias_dc` prints FBC's phase from VOUT
+at 0.4 MHz with the tap loaded by 0.24 and 0.44 pF in place of the clamp
+(fbc_ph04_lo_deg, fbc_ph04_hi_deg): -0.3 / +0.3 / -1.1 and -2.9 / -1.5 / -4.5 deg (tt /
+slow / fast), and div_c is 0.28362 at all three. Above a few MHz the tap follows VOUT
+at CFC / (CFC + C_lower), close to 0.28, so the 27 MHz ripple reaches the pair at the DC
+ratio.
