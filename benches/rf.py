@@ -207,7 +207,7 @@ def kratio_deck(models, cells, code, v_gb, vout=1.2):
     return f"""* coupling ratio k at code {code}
 {models}
 .include "{cells}"
-XCORE LA LB G1 G2 VOUT SG T1 T0 0 mbar_core
+XCORE LA LB G1 G2 VOUT SG 0 T1 T0 0 mbar_core
 VLA LA 0 dc {vout}
 VLB LB 0 dc {vout} ac 1
 VOUT VOUT 0 dc {vout}
