@@ -38,9 +38,9 @@ set l_mx   0.6      ;# MX: w = 1000u l = 0.6u ng = 50
 set nf_mx  50
 set l_ms   0.5      ;# MS: w = 600u l = 0.5u ng = 30
 set nf_ms  30
-set w_mf   10.0     ;# MF: w = 200u l = 0.6u ng = 20
+set w_mf   10.0     ;# MF: w = 400u l = 0.6u ng = 40
 set l_mf   0.6
-set nf_mf  20
+set nf_mf  40
 set w_st   10.0     ;# ST1A ST0A ST1B ST0B: w = 20u l = 0.6u ng = 2
 set l_st   0.6
 set nf_st  2

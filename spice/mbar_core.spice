@@ -83,6 +83,6 @@ XMS VOUT SG VSS VSS sg13_hv_nmos w=600u l=0.5u ng=30
 * at 0.33 V (ff/105 C) and leaks there: 4.9 points of PCE at fast, where the row has
 * 13 points of margin (a 1.2 um channel leaked 2.7 points but gave 3.19 V of stress).
 XMX LA SG LB VSS sg13_hv_nmos w=1000u l=0.6u ng=50
-* Fast coil shunt, gate SX from mbar_ovp: about 8 mA at 1.3 V of gate, against a 4 mA surplus.
-XMF LA SX LB VSS sg13_hv_nmos w=200u l=0.6u ng=20
+* Fast coil shunt, gate SX from mbar_ovp: about 17 mA at 1.3 V of gate, four times the surplus.
+XMF LA SX LB VSS sg13_hv_nmos w=400u l=0.6u ng=40
 .ends mbar_core
