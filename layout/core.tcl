@@ -1,34 +1,4 @@
-# mbar_core, drawn with the kit's own generators (Magic, IHP SG13G2). Hand-written.
-#
-# Run from the project's root (make layout):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#         layout/core.tcl
-# Writes build/layout/mbar_core.gds. The schematic that LVS compares is
-# spice/mbar_core.spice; every device there is one generator call here, at its sizes.
-#
-# Floorplan (um; the axis x = 0 is the mirror line, y = 0 the switch row's centre):
-#
-#   y  107  ---------------------------- tie ring (top) ------------------------------
-#        35 .. 105  CF1 CT0A CT1A C1 | C2 CT1B CT0B CF2   MIM caps, bottoms at y = 35
-#        26 .. 30   TRIM1, TRIM0 (Metal3) across both halves
-#        14 .. 24   ST0A ST1A under their caps          |          ST1B ST0B
-#        12         top tie row (one segment per transistor array)
-#       -10 .. 10   MN1 (150 x 20 um)   MX (50 x 20 um)   MN2 (150 x 20 um)
-#       -15         bottom tie row
-#       -27 .. -13  VSS bus, Metal2 + Metal3
-#       -48 .. -28  MS (30 x 20 um), VOUT plate (Metal3) to the bottom edge
-#       -51         tie ring (bottom)
-#
-# Currents (about 1 mA per um of Metal1/2 width taken as safe): LA, LB and VSS carry
-# about 25 mA peak per switch. LA leaves MN1's drains on 76 Via2 columns into a Metal3
-# plate with a Metal4 plate over it (17 um + 17 um); LB the same on MN2; VSS collects
-# the sources on Metal2 stripes into a 14 um Metal2 bus with Metal3 over it. MX and MS
-# (about 5 mA) use the same plates.
-#
-# Latch-up (LU.b, N+ within 20 um of a substrate tie): a tie ring, a tie row above and
-# one below the transistor row, and a tie beside each trim switch. Each tie is one
-# command (tie ...), commented, so that a copy without one segment is easy to make:
-# without MN1's top segment its drains' top edge lies 25.1 um from the bottom row.
+# mbar_core drawn with the kit's generators (Magic); make layout writes build/layout/mbar_core.gds
 
 # --- Sizes (schematic: spice/mbar_core.spice) ------------------------------------------
 set wf     20.0     ;# finger width of MN1, MN2, MX, MS

@@ -44,3 +44,32 @@ areas and perimeters summed on their sides) and keeps every capacitor line; sign
 mbar.toml's cell mbar_core reads it through its `extracted` key. The same `pce` run at
 tt then took 113 s for its first 45 us run (`signoff sim signoff/mbar.toml pce --corner
 tt`, 2026-12-25), as the schematic did.
+
+## Floorplan, currents and ties of layout/core.tcl
+
+```
+Floorplan (um; the axis x = 0 is the mirror line, y = 0 the switch row's centre):
+
+  y  107  ---------------------------- tie ring (top) ------------------------------
+       35 .. 105  CF1 CT0A CT1A C1 | C2 CT1B CT0B CF2   MIM caps, bottoms at y = 35
+       26 .. 30   TRIM1, TRIM0 (Metal3) across both halves
+       14 .. 26   ST0A ST1A under their caps   MF (40 x 10 um)   ST1B ST0B
+       12         top tie row (one segment per transistor array)
+      -10 .. 10   MN1 (150 x 20 um)   MX (50 x 20 um)   MN2 (150 x 20 um)
+      -15         bottom tie row
+      -27 .. -13  VSS bus, Metal2 + Metal3
+      -48 .. -28  MS (30 x 20 um), VOUT plate (Metal3) to the bottom edge
+      -51         tie ring (bottom)
+```
+
+Currents (about 1 mA per um of Metal1/2 width taken as safe): LA, LB and VSS carry
+about 25 mA peak per switch. LA leaves MN1's drains on 76 Via2 columns into a Metal3
+plate with a Metal4 plate over it (17 um + 17 um); LB the same on MN2; VSS collects
+the sources on Metal2 stripes into a 14 um Metal2 bus with Metal3 over it. MX, MF and MS
+(5 to 17 mA) use the same plates; MF's drains drop onto the LA bar and its sources
+rise to a Metal3 strap on the LB riser.
+
+Latch-up (LU.b, N+ within 20 um of a substrate tie): a tie ring, a tie row above and
+one below the transistor row, and a tie beside each trim switch. Each tie is one
+command (tie ...), commented, so that a copy without one segment is easy to make:
+without MN1's top segment its drains' top edge lies 25.1 um from the bottom row.
