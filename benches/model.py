@@ -83,7 +83,7 @@ SG_SPAN = 5e-9             # read this long after the step, well inside one RF h
 AMMETERS = ["vpcore", "vpref", "vpdiv", "vpcl", "vppg", "vpovp", "vpgb", "vpibc", "vpibp",
             "vpg1", "vpg2"]
 TR_SAVES = pce.SAVES + ["v(xdut.g2)", "v(xdut.sg)"] \
-    + [DEV.format(d) for d in ("mn1", "mn2", "mx")] + [f"i(v.xdut.{a})" for a in AMMETERS] \
+    + [DEV.format(d) for d in ("mn1", "mn2", "mx", "mf")] + [f"i(v.xdut.{a})" for a in AMMETERS] \
     + [f"v(xdut.xcore.{n})" for n in ("t1a", "t1b", "t0a", "t0b")] \
     + [DEV.format(d) for d in ("st1a", "st1b", "st0a", "st0b")]
 

@@ -61,3 +61,37 @@ by some 0.3 V through 0.15 pF of pair and mirror; the pair cannot shrink without
 matching (section 2).
 What holds: in the step itself VOUT rises at 10 to 20 mV/ns, and `amp_step_stress` is met at
 every corner with CT at 3.75 pF (section 5). A CT of 2.2 pF left it at 3.33 V at tt.
+
+## 5. The final sizes against the step
+
+Runs: `signoff run signoff/mbar.toml` on a clone of the tree (2026-12-26), then the clean-clone
+CI run that README.md names. `amp_step_stress` 3.23 to 3.26 V at every corner and both
+amplitudes; MF never fires in `mf_steady` (ripple peak 1.301 to 1.310 V at 2.4 V and 100 uA);
+the trip's 30-sample spread is 1.322 to 1.367 V (mean less and plus 3 sigma, fast and slow),
+sigma 5.6 to 5.7 mV; hysteresis 35 to 48 mV; 0.50 uA at tt.
+The upper trip row's 1.37 V: with FBO's upper segments lengthened so that the trip sat near
+1.37 V at slow, `amp_step` gave 3.297 V (slow, 2.4 V), 3.283 V (slow, 1.8 V) and 3.282 V (tt,
+2.4 V) with MF at 400 um (scratch copies of the bench, 2026-12-26).
+
+## 6. MF at 1 kohm: the rail drained, and the comparator held below 1 V (open)
+
+Seen: `pg_amp` at tt and slow: the step from 1.65 to 1.8 V at 1 kohm fires MF; VOUT falls to
+0.64 V within a microsecond, power-good's rail detector takes PG low, and VOUT creeps for some
+8 us before it recovers. `rf_gap` at tt: on RF's return after the gap MF fires with VOUT near
+0.85 V and holds it there for about 5 us.
+Cause: a firing at 1 kohm ends with the load draining VOUT at 3 V/us while MF, released by its
+bias-sized current, still holds the tank; and below about 1 V the pair on a 0.35 V reference has
+no headroom, while the mirror's diode keeps the charge of the last run (0.36 V after a 5 us gap),
+so O stays low and MF stays on.
+Attempts, none kept:
+1. A fast release through a PMOS gated by the clamp's SG, enabled once the comparator lets go:
+   `amp_step` kept 3.24 / 3.26 V (slow, 2.4 V / tt, 1.8 V), but the release stops a threshold
+   above SG, where 400 um of MF still sinks milliamperes: `pg_amp` and `rf_gap` failed as before.
+2. A timer that lets MF go at once after a firing shorter than about 0.3 us: `amp_step` rose to
+   3.41 / 3.42 V (slow / tt, 2.4 V), since the step's first firings are short too.
+3. SX's driver fed a PMOS diode below VOUT, so that MF cannot hold a rail below the comparator's
+   headroom: `rf_gap` at tt passed (0.80), but MF too weak then, `amp_step` reached 3.87 V at tt and
+   `ovp_trip` found no 4 mA at slow.
+What would close it: a comparator that keeps O high with no bias (its reference on the NMOS side,
+or a rail-OK input from a bias-free detector like power-good's), and a release that follows the
+load rather than the bias. The rows stand in signoff/pending.
