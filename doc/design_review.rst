@@ -14,7 +14,7 @@ cross-check is missing. Figures are from the clean-clone sign-off of 2026-12-25 
 test`` under ``.ci/run``, mbar_core extracted, the other blocks as schematics) unless the
 row names another run, and are given as tt / slow / fast. Tests run with ``python3 -m
 pytest -q tests``. R19 and R20 are open: their part, the modulator, is not built yet and stands
-in signoff/pending.
+in signoff/pending; R17 is open in part (below).
 
 .. list-table::
    :header-rows: 1
@@ -137,11 +137,12 @@ in signoff/pending.
      - An amplitude rise from 1.25 to 2.4 V while the clamp is idle overstresses the
        switches.
      - high
-     - The coil shunt MX and four recorded attempts (docs/notes/clamp.md section 6,
-       docs/notes/coil-shunt.md). The revision's fast comparator with its own shunt
-       follows (R16, R17).
-     - Bench ``amp_step``, project row amp_step_stress at 3.3 V.
-     - Open (pending mbar:spec:amp_step_stress): 3.35 to 4.15 V.
+     - mbar_ovp, a comparator on FBO against VREFC biased from VOUT, drives MF (400/0.6 um
+       across LA-LB): up at once, down by a bias-sized current so that the surplus goes
+       back to the load over microseconds (docs/notes/ovp.md, sections 1 to 5).
+     - Bench ``amp_step`` (steps from 1.25 V to 1.8 and 2.4 V at 100 uA, gaps of 2 and
+       5 us), project row amp_step_stress.
+     - Met at every corner and both amplitudes: 3.23 to 3.26 V.
    * - S2
      - PCE, VCE and stress can pass on the schematic core and never be held after
        extraction.
@@ -226,21 +227,27 @@ in signoff/pending.
        that only pulls SG up fires on it, dips VOUT by 0.2 to 0.5 V and keeps it from
        settling.
      - high
-     - mbar_ovp, a comparator with hysteresis driving its own shunt MF push-pull. The
+     - mbar_ovp drives its own shunt MF, not SG, with 35 to 48 mV of hysteresis; the
        trip's mean less 3 sigma sits at least 10 mV above the steady ripple peak.
-     - ``amp_step``'s steady runs at 1.8 V with 1 kohm and 2.4 V with 100 uA count MF's
-       firings (none allowed). Bench ``ovp_trip``, 30 samples at each corner.
-     - Open.
+     - Bench ``mf_steady`` (1.8 V with 1 kohm, 2.4 V with 100 uA, 15 us after 40 us),
+       project row mf_steady_fires; bench ``ovp_trip``, 30 samples at each corner, rows
+       ovp_trip_low, ovp_trip_high, ovp_hysteresis, ovp_delay, ovp_current; planted fault
+       ovp_swapped.
+     - MF never fires in steady state; ripple peak at most 1.310 V, trip 1.322 to 1.367 V
+       (mean less and plus 3 sigma). ovp_delay is open: 46 to 53 ns against 20 ns
+       (signoff/pending).
    * - R17
      - A 3 us RF gap at 2.4 V and 12 kohm leaves VOUT at 0.49 V, below the reference's
        0.79 V start at slow, so a comparator biased from the reference is off when RF
        returns.
      - high
-     - The comparator is biased from VOUT by its own resistor and works from VOUT =
-       0.6 V.
-     - ``amp_step`` with gaps of 2 and 5 us at every corner, the 5 us gap ending below
-       the reference's start. Row amp_step_stress.
-     - Open (pending mbar:spec:amp_step_stress).
+     - The comparator is biased from VOUT by its own resistor.
+     - ``amp_step`` with gaps of 2 and 5 us at every corner, the 5 us gap ending with VOUT
+       at 0.36 to 0.42 V, below the reference's start.
+     - The returns at 100 uA are met (within amp_step_stress). The plan's "works from VOUT
+       = 0.6 V" is not: below about 1 V the pair on a 0.35 V reference has no headroom,
+       and at 1 kohm a firing holds VOUT near 0.85 V (rows pg_one_edge, pg_drop_low,
+       gap_return open; docs/notes/ovp.md section 6).
    * - R18
      - At 1.0 V, 1 kohm and slow the coil leaves about 0.76 V of loaded amplitude. VOUT
        reaches 0.75 to 0.78 V at best against a reference start of 0.79 V.
@@ -278,11 +285,11 @@ in signoff/pending.
      - Bench ``pg_fall`` (RF stopped at 1.8 V, 1 kohm || 400 pF), project rows
        pg_fall_low (PG at most 0.3 V when VOUT falls through 0.85 V), pg_fall_over (PG
        at most 0.05 V above VOUT) and pg_fall_ready (PG high before the stop).
-       ``amp_step``'s gaps have no row yet.
+       ``amp_step``'s 5 us gap: project row pg_gap_fall.
      - Met on the schematic (``signoff sim``, docs/notes/power-good.md): PG falls through
        0.3 V at VOUT 0.892 / 0.884 / 0.896 V, and stands at most 9 / 12 / 7 mV above
-       VOUT. A private copy of ``amp_step`` at slow takes PG low at VOUT 0.959 V in both
-       gaps.
+       VOUT; pg_gap_fall met at every corner and both amplitudes, PG at 0 V when VOUT
+       passes 0.85 V (make test).
    * - R22
      - sigma(V_GB) is 17.6 mV at tt over ten samples. At fast the nominal 0.085 V less 2
        sigma reaches the 0.05 V that the stress row needs, and ff_wcs puts V_GB at

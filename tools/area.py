@@ -5,7 +5,7 @@ Usage: python3 tools/area.py [ROOT]     (make area; ROOT is the project's root, 
 mbar_core is drawn (layout/core.tcl): its area is the bounding box of the top cell
 mbar_core in build/layout/mbar_core.gds (make layout), read with KLayout's Python module.
 
-The other blocks (spice/mbar_gbias, mbar_iref, mbar_div, mbar_clamp, mbar_pgood .spice)
+The other blocks (spice/mbar_gbias, mbar_iref, mbar_div, mbar_clamp, mbar_pgood, mbar_ovp .spice)
 are not drawn. Their area here is an ESTIMATE, not a layout: the sum of their devices'
 areas, read from the subcircuit's device lines, times PACKING for spacing, wells, guard
 rings, dummies and wiring. Device areas (um^2), from the kit's own figures where it has
@@ -43,7 +43,7 @@ from pathlib import Path
 
 CORE = "mbar_core"
 CORE_GDS = "build/layout/mbar_core.gds"
-ESTIMATED = ("mbar_gbias", "mbar_iref", "mbar_div", "mbar_clamp", "mbar_pgood")
+ESTIMATED = ("mbar_gbias", "mbar_iref", "mbar_div", "mbar_clamp", "mbar_pgood", "mbar_ovp")
 PACKING = 3.0
 
 Z1_UM = 0.34       # sg13_hv: source/drain diffusion at each end of the finger row

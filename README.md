@@ -12,7 +12,8 @@ um) whose gate is fed from VOUT through rppd and whose drop to GB, through rhigh
 with VOUT, so the conduction window follows the switch's threshold over process and the
 window's line over VOUT, with no reference; a 2-bit trim of the coupling ratio
 re-centres it. A coil shunt from the clamp's gate node holds the switches' stress at
-2.4 V amplitude.
+2.4 V amplitude, and an overvoltage comparator with a coil shunt of its own catches
+amplitude steps before the clamp's loop can.
 
 ```
  bench:  50 ohm -- primary == secondary, Q 20, tuned to 13.56 MHz     load: 1 kohm || 400 pF
@@ -23,10 +24,12 @@ re-centres it. A coil shunt from the clamp's gate node holds the switches' stres
  |   C1 7.0 pF: LB -> G1    CF1, CF2 1.2 pF: G1, G2 -> VSS (fixed gate load)    |
  |   trim: G1,G2 -> {1 pF, 2 pF} -> switch(TRIM0, TRIM1) -> VSS                 |
  |   MS  d=VOUT g=SG s,b=VSS 600/0.5 (VOUT shunt)   MX d=LA g=SG s=LB 1000/0.6 (coil shunt)
+ |   MF  d=LA g=SX s=LB 400/0.6 (fast coil shunt)                               |
  | mbar_gbias:  VOUT -R1-> MR's gate -RD-> GB = V_A - (RD/R1)(VOUT - V_A); GB -> G1,G2 |
  | mbar_iref:   beta multiplier (rppd) + start-up that re-arms, from VOUT -> IBC, IBP |
- | mbar_div:    VOUT -> FBC (clamp tap), FBP (power-good tap, hysteresis by HYS)|
- | mbar_clamp:  five-transistor OTA, FBC vs VREFC, IBC -> SG; Cc from VOUT to SG|
+ | mbar_div:    VOUT -> FBC (clamp), FBO (overvoltage), FBP (power-good, HYS)   |
+ | mbar_clamp:  PMOS-pair OTA, FBC vs VREFC, IBC -> SG (near VSS when idle); Cc |
+ | mbar_ovp:    comparator FBO vs VREFC, biased from VOUT by a resistor -> SX   |
  | mbar_pgood:  comparator FBP vs VREFP, IBP -> PG, HYS; bias-free rail detector|
  +-----------------------------------------------------------------------------+
 ```

@@ -203,19 +203,22 @@ stress run of section 4 includes.
 
 | block | area | view, run |
 |---|---:|---|
-| mbar_core (switches, coupling and trim capacitors, shunts; drawn, with its tie ring) | 60,686 um² (380.0 x 159.7 um) | layout, [A] |
+| mbar_core (switches, coupling and trim capacitors, shunts MS, MX, MF; drawn, with its tie ring) | 60,686 um² (380.0 x 159.7 um) | layout, [A] |
 | mbar_gbias | 9,700 um² | estimate, [A] |
 | mbar_iref | 27,400 um² | estimate, [A] |
-| mbar_div | 10,900 um² | estimate, [A] |
-| mbar_clamp | 26,900 um² | estimate, [A] |
+| mbar_div (with FBO's capacitive divider) | 20,800 um² | estimate, [A] |
+| mbar_clamp | 25,100 um² | estimate, [A] |
 | mbar_pgood | 2,700 um² | estimate, [A] |
-| total | about 138,200 um² | drawn core and estimates |
+| mbar_ovp (with its 3.75 pF tail capacitor and 1.35 pF on SX) | 13,300 um² | estimate, [A] |
+| total | about 159,600 um² | drawn core and estimates |
 
 The estimates are each block's device area (MOS channels and their diffusion, resistors
 with their heads, MIM squares; tools/area.py) times 3.0 for spacing, wells, rings and
-wiring, the factor rounded up from the drawn core's 2.71; read them as good to about
+wiring, the factor rounded up from the drawn core's 2.66; read them as good to about
 +-50 %. The total leaves out the wiring between blocks and any pads. No on-chip
-decoupling is drawn: VOUT's 400 pF is the load's.
+decoupling is drawn: VOUT's 400 pF is the load's. The plan's remedy for the overvoltage
+path, more decoupling on VOUT, was not taken: 400 pF more left the amplitude step's stress
+where it was (docs/notes/ovp.md).
 
 ## 7. The real-number model
 

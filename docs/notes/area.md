@@ -1,17 +1,18 @@
 # Area (datasheet input)
 
-Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-25, again after the
-power-good revision removed RPG. Its output, unedited:
+Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-26, with mbar_ovp, MF, the
+PMOS-pair clamp and the FBO tap. Its output, unedited:
 
 | block | devices | device area (um²) | area (um²) | area from |
 |---|---:|---:|---:|---|
-| mbar_core | 16 | 22,430 | 60,686 | drawn: GDS bounding box 380.0 x 159.7 um |
+| mbar_core | 17 | 22,825 | 60,686 | drawn: GDS bounding box 380.0 x 159.7 um |
 | mbar_gbias | 7 | 3,225 | 9,675 | estimate: device area x 3.0 |
 | mbar_iref | 12 | 9,120 | 27,360 | estimate: device area x 3.0 |
-| mbar_div | 21 | 3,624 | 10,873 | estimate: device area x 3.0 |
-| mbar_clamp | 8 | 8,965 | 26,894 | estimate: device area x 3.0 |
+| mbar_div | 31 | 6,929 | 20,786 | estimate: device area x 3.0 |
+| mbar_clamp | 11 | 8,363 | 25,089 | estimate: device area x 3.0 |
 | mbar_pgood | 25 | 890 | 2,670 | estimate: device area x 3.0 |
-| total | 89 | 48,254 | 138,158 | drawn core + estimates |
+| mbar_ovp | 23 | 4,439 | 13,317 | estimate: device area x 3.0 |
+| total | 126 | 55,791 | 159,584 | drawn core + estimates |
 
 Packing factor of the estimates: 3.0. The drawn core's bounding box is 2.71 times its own device area by the same count.
 
