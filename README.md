@@ -91,7 +91,8 @@ The gate bias, from the same run (`pce`; docs/notes/gate-bias.md): V_GB at 1.2 V
 reference starts at VOUT 0.611 / 0.704 / 0.506 V (`ref_start`, start_v) and holds IBC
 and IBP within 10 % down to 0.70 V at slow (docs/notes/reference.md).
 
-Outside CI (make targets, results in docs/notes/, failures too): `make gbias-mismatch`,
+Outside CI (make targets, results in docs/notes/, failures too), all run on the design
+before the PMOS-pair clamp, mbar_ovp and MF and not run again since: `make gbias-mismatch`,
 V_GB at 1.2 V over 30 fixed-seed samples: sigma 4.9 / 5.5 / 3.3 mV (docs/notes/mismatch.md);
 `make stress-mismatch`, stress over 30 samples: mean + 3 sigma 3.18 V at fast and 3.26 V
 at ff with wcs passives, while V_GB's mean - 3 sigma there, 0.049 and 0.007 V, misses the

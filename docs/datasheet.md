@@ -50,10 +50,12 @@ unless said. Trim code 10 unless said.
 
 At 1.0 V amplitude the reference runs at every corner (it starts at VOUT 0.70 V when
 cold, docs/notes/reference.md) and the gate bias gives the window that amplitude needs
-(docs/notes/gate-bias.md). The switches' stress through an amplitude step from 1.25 V
-while the clamp is idle reaches 3.87 / 4.05 / 3.61 V at 2.4 V (project row
-`amp_step_stress`, open; docs/notes/clamp.md section 6): the stress margins
-of section 4 hold from RF-on and through a load release, not through such a step.
+(docs/notes/gate-bias.md). Through an amplitude step from 1.25 V while the clamp is idle,
+and the returns from RF gaps of 2 and 5 us at 100 uA, the overvoltage comparator and its
+shunt MF hold the switches' stress at 3.23 to 3.26 V (project row `amp_step_stress`, [S]).
+At 1 kohm a firing of MF can drain the rail (docs/notes/ovp.md section 6): power-good then
+drops on a step from 1.65 to 1.8 V (tt, slow) and returns late after an RF gap (tt); these
+rows stand open in signoff/pending.
 
 ## 2. Efficiency loss budget at 1.2 V out
 
