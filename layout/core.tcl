@@ -190,7 +190,7 @@ rect m4 -7.0 8.0 -2.0 65.0
 rect m4 2.0 10.6 7.0 65.0
 rect via3 2.3 10.9 6.7 12.7
 
-# --- Fast coil shunt MF on the axis: drains down to the LA bar, sources up to LB ---------
+# --- Fast coil shunt MF on the axis: drains down to the LA bar, sources to LB on Metal4 ---
 # Centred on the mirror line like MX, so LA and LB see the same device.
 for {set i 0} {$i <= $nf_mf} {incr i} {
     set x [col 0 $i $nf_mf $pitch_mf]
@@ -202,8 +202,11 @@ for {set i 0} {$i <= $nf_mf} {incr i} {
     }
 }
 set xf2 [expr {$nf_mf / 2.0 * $pitch_mf + 0.4}]
-rect m3 [expr {-$xf2}] [expr {$y_mf + 5.6}] $xf2 [expr {$y_mf + 6.6}]  ;# LB strap
-rect via3 -6.7 [expr {$y_mf + 5.7}] -2.3 [expr {$y_mf + 6.5}]         ;# onto the LB riser
+rect m3 [expr {-$xf2}] [expr {$y_mf + 5.6}] $xf2 [expr {$y_mf + 6.6}]  ;# sources' strap
+foreach x {-16.0 13.0} {                                               ;# down to LB over MX
+    rect m4 $x 8.0 [expr {$x + 3.0}] [expr {$y_mf + 6.6}]
+    rect via3 [expr {$x + 0.3}] [expr {$y_mf + 5.7}] [expr {$x + 2.7}] [expr {$y_mf + 6.5}]
+}
 rect m2 -0.98 [expr {$y_mf + 4.98}] 0.98 [expr {$y_mf + 5.6}]          ;# SX pad on the gate strip
 
 # --- VSS bus and the VOUT shunt MS (upside down, gate below) ------------------------------
