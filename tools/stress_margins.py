@@ -16,7 +16,7 @@ from pathlib import Path
 
 LIMIT = 3.3
 BLOCKS = {"xcore": "mbar_core", "xgb": "mbar_gbias", "xref": "mbar_iref", "xdiv": "mbar_div",
-          "xcl": "mbar_clamp", "xpg": "mbar_pgood"}
+          "xcl": "mbar_clamp", "xpg": "mbar_pgood", "xovp": "mbar_ovp"}
 ROLES = {
     ("mbar_core", "MN1"): "switch (LA)", ("mbar_core", "MN2"): "switch (LB)",
     ("mbar_core", "MX"): "coil shunt LA-LB", ("mbar_core", "MS"): "VOUT shunt",
@@ -41,9 +41,26 @@ ROLES = {
     ("mbar_pgood", "MPU"): "default-low pull-up", ("mbar_pgood", "MGP"): "PG inverter P",
     ("mbar_pgood", "MGN"): "PG inverter N", ("mbar_pgood", "MHP"): "HYS inverter P",
     ("mbar_pgood", "MHN"): "HYS inverter N",
+    ("mbar_pgood", "MA"): "rail detector source", ("mbar_pgood", "MS1"): "rail detector sink",
+    ("mbar_pgood", "MS2"): "rail detector sink", ("mbar_pgood", "MYP"): "detector inverter P",
+    ("mbar_pgood", "MYN"): "detector inverter N", ("mbar_pgood", "MPD"): "PG pull-down",
+    ("mbar_pgood", "MZN"): "reset hold N", ("mbar_pgood", "MZP"): "reset hold P",
+    ("mbar_pgood", "MPZ"): "comparator reset",
+    ("mbar_core", "MF"): "fast coil shunt LA-LB",
+    ("mbar_ovp", "MPB"): "bias diode", ("mbar_ovp", "MPT"): "tail",
+    ("mbar_ovp", "MP1"): "pair (FBO)", ("mbar_ovp", "MP2"): "pair (VREFC)",
+    ("mbar_ovp", "MN1"): "mirror out", ("mbar_ovp", "MN2"): "mirror diode",
+    ("mbar_ovp", "MK1"): "hysteresis sink", ("mbar_ovp", "MK2"): "hysteresis switch",
+    ("mbar_ovp", "I1P"): "inverter 1 P", ("mbar_ovp", "I1N"): "inverter 1 N",
+    ("mbar_ovp", "I2P"): "inverter 2 P", ("mbar_ovp", "I2N"): "inverter 2 N",
+    ("mbar_ovp", "I4P"): "SX pull-up", ("mbar_ovp", "MPR"): "release bias",
+    ("mbar_ovp", "MNB"): "release bias diode", ("mbar_ovp", "MNR"): "SX release",
+    ("mbar_ovp", "ILP"): "hold-down inverter P", ("mbar_ovp", "ILN"): "hold-down inverter N",
+    ("mbar_ovp", "MNE"): "hold-down enable", ("mbar_ovp", "MNH"): "SX hold-down",
 }
 GROUPS = [("MN1 (switch, LA)", [("mbar_core", "MN1")]), ("MN2 (switch, LB)", [("mbar_core", "MN2")]),
-          ("MX (coil shunt)", [("mbar_core", "MX")]), ("MS (VOUT shunt, L 0.5 um)", [("mbar_core", "MS")]),
+          ("MX (coil shunt)", [("mbar_core", "MX")]), ("MF (fast coil shunt)", [("mbar_core", "MF")]),
+          ("MS (VOUT shunt, L 0.5 um)", [("mbar_core", "MS")]),
           ("trim switches, the worst of four", [("mbar_core", d) for d in ("ST1A", "ST1B", "ST0A", "ST0B")])]
 
 
