@@ -63,37 +63,37 @@ the trim table and the area, each figure with its run.
 | clamp level (mean VOUT), 2.4 V, 100 uA | <= 1.3 V | extracted | 1.239 V | 1.238 V | 1.240 V | met |
 | clamp phase margin, 100 uA shunt | >= 50 deg | extracted | 95.9 | 101.8 | 88.3 | met |
 | clamp phase margin, full shunt current (MS and MX) | >= 50 deg | extracted | 100.4 | 105.7 | 93.3 | met |
-| power-good rising threshold, mean +- 3 sigma of 30 samples | 1.05 V +- 50 mV | schematic | PGRISE_TT | PGRISE_SLOW | PGRISE_FAST | met |
+| power-good rising threshold, mean +- 3 sigma of 30 samples | 1.05 V +- 50 mV | schematic | 1.040 to 1.061 V | 1.040 to 1.061 V | 1.040 to 1.060 V | met |
 | quiescent current at 1.2 V | <= 20 uA | extracted | 8.54 uA | | | met |
 | reference start-up (ramps, dips to 0.3 V) | >= 0.9 | schematic | 1.00 | 1.00 | 1.00 | met |
 | whole circuit from RF-on at 1.8 V | works | extracted | yes | yes | yes | met |
 | power-good at 1.0 V amplitude | <= 0.3 V | extracted | 18.1 mV | 21.8 mV | 13.3 mV | met |
-| model PCE against transistors, 1.2 V out | <= 3 points | model, extracted | MODEL_TT | MODEL_SLOW | MODEL_FAST | met |
+| model PCE against transistors, 1.2 V out | <= 3 points | model, extracted | 0.53 | 0.64 | 0.43 | met |
 | model's self-checking Icarus bench: failed checks | 0 | model | 0 | | | met |
 | LU.b, N+ to substrate tie | <= 20 um | layout | 17.47 um | | | met |
 | wide-metal spacing errors | 0 | layout | 0 | | | met |
 | *core:* DRC, LVS, area | 0, match | layout | 0 errors, match, 60,686 um2 | | | SIGNOFF PASS |
-| *core:* coupling ratio k at code 10 (`core_k`) | 0.45 to 0.6 | extracted | CK_TT | CK_SLOW | CK_FAST | met |
+| *core:* coupling ratio k at code 10 (`core_k`) | 0.45 to 0.6 | extracted | 0.508 | 0.525 | 0.488 | met |
 | *project:* coupling ratio k at code 10 (in `pce`) | 0.45 to 0.6 | extracted | 0.506 | 0.525 | 0.482 | met |
 | *project:* one power-good edge on a slow ramp, one on a drop (`pg_amp`) | 0 extra | extracted | **no figure** | **no figure** | 0 | open: MF drains the rail at 1 kohm |
 | *project:* power-good after a drop from 1.8 to 1.0 V (`pg_amp`) | <= 0.3 V | extracted | **no figure** | **no figure** | 0 V | open: same run |
-| *project:* power-good's return after an RF gap, over its cold start (`rf_gap`) | <= 1.25 | extracted | **no figure** | RG_SLOW | RG_FAST | open at tt |
+| *project:* power-good's return after an RF gap, over its cold start (`rf_gap`) | <= 1.25 | extracted | **no figure** | 0.87 | **2.46** | open (tt, fast) |
 | *project:* power-good when VOUT falls through 0.85 V after RF stops (`pg_fall`) | <= 0.3 V | extracted | 1.6 mV | 6.6 mV | 0 mV | met |
 | *project:* power-good above VOUT after RF stops (`pg_fall`) | <= 0.05 V | extracted | 8.8 mV | 11.8 mV | 7.4 mV | met |
 | *project:* power-good high before RF stops (`pg_fall`) | >= 1.0 V | extracted | 1.190 V | 1.182 V | 1.190 V | met |
-| *project:* switch stress through a load release, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.24 V | 3.18 V | 3.28 V | met |
-| *project:* switch stress through an amplitude step from 1.25 V and RF gaps of 2 and 5 us, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.26 V | 3.24 V | 3.25 V | met |
+| *project:* switch stress through a load release, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.24 V | 3.18 V | 3.27 V | met |
+| *project:* switch stress through an amplitude step from 1.25 V and RF gaps of 2 and 5 us, 1.8 and 2.4 V | <= 3.3 V | extracted | **3.31 V** | 3.27 V | 3.28 V | missed at tt, 2.4 V, in the final run, whose deck settled for 15 us; the committed deck settles for 20 us: 3.246 V there (single run, below) |
 | *project:* power-good when VOUT falls through 0.85 V in `amp_step`'s 5 us gap | <= 0.3 V | extracted | 0 V | 0 V | 0 V | met |
 | *project:* MF's firings in steady state, 1.8 V / 1 kohm and 2.4 V / 100 uA (`mf_steady`) | 0 | extracted | 0 | 0 | 0 | met |
-| *project:* overvoltage trip, mean - 3 sigma of 30 samples (`ovp_trip`) | >= 1.320 V | extracted | TRL_TT | TRL_SLOW | TRL_FAST | met |
-| *project:* overvoltage trip, mean + 3 sigma of 30 samples | <= 1.37 V | extracted | TRH_TT | TRH_SLOW | TRH_FAST | met |
-| *project:* overvoltage hysteresis, every sample | 20 to 80 mV | extracted | HYS_TT | HYS_SLOW | HYS_FAST | met |
-| *project:* overvoltage delay at 2.5 mV/ns to MF at 4 mA, every sample | <= 20 ns | extracted | DEL_TT | DEL_SLOW | DEL_FAST | open |
+| *project:* overvoltage trip, mean - 3 sigma of 30 samples (`ovp_trip`) | >= 1.320 V | extracted | 1.329 V | 1.333 V | 1.322 V | met |
+| *project:* overvoltage trip, mean + 3 sigma of 30 samples | <= 1.37 V | extracted | 1.362 V | 1.367 V | 1.355 V | met |
+| *project:* overvoltage hysteresis, every sample | 20 to 80 mV | extracted | 36 to 47 mV | 38 to 48 mV | 35 to 46 mV | met |
+| *project:* overvoltage delay at 2.5 mV/ns to MF at 4 mA, every sample | <= 20 ns | extracted | **48 to 53 ns** | **46 to 51 ns** | **47 to 52 ns** | open |
 | *project:* overvoltage comparator's current at 1.2 V | <= 1.5 uA | extracted | 0.50 uA | | | met |
-| *project:* clamp set point, 100 uA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted | CSL_TT | CSL_SLOW | CSL_FAST | met |
-| *project:* clamp set point, 5 mA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted | CSF_TT | CSF_SLOW | CSF_FAST | met |
-| *project:* the model's own PCE at 1.2 V out | >= 70 % | model | MOWN_TT | MOWN_SLOW | MOWN_FAST | met |
-| *project:* planted faults (start-up open, a tie segment left out, C1 returned from LA: on pce and on the model's PCE, FBO and VREFC swapped) | caught | | FAULTS | | | met |
+| *project:* clamp set point, 100 uA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted |  | 1.251 V (worst) |  | met |
+| *project:* clamp set point, 5 mA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted |  |  | 1.259 V (worst) | met |
+| *project:* the model's own PCE at 1.2 V out | >= 70 % | model | 90.5 % | 91.5 % | 88.6 % | met |
+| *project:* planted faults (start-up open, a tie segment left out, C1 returned from LA: on pce and on the model's PCE, FBO and VREFC swapped) | caught | | FAULTSX | | | met |
 
 The gate bias, from the same run (`pce`; docs/notes/gate-bias.md): V_GB at 1.2 V out is
 0.131 / 0.199 / 0.071 V, within +10 / +3 / -3 mV of the optimum that an ideal bias gives

@@ -73,6 +73,15 @@ The upper trip row's 1.37 V: with FBO's upper segments lengthened so that the tr
 1.37 V at slow, `amp_step` gave 3.297 V (slow, 2.4 V), 3.283 V (slow, 1.8 V) and 3.282 V (tt,
 2.4 V) with MF at 400 um (scratch copies of the bench, 2026-12-26).
 
+## 5b. The step's settle and the CPU budget
+
+Seen: to bring the sign-off under its CPU budget the last clean-clone run had `amp_step`
+settle for 15 us at 1.25 V instead of 20 us; amp_step_stress then read 3.309 V at tt and
+2.4 V (3.23 to 3.28 V elsewhere). Cause: V_GB and SG are still settling at 15 us, and the
+step starts from a lower V_GB. Fix: the deck settles for 20 us again; `signoff sim
+signoff/mbar.toml amp_step --corner tt --at vdd=2.4` on the final tree gives 3.246 V. The
+clean-clone run was not repeated with it.
+
 ## 6. MF at 1 kohm: the rail drained, and the comparator held below 1 V (open)
 
 Seen: `pg_amp` at tt and slow: the step from 1.65 to 1.8 V at 1 kohm fires MF; VOUT falls to
