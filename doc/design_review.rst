@@ -142,7 +142,10 @@ in signoff/pending; R17 is open in part (below).
        back to the load over microseconds (docs/notes/ovp.md, sections 1 to 5).
      - Bench ``amp_step`` (steps from 1.25 V to 1.8 and 2.4 V at 100 uA, gaps of 2 and
        5 us), project row amp_step_stress.
-     - Met at every corner and both amplitudes: 3.23 to 3.26 V.
+     - Met at every corner and both amplitudes, 3.23 to 3.26 V, in a clean-clone run of
+       the tree before the last layout change; the last run, its deck settling 15 us
+       instead of 20, read 3.309 V at tt and 2.4 V; the committed deck gives 3.246 V there
+       (``signoff sim``, docs/notes/ovp.md section 5b).
    * - S2
      - PCE, VCE and stress can pass on the schematic core and never be held after
        extraction.

@@ -39,7 +39,7 @@ unless said. Trim code 10 unless said.
 | model against transistors | PCE at 1.2 V out | model and extracted, [S] | 0.53 | 0.64 | 0.43 points | <= 3 points |
 | model's self-checking bench | its checks | model, [S] | 0 failures | | | 0 |
 | worst sg13_hv terminal pair | 2.4 V, 100 uA, from RF-on | extracted, [S] | 3.13 V | 3.09 V | 3.15 V | <= 3.3 V |
-| switches' stress through an amplitude step and RF gaps | 1.25 V to 1.8 and 2.4 V, 100 uA | extracted, [S] | 3.31 V | 3.27 V | 3.28 V | <= 3.3 V (project) |
+| switches' stress through an amplitude step and RF gaps | 1.25 V to 1.8 and 2.4 V, 100 uA | extracted, [S] | 3.31 V (15 us settle); 3.25 V with the committed 20 us | 3.27 V | 3.28 V | <= 3.3 V (project) |
 | clamp level, mean VOUT | 2.4 V, 100 uA | extracted, [S] | 1.239 V | 1.238 V | 1.240 V | <= 1.3 V |
 | quiescent current | VOUT 1.2 V, no RF | extracted, [S] | 8.54 uA | | | <= 20 uA |
 | power-good rising threshold | mean +- 3 sigma, 30 samples | schematic, [S] | 1.040 to 1.061 V | 1.040 to 1.061 V | 1.040 to 1.060 V | 1.05 V +- 50 mV |
