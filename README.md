@@ -147,13 +147,16 @@ docs/notes/area.md), `make model-params` (the model's parameters at tt, slow and
 copied to model/params) and `make datasheet-plots` (docs/datasheet/*.png; needs
 matplotlib).
 
-`.ci/run` installs what the tests use and calls `make test`. In a clean clone on 8 cores
-(2026-12-25) `make test` took 703 s of wall time (11 min 44 s for all of `.ci/run`), and
-the whole of `.ci/run` 3,845 s of CPU (user and system time of all its processes, from
-the shell's `time`), within the 8,000 s budget (about 32 minutes on 2 cores). `make
-signoff` also prints the ngspice time that the runs' logs report (tools/cpu_sum.py,
-2,256 s), a lower
-bound, as not every bench prints its time.
+`.ci/run` installs what the tests use and calls `make test`. The last clean-clone run on 8
+cores (2026-12-26, the run of the results above) took 28 min 40 s for all of `.ci/run` and
+9,568 s of CPU (user 9,494 + system 74, from the shell's `time`): **over the 8,000 s budget**,
+with the new benches `ovp_trip` (30 samples a corner, and again for its planted fault),
+`mf_steady` and the longer `amp_step` and `clamp_ac`. tools/cpu_sum.py reads 6,361 s of
+ngspice time in the runs' logs, a lower bound. That run ended SIGNOFF FAIL for mbar: besides
+the rows in signoff/pending, amp_step_stress read 3.309 V at tt and 2.4 V with its deck
+settling 15 us; the committed deck settles 20 us (3.246 V there, `signoff sim`), and the
+clean-clone run was not repeated with it. mbar_core gave SIGNOFF PASS; the five planted
+faults were caught.
 While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
 
