@@ -93,7 +93,7 @@ the trim table and the area, each figure with its run.
 | *project:* clamp set point, 100 uA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted |  | 1.251 V (worst) |  | met |
 | *project:* clamp set point, 5 mA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted |  |  | 1.259 V (worst) | met |
 | *project:* the model's own PCE at 1.2 V out | >= 70 % | model | 90.5 % | 91.5 % | 88.6 % | met |
-| *project:* planted faults (start-up open, a tie segment left out, C1 returned from LA: on pce and on the model's PCE, FBO and VREFC swapped) | caught | | FAULTSX | | | met |
+| *project:* planted faults (start-up open, a tie segment left out, C1 returned from LA: on pce and on the model's PCE, FBO and VREFC swapped) | caught | | 5 of 5 | | | met |
 
 The gate bias, from the same run (`pce`; docs/notes/gate-bias.md): V_GB at 1.2 V out is
 0.131 / 0.199 / 0.071 V, within +10 / +3 / -3 mV of the optimum that an ideal bias gives
