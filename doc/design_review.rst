@@ -4,7 +4,7 @@ MBAR design review
 The plan of MBAR was reviewed before any circuit existed, then on the first landing, on
 the revision made after the model landed and on the landed design. Each round worked
 concrete failing cases through the design, and the plan was fixed before the work went
-on. This table keeps every finding (R1 to R26, and S1 to S4 from a second reading of the
+on. This table keeps every finding (R1 to R34, and S1 to S4 from a second reading of the
 plan against the specification) with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its status.
 
@@ -356,3 +356,61 @@ in signoff/pending; R17 is open in part (below).
      - Closed by the tests. ``signoff sim signoff/mbar.toml pce --corner tt``, and the
        same for ``model``, give the same decks and figures as before the change (on
        commit 01b0279: PCE 90.019 %, the model's 90.475 % against 90.016 %).
+   * - R27
+     - The gate bias is fed from VOUT, not the diode-connected NMOS fed from the current
+       reference that the specification names.
+     - medium
+     - mbar_gbias with an IBG port fed by mbar_iref (the plan's "Revision after the gate
+       bias landed").
+     - V_GB at 1.2 V and at 1.0 V amplitude against the optimum at every corner.
+     - Open: not built; signoff/pending gbias_iref_feed.
+   * - R28
+     - With the PMU's references late, PG can assert at VOUT 0.7 to 0.8 V while the clamp
+       pins the rail.
+     - high
+     - mbar_pgood holds PG low while VREFP is below its valid range.
+     - Bench late_refs, three orders of the references, every corner.
+     - Open: not built; signoff/pending late_refs.
+   * - R29
+     - The datasheet does not say where the design departs from the specification's
+       wording.
+     - low
+     - A conformance table in the datasheet.
+     - The table itself.
+     - Open: not written; signoff/pending conformance_table.
+   * - R30
+     - A drop carried by the reference's current through rppd is PTAT, against a window
+       that wants less drop when hot.
+     - medium
+     - IBG sets MR's current without flowing through RD.
+     - V_GB at every corner against the optimum.
+     - Open: comes with R27 (gbias_iref_feed).
+   * - R31
+     - A 30 mV limit on V_GB's fall from 1.2 to 1.4 V contradicts the slope that the two
+       optima need.
+     - low
+     - No such limit; the fast path carries the slope's stress.
+     - amp_step_stress.
+     - No limit was set. amp_step_stress met at every corner in a clean-clone run of an
+       earlier tree; the last run read 3.309 V at tt, 2.4 V with a 15 us settle (S1).
+   * - R32
+     - A reference-fed drop leaves GB high in every gap, and the start at 1.0 V amplitude
+       at slow has 4 mV to spare.
+     - medium
+     - V_GB with the reference off within 50 mV of its value with it on; whole at 1.0 V
+       prints VOUT's margin over the reference's start.
+     - bias_dc, whole at 1.0 V.
+     - Open: comes with R27 (gbias_iref_feed).
+   * - R33
+     - late_refs with both references held passes a PG that has no VREFP gate.
+     - high
+     - late_refs holds VREFP alone with VREFC valid, and the reverse.
+     - Bench late_refs.
+     - Open: comes with R28 (late_refs).
+   * - R34
+     - The landed curve's slow points at 1.0 and 1.2 V never settled, so a curve target has
+       no baseline there.
+     - low
+     - make curves with runs long enough to settle at slow, before and after the change.
+     - make curves, docs/notes/curves.md.
+     - Open: not run; signoff/pending curves_baseline.
