@@ -197,6 +197,41 @@ def settled(t, vout, period, cycles=20, drift=1e-3):
     return t0, t1
 
 
+def window_means(t, y, period, cycles=60):
+    """Means of y over the run's last two windows of `cycles` whole RF cycles each.
+
+    Returns (previous, last): the mean over [t1 - 2 cycles, t1 - cycles] and over
+    [t1 - cycles, t1] in periods, t1 = t[-1], each on a uniform grid. Their difference is
+    how far the node still moves, with its RF ripple averaged out. A run that holds fewer
+    than 2 * cycles whole cycles, or that is not numbers, raises MeasureError.
+    """
+    t, y = _check_wave(t, y)
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError(f"window_means: period must be positive, not {period}")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasureError("window_means: cycles must be a whole number of 1 or more")
+    t1 = float(t[-1])
+    t0 = t1 - 2 * cycles * period
+    if t0 < t[0] - 1e-6 * period:
+        raise MeasureError(
+            f"window_means: the run holds {(t1 - t[0]) / period:.2f} cycles, fewer than "
+            f"the {2 * cycles} needed")
+    v = np.interp(_grid(t0, period, 2 * cycles), t, y).reshape(2, -1)
+    return float(v[0].mean()), float(v[1].mean())
+
+
+def window_max(t, y, period, cycles=60):
+    """Largest value of y over the run's last `cycles` whole RF cycles, on ngspice's own
+    samples (a peak must not be smoothed away). Too short a run raises MeasureError."""
+    t, y = _check_wave(t, y)
+    if not (period > 0 and math.isfinite(period)):
+        raise MeasureError(f"window_max: period must be positive, not {period}")
+    t0 = float(t[-1]) - cycles * period
+    if t0 < t[0] - 1e-6 * period:
+        raise MeasureError(f"window_max: the run holds fewer than {cycles} cycles")
+    return float(y[t >= t0].max())
+
+
 def out_of_reach(t, vout, period, target, cycles=20, drift=1e-3):
     """Whether a run shows that VOUT cannot reach `target`: over its last `cycles` whole
     cycles VOUT's mean lies below target, by more than it could still rise, and is not

@@ -570,3 +570,58 @@ def test_settle_time_short_or_garbled_fails():
     y[100] = np.nan
     with pytest.raises(MeasureError):
         m.settle_time(t, y, P)
+
+
+# --- window means, for the rail's settling after an amplitude rise -------------------------
+
+def _rail_wave(prev, last, cycles=60, ripple=0.1, n=300):
+    """VOUT with a 27.12 MHz ripple of `ripple` peak to peak: `prev` over the next-to-last
+    window of `cycles` cycles, `last` over the last one, and 0.5 V before them."""
+    t = np.arange((3 * cycles) * n + 1) * P / n
+    y = np.full_like(t, 0.5)
+    y[t >= cycles * P] = prev
+    y[t >= 2 * cycles * P] = last
+    return t, y + 0.5 * ripple * np.sin(4 * np.pi * t / P)
+
+
+@pytest.mark.parametrize("prev, last", [(1.200, 1.204), (1.204, 1.200)])
+def test_window_means_known_answer_in_either_order(prev, last):
+    t, y = _rail_wave(prev, last)
+    got = m.window_means(t, y, P)
+    assert got == pytest.approx((prev, last), abs=2e-5)
+
+
+def test_window_means_counts_cycles_not_seconds():
+    t, y = _rail_wave(1.0, 1.3, cycles=40)
+    assert m.window_means(t, y, P, cycles=40) == pytest.approx((1.0, 1.3), abs=2e-5)
+    # 60-cycle windows: 40 cycles at 0.5 V and 20 at 1.0 V, then 20 at 1.0 V and 40 at 1.3 V
+    assert m.window_means(t, y, P, cycles=60) == pytest.approx((40 / 60, 1.2), abs=2e-5)
+
+
+def test_window_means_short_or_garbled_fails():
+    t, y = _rail_wave(1.2, 1.2)
+    keep = t > t[-1] - 100 * P
+    with pytest.raises(MeasureError, match="fewer"):
+        m.window_means(t[keep], y[keep], P)
+    bad = y.copy()
+    bad[-7] = np.nan
+    with pytest.raises(MeasureError):
+        m.window_means(t, bad, P)
+    with pytest.raises(MeasureError):
+        m.window_means(t[::-1], y, P)
+
+
+@pytest.mark.parametrize("where", [-5, -2000])
+def test_window_max_finds_a_spike_and_not_one_before(where):
+    t, y = _rail_wave(0.0, 0.0, ripple=0.0)
+    y[where] = 1.1
+    got = m.window_max(t, y, P)
+    inside = t[where] >= t[-1] - 60 * P
+    assert got == pytest.approx(1.1 if inside else 0.0)
+
+
+def test_window_max_short_run_fails():
+    t, y = _rail_wave(1.2, 1.2)
+    keep = t > t[-1] - 30 * P
+    with pytest.raises(MeasureError, match="fewer"):
+        m.window_max(t[keep], y[keep], P)
