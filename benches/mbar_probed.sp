@@ -27,6 +27,6 @@ VPCL VOUT VCL 0
 XPG FBP VREFP IBPB PG HYS VPGS VSS mbar_pgood
 VPIBP IBP IBPB 0
 VPPG VOUT VPGS 0
-XOVP FBO VREFC SX VOVP VSS mbar_ovp
+XOVP FBO VREFC VREFP SX SG VOVP VSS mbar_ovp
 VPOVP VOUT VOVP 0
 .ends mbar_probed

@@ -9,10 +9,11 @@ RS S VOUT 1
 XPMU VOUT VREFC VREFP TRIM1 TRIM0 mbar_pmu
 XDIV VOUT FBC FBO FBP HYS 0 mbar_div
 VH HYS 0 0
-XOVP FBO VREFC SX VO 0 mbar_ovp
+XOVP FBO VREFC VREFP SX 0 VO 0 mbar_ovp
 VPO VOUT VO 0
 
-* MF: drain at VOUT through an ammeter, source at VSS; the switches and MS, MX off
+* MF: drain at VOUT through an ammeter, source at VSS; the switches and MS, MX off, so the
+* comparator's SG output is tied to VSS
 VLA VOUT LA 0
 XCORE LA 0 0 0 VOUT 0 SX 0 0 0 mbar_core
 

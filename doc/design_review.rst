@@ -4,7 +4,7 @@ MBAR design review
 The plan of MBAR was reviewed before any circuit existed, then on the first landing, on
 the revision made after the model landed and on the landed design. Each round worked
 concrete failing cases through the design, and the plan was fixed before the work went
-on. This table keeps every finding (R1 to R34, and S1 to S4 from a second reading of the
+on. This table keeps every finding (R1 to R35, and S1 to S4 from a second reading of the
 plan against the specification) with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its status.
 
@@ -414,3 +414,10 @@ in signoff/pending; R17 is open in part (below).
      - make curves with runs long enough to settle at slow, before and after the change.
      - make curves, docs/notes/curves.md.
      - Open: not run; signoff/pending curves_baseline.
+   * - R35
+     - After an amplitude rise into the clamp, MF's firing parks VOUT below the
+       comparator's range and the rail cycles.
+     - high
+     - A larger tail, SG preset while firing, a rail detector that lets MF go.
+     - rise_step, rise_ramp.
+     - Step met at every corner; the 1 kohm ramp settles but PG dips once at tt and slow (pending).

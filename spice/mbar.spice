@@ -6,5 +6,5 @@ XREF VOUT IBC IBP VSS mbar_iref
 XDIV VOUT FBC FBO FBP HYS VSS mbar_div
 XCL FBC VREFC IBC SG VOUT VSS mbar_clamp
 XPG FBP VREFP IBP PG HYS VOUT VSS mbar_pgood
-XOVP FBO VREFC SX VOUT VSS mbar_ovp
+XOVP FBO VREFC VREFP SX SG VOUT VSS mbar_ovp
 .ends mbar

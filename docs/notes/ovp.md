@@ -1,25 +1,28 @@
 # The overvoltage comparator and its coil shunt
 
-`mbar_ovp` compares FBO (0.263 of VOUT, `mbar_div`) with VREFC and drives SX, the gate of MF
-(200/0.6 um across LA–LB in `mbar_core`). It is biased from VOUT by its own resistor, so it
-needs no reference, and it closes the amplitude-step and RF-gap stress that the clamp's OTA
-cannot reach in time ("MBAR architecture", "Revision after the model landed", step 1;
-`doc/design_review.rst`, S1, R16, R17).
+`mbar_ovp` compares FBO (0.2616 of VOUT, `mbar_div`) with VREFC and drives SX, the gate of MF
+(400/0.6 um across LA–LB in `mbar_core`). It is biased from VOUT by its own resistor, so it
+needs no reference current, and it closes the amplitude-step and RF-gap stress that the
+clamp's OTA cannot reach in time ("MBAR architecture", "Revision after the model landed",
+step 1; `doc/design_review.rst`, S1, R16, R17). A firing also presets the clamp's shunt gate
+SG, and a rail detector lets MF go wherever VOUT is too low for the comparator (section 7).
 
 Runs: scratch copies of the `amp_step` and `ovp_trip` decks made by `signoff sim` (2.4 V, extracted
 core, the landed clamp with VREFC 0.93 V and the comparator fed 0.35 V from a source of its
-own), 2026-12-25; then the benches themselves as named. Figures below are of those runs.
+own), 2026-12-25, for sections 1 to 4; the benches themselves as each later section names.
 
 ## How it works
 
 | part | what it does |
 |---|---|
-| FBO string and its capacitive divider | 0.263 of VOUT at DC and, through 0.66 and 1.9 pF of MIM, at VOUT's edges too |
-| bias | RB (rhigh) into a PMOS diode; tail twice that, about 0.34 uA at tt |
+| FBO string and its capacitive divider | 0.2616 of VOUT at DC and, through 0.66 and 1.9 pF of MIM, at VOUT's edges too |
+| bias | RB (rhigh) into a PMOS diode; tail six times that, about 1 uA at tt |
 | CT, 3.75 pF from VOUT to the tail | a fast rise of VOUT lends the pair its current: 9 uA at 2.5 mV/ns |
 | pair and mirror (PMOS 40/2, NMOS 16/4) | O falls when FBO passes VREFC; O idles high |
-| hysteresis | while SX is high a tenth of the bias current more leaves O |
+| hysteresis | while SX is high a tenth of the tail current more leaves O |
 | inverters, SX driver | SX up at once through 40 um of PMOS; down by a bias-sized current over microseconds, then held at VSS |
+| SG preset (MPP, MRS, MRR) | for about a microsecond after a firing starts, SG is pumped to the level of a replica of MS and MX, where they begin to conduct |
+| rail detector (MA, MS1, MS2 on VREFP) | below about 1.1 V it holds O high and pulls SX down, with no bias current |
 
 ## 1. Turn-off as fast as turn-on lets the tank dump into VOUT
 
@@ -104,3 +107,76 @@ Attempts, none kept:
 What would close it: a comparator that keeps O high with no bias (its reference on the NMOS side,
 or a rail-OK input from a bias-free detector like power-good's), and a release that follows the
 load rather than the bias. The rows stand in signoff/pending.
+
+## 7. After an amplitude rise into the clamp, the rail cycled
+
+Runs: scratch decks with the profiles of `rise_step` and `rise_ramp` (the step after 14 us
+instead of 20 us), whole `mbar` with the extracted core, on the decks that `signoff sim`
+writes, 2026-12-26; then the benches `rise_step` and `rise_ramp` themselves, at every corner.
+
+Seen: with the amplitude stepped from 1.25 to 2.4 V at 100 uA and held, MF fired at the step
+and VOUT then cycled between about 1.05 and 1.35 V with a period of 3 to 4 us, SX never back
+at VSS. On a ramp from 0 to 2.4 V over 60 us at 1 kohm, the first firing took VOUT to 0.65 V
+and held it there for 7 us; power-good fell and the rail cycled on.
+
+Cause: a firing takes VOUT below the clamp's set point, down to where MF with its gate at
+VOUT sinks the surplus (1.06 V at tt and 100 uA, 1.13 V at slow, 0.65 V at 1 kohm). There,
+three things held O low, and so MF on. CT, which lends the pair its current on VOUT's rise,
+took it back on the fall and left the tail some 0.15 V low, to be recharged by 0.34 uA
+through 3.75 pF (about 1.5 us). The mirror's diode kept the charge of the firing and its
+copy pulled O down. And near 1.1 V (slow) the pair has no headroom at all. Once O rose, SX
+was let down slowly while SG was still at its idle level, so VOUT climbed through the
+100 mV between the set point and the trip faster than the OTA could lift SG, and MF fired
+again.
+
+Fix, in three parts:
+1. The tail carries six times the bias instead of twice (1.0 uA at tt), and the
+   hysteresis sink grows with it. The tail recharges CT three times faster, and the
+   comparator lets go of O within about 0.5 us of VOUT falling below the release at tt.
+2. When the comparator fires, MPP pumps SG to the level of MRR, a replica of MS and MX at a
+   thirteenth of their W/L. The shunts then begin to conduct while MF holds the rail, and
+   the OTA takes the surplus over from MF instead of climbing from SG's idle level near VSS.
+   At slow this is what lets the handover finish: the OTA alone needed some 25 us. Pump and
+   replica are switched through high-pass networks (1 pF with 1.5 Mohm) on the firing's
+   edge, so both fade out over about a microsecond and the replica never holds SG against
+   the OTA in a long firing.
+3. A rail detector like power-good's (MA against a sink on VREFP, trip 1.13 / 1.09 / 1.18 V
+   at tt / slow / fast in a DC sweep of the detector alone) holds O high and pulls SX down
+   below that level, so MF cannot hold the rail where the pair cannot work. CH, 30 fF from
+   VOUT to H, lets the detector follow VOUT's edges, so it never delays a firing.
+
+Attempts that were not kept (scratch runs as above, at tt unless named):
+1. An NMOS follower from VOUT with its gate on SX, lifting SG at a firing: the step settled
+   at tt and fast, but at slow SG reached only SX less a threshold (0.3 to 0.4 V) and the
+   rail cycled; it added nothing once the pump was in, and went.
+2. A faster release of SX (ten times MNR's current, a diode-connected replica of MF switched
+   in on release, or 1 Mohm to VSS): the rail cycled with a period of 2 us, each firing
+   followed by 1.5 us of O stuck low.
+3. A mirror of a 1 pF capacitor's current that fed the tail and O while VOUT fell, to pay
+   back what CT takes: the tail still sagged and O stayed low as long.
+4. The preset pump gated by SX high rather than by the firing: SG was held at 0.75 to 0.79 V
+   at slow for the whole release, MS and MX with MF took VOUT to 0.87 V, and power-good fell.
+5. A pump into SG driven by O's analog level, to lift SG before the trip on a slow ramp: the
+   ramp at 1 kohm still fired MF, and the step's stress rose from 3.22 to 3.26 V at slow.
+6. A first rail detector, a PMOS on VREFC against a sink from the comparator's bias: it
+   read the 1.156 V before the step as low, held O high and rose too slowly with VOUT, so
+   the firing came late and VOUT reached 1.71 V (stress 3.79 V).
+7. The rail detector without the SG pump: at tt and 100 uA it let MF go at 1.07 V, the tank
+   refilled VOUT and MF fired again, about every 0.8 us.
+8. The preset for the whole firing, with no window: in `clamp_set` (VOUT fed 5 mA with no
+   RF, so MF carries nothing and the comparator fires on) the replica held SG at its level
+   and VOUT settled at 1.62 to 1.89 V against the row's 1.3 V (`make test` on the tree).
+   A window of about 0.2 us let the step cycle again between 1.07 and 1.43 V.
+9. Keepers that tied the replica's source node to VSS: they made MRR a standing load on SG,
+   and `clamp_set` at 5 mA went to 4.6 to 5.0 V.
+10. A window of about a microsecond cut by logic (an RC on X1 into a NOR gate): the rows held,
+   but 2 to 10 of the 90 `clamp_set` runs stopped with "timestep too small" at the window's
+   edge or at the comparator's release. The high-pass networks, 20 fF of estimated wire on O,
+   and off NMOS devices whose leakage keeps the replica's source and the hold-down node HX
+   from floating (HX floats through a long firing) cleared them (section 8).
+
+What is left open: on the ramp at 1 kohm, tt and slow, the first firing still collapses the
+tank within 100 ns, faster than the comparator or the detector can let MF go, and VOUT falls
+to 0.66 to 0.8 V before the rail recovers and settles; power-good falls and rises once more
+(`rise_ramp_pg_edges`, in signoff/pending). A lighter first firing would cost the step's
+stress, which needs MF at full strength within tens of nanoseconds.
