@@ -16,6 +16,9 @@ XM LA LB VOUT 0 VREFC VREFP TRIM1 TRIM0 PG mbar
 CPG PG 0 20f
 CLOAD VOUT 0 {cload}
 
+* trtol 1: the steps of 100 ns end at the overvoltage comparator's release, whose edge the
+* default truncation check can miss
+.option trtol=1
 .tran 0.05u 200u 0 0.1u uic
 .save v(vout)
 .control

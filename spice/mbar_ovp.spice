@@ -75,10 +75,10 @@ XMYN Y VOUT VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1    $ weak, draws current only
 XMFO O H VOUT VOUT sg13_hv_pmos w=1u l=0.45u ng=1
 XMFR SX Y VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
-* estimated wire loads
+* estimated wire loads: SX, FBO and SG run to other blocks; O stays beside the pair and I1
 XWS SX VSS cparasitic c=50f
 XWF FBO VSS cparasitic c=20f
-XWO O VSS cparasitic c=20f
+XWO O VSS cparasitic c=5f
 XWX X1 VSS cparasitic c=10f
 XWB SXB VSS cparasitic c=20f
 XWL SXL VSS cparasitic c=10f
