@@ -142,10 +142,8 @@ in signoff/pending; R17 is open in part (below).
        back to the load over microseconds (docs/notes/ovp.md, sections 1 to 5).
      - Bench ``amp_step`` (steps from 1.25 V to 1.8 and 2.4 V at 100 uA, gaps of 2 and
        5 us), project row amp_step_stress.
-     - Met at every corner and both amplitudes, 3.23 to 3.26 V, in a clean-clone run of
-       the tree before the last layout change; the last run, its deck settling 15 us
-       instead of 20, read 3.309 V at tt and 2.4 V; the committed deck gives 3.246 V there
-       (``signoff sim``, docs/notes/ovp.md section 5b).
+     - Met at every corner and both amplitudes, 3.24 to 3.27 V, in the clean-clone
+       sign-off of 2026-12-26 that README.md gives (docs/notes/ovp.md section 8).
    * - S2
      - PCE, VCE and stress can pass on the schematic core and never be held after
        extraction.
@@ -236,8 +234,8 @@ in signoff/pending; R17 is open in part (below).
        project row mf_steady_fires; bench ``ovp_trip``, 30 samples at each corner, rows
        ovp_trip_low, ovp_trip_high, ovp_hysteresis, ovp_delay, ovp_current; planted fault
        ovp_swapped.
-     - MF never fires in steady state; ripple peak at most 1.310 V, trip 1.322 to 1.367 V
-       (mean less and plus 3 sigma). ovp_delay is open: 46 to 53 ns against 20 ns
+     - MF never fires in steady state; trip 1.323 to 1.363 V (mean less and plus 3
+       sigma; clean-clone sign-off of 2026-12-26). ovp_delay is open: 38 to 50 ns against 20 ns
        (signoff/pending).
    * - R17
      - A 3 us RF gap at 2.4 V and 12 kohm leaves VOUT at 0.49 V, below the reference's
@@ -247,10 +245,10 @@ in signoff/pending; R17 is open in part (below).
      - The comparator is biased from VOUT by its own resistor.
      - ``amp_step`` with gaps of 2 and 5 us at every corner, the 5 us gap ending with VOUT
        at 0.36 to 0.42 V, below the reference's start.
-     - The returns at 100 uA are met (within amp_step_stress). The plan's "works from VOUT
-       = 0.6 V" is not: below about 1 V the pair on a 0.35 V reference has no headroom,
-       and at 1 kohm a firing holds VOUT near 0.85 V (rows pg_one_edge, pg_drop_low,
-       gap_return open; docs/notes/ovp.md section 6).
+     - The returns at 100 uA are met (within amp_step_stress), and gap_return and
+       pg_drop_low at 1 kohm (clean-clone sign-off of 2026-12-26): a rail detector lets MF
+       go where the pair has no headroom. pg_one_edge is open: at 1 kohm MF's first
+       firing takes VOUT to about 0.7 V (docs/notes/ovp.md sections 6 and 7).
    * - R18
      - At 1.0 V, 1 kohm and slow the coil leaves about 0.76 V of loaded amplitude. VOUT
        reaches 0.75 to 0.78 V at best against a reference start of 0.79 V.
@@ -391,8 +389,7 @@ in signoff/pending; R17 is open in part (below).
      - low
      - No such limit; the fast path carries the slope's stress.
      - amp_step_stress.
-     - No limit was set. amp_step_stress met at every corner in a clean-clone run of an
-       earlier tree; the last run read 3.309 V at tt, 2.4 V with a 15 us settle (S1).
+     - No limit was set. amp_step_stress met at every corner, 3.24 to 3.27 V (S1).
    * - R32
      - A reference-fed drop leaves GB high in every gap, and the start at 1.0 V amplitude
        at slow has 4 mV to spare.

@@ -13,7 +13,8 @@ with VOUT, so the conduction window follows the switch's threshold over process 
 window's line over VOUT, with no reference; a 2-bit trim of the coupling ratio
 re-centres it. A coil shunt from the clamp's gate node holds the switches' stress at
 2.4 V amplitude, and an overvoltage comparator with a coil shunt of its own catches
-amplitude steps before the clamp's loop can.
+amplitude steps before the clamp's loop can; a firing also presets the clamp's gate, so
+that the clamp takes the surplus over when the comparator lets its shunt go.
 
 ```
  bench:  50 ohm -- primary == secondary, Q 20, tuned to 13.56 MHz     load: 1 kohm || 400 pF
@@ -29,7 +30,8 @@ amplitude steps before the clamp's loop can.
  | mbar_iref:   beta multiplier (rppd) + start-up that re-arms, from VOUT -> IBC, IBP |
  | mbar_div:    VOUT -> FBC (clamp), FBO (overvoltage), FBP (power-good, HYS)   |
  | mbar_clamp:  PMOS-pair OTA, FBC vs VREFC, IBC -> SG (near VSS when idle); Cc |
- | mbar_ovp:    comparator FBO vs VREFC, biased from VOUT by a resistor -> SX   |
+ | mbar_ovp:    comparator FBO vs VREFC, biased from VOUT -> SX; SG preset;     |
+ |              rail detector on VREFP that lets MF go below about 1.1 V        |
  | mbar_pgood:  comparator FBP vs VREFP, IBP -> PG, HYS; bias-free rail detector|
  +-----------------------------------------------------------------------------+
 ```
@@ -56,7 +58,7 @@ the trim table and the area, each figure with its run.
 
 | row | limit | view | tt | slow | fast | status |
 |---|---|---|---|---|---|---|
-| PCE at 1.2 V out, 1 kohm | >= 70 % | extracted | 89.9 % | 90.8 % | 88.1 % | met |
+| PCE at 1.2 V out, 1 kohm | >= 70 % | extracted | 89.9 % | 90.8 % | 88.0 % | met |
 | VCE, same run | >= 80 % | extracted | 90.7 % | 91.3 % | 90.2 % | met |
 | stretch: PCE at typical | >= 80 % | extracted | 89.9 % | | | met (gates nothing) |
 | sg13_hv pair stress, 2.4 V, 100 uA, from RF-on | <= 3.3 V | extracted | 3.13 V | 3.09 V | 3.15 V | met |
@@ -64,7 +66,7 @@ the trim table and the area, each figure with its run.
 | clamp phase margin, 100 uA shunt | >= 50 deg | extracted | 95.9 | 101.8 | 88.3 | met |
 | clamp phase margin, full shunt current (MS and MX) | >= 50 deg | extracted | 100.4 | 105.7 | 93.3 | met |
 | power-good rising threshold, mean +- 3 sigma of 30 samples | 1.05 V +- 50 mV | schematic | 1.040 to 1.061 V | 1.040 to 1.061 V | 1.040 to 1.060 V | met |
-| quiescent current at 1.2 V | <= 20 uA | extracted | 8.54 uA | | | met |
+| quiescent current at 1.2 V | <= 20 uA | extracted | 9.40 uA | | | met |
 | reference start-up (ramps, dips to 0.3 V) | >= 0.9 | schematic | 1.00 | 1.00 | 1.00 | met |
 | whole circuit from RF-on at 1.8 V | works | extracted | yes | yes | yes | met |
 | power-good at 1.0 V amplitude | <= 0.3 V | extracted | 18.1 mV | 21.8 mV | 13.3 mV | met |
@@ -75,25 +77,38 @@ the trim table and the area, each figure with its run.
 | *core:* DRC, LVS, area | 0, match | layout | 0 errors, match, 60,686 um2 | | | SIGNOFF PASS |
 | *core:* coupling ratio k at code 10 (`core_k`) | 0.45 to 0.6 | extracted | 0.508 | 0.525 | 0.488 | met |
 | *project:* coupling ratio k at code 10 (in `pce`) | 0.45 to 0.6 | extracted | 0.506 | 0.525 | 0.482 | met |
-| *project:* one power-good edge on a slow ramp, one on a drop (`pg_amp`) | 0 extra | extracted | **no figure** | **no figure** | 0 | open: MF drains the rail at 1 kohm |
-| *project:* power-good after a drop from 1.8 to 1.0 V (`pg_amp`) | <= 0.3 V | extracted | **no figure** | **no figure** | 0 V | open: same run |
-| *project:* power-good's return after an RF gap, over its cold start (`rf_gap`) | <= 1.25 | extracted | **no figure** | 0.87 | **2.46** | open (tt, fast) |
+| *project:* one power-good edge on a slow ramp, one on a drop (`pg_amp`) | 0 extra | extracted | **2** | **2** | **2** | open: MF's first firing at 1 kohm drains the rail |
+| *project:* power-good after a drop from 1.8 to 1.0 V (`pg_amp`) | <= 0.3 V | extracted | 0 V | 0 V | 0 V | met |
+| *project:* power-good's return after an RF gap, over its cold start (`rf_gap`) | <= 1.25 | extracted | 0.81 | 0.88 | 0.90 | met |
 | *project:* power-good when VOUT falls through 0.85 V after RF stops (`pg_fall`) | <= 0.3 V | extracted | 1.6 mV | 6.6 mV | 0 mV | met |
 | *project:* power-good above VOUT after RF stops (`pg_fall`) | <= 0.05 V | extracted | 8.8 mV | 11.8 mV | 7.4 mV | met |
 | *project:* power-good high before RF stops (`pg_fall`) | >= 1.0 V | extracted | 1.190 V | 1.182 V | 1.190 V | met |
 | *project:* switch stress through a load release, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.24 V | 3.18 V | 3.27 V | met |
-| *project:* switch stress through an amplitude step from 1.25 V and RF gaps of 2 and 5 us, 1.8 and 2.4 V | <= 3.3 V | extracted | **3.31 V** | 3.27 V | 3.28 V | missed at tt, 2.4 V, in the final run, whose deck settled for 15 us; the committed deck settles for 20 us: 3.246 V there (single run, below) |
+| *project:* switch stress through an amplitude step from 1.25 V and RF gaps of 2 and 5 us, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.26 V | 3.27 V | 3.27 V | met |
 | *project:* power-good when VOUT falls through 0.85 V in `amp_step`'s 5 us gap | <= 0.3 V | extracted | 0 V | 0 V | 0 V | met |
 | *project:* MF's firings in steady state, 1.8 V / 1 kohm and 2.4 V / 100 uA (`mf_steady`) | 0 | extracted | 0 | 0 | 0 | met |
-| *project:* overvoltage trip, mean - 3 sigma of 30 samples (`ovp_trip`) | >= 1.320 V | extracted | 1.329 V | 1.333 V | 1.322 V | met |
-| *project:* overvoltage trip, mean + 3 sigma of 30 samples | <= 1.37 V | extracted | 1.362 V | 1.367 V | 1.355 V | met |
-| *project:* overvoltage hysteresis, every sample | 20 to 80 mV | extracted | 36 to 47 mV | 38 to 48 mV | 35 to 46 mV | met |
-| *project:* overvoltage delay at 2.5 mV/ns to MF at 4 mA, every sample | <= 20 ns | extracted | **48 to 53 ns** | **46 to 51 ns** | **47 to 52 ns** | open |
-| *project:* overvoltage comparator's current at 1.2 V | <= 1.5 uA | extracted | 0.50 uA | | | met |
+| *project:* overvoltage trip, mean - 3 sigma of 30 samples (`ovp_trip`) | >= 1.320 V | extracted | 1.327 V | 1.331 V | 1.323 V | met |
+| *project:* overvoltage trip, mean + 3 sigma of 30 samples | <= 1.37 V | extracted | 1.360 V | 1.363 V | 1.355 V | met |
+| *project:* overvoltage hysteresis, every sample | 20 to 80 mV | extracted | 31 to 39 mV | 31 to 38 mV | 32 to 40 mV | met |
+| *project:* overvoltage delay at 2.5 mV/ns to MF at 4 mA, every sample | <= 20 ns | extracted | **45 to 49 ns** | **46 to 50 ns** | **38 to 43 ns** | open |
+| *project:* overvoltage comparator's current at 1.2 V | <= 1.5 uA | extracted | 1.36 uA | | | met |
 | *project:* clamp set point, 100 uA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted |  | 1.251 V (worst) |  | met |
 | *project:* clamp set point, 5 mA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted |  |  | 1.259 V (worst) | met |
-| *project:* the model's own PCE at 1.2 V out | >= 70 % | model | 90.5 % | 91.5 % | 88.6 % | met |
+| *project:* after a step from 1.25 to 2.4 V at 100 uA, VOUT's 60-cycle mean settled (`rise_step`) | <= 5 mV | extracted | 0.0001 mV | 0.094 mV | 0.0006 mV | met |
+| *project:* the same run: VOUT's last 60-cycle mean, SX, power-good's extra edges, PG at the end | <= 1.3 V, <= 0.05 V, 0, >= 1.0 V | extracted | 1.239 V, 4.6 mV, 0, 1.205 V | 1.238 V, 4.1 mV, 0, 1.206 V | 1.240 V, 5.4 mV, 0, 1.204 V | met |
+| *project:* after a ramp from 0 to 2.4 V over 60 us at 1 kohm, VOUT's 60-cycle mean settled (`rise_ramp`) | <= 5 mV | extracted | 1.06 mV | 1.11 mV | 0.76 mV | met |
+| *project:* the same run: VOUT's last 60-cycle mean, SX, PG at the end | <= 1.3 V, <= 0.05 V, >= 1.0 V | extracted | 1.238 V, 5.9 mV, 1.177 V | 1.236 V, 5.3 mV, 1.177 V | 1.239 V, 6.7 mV, 1.175 V | met |
+| *project:* the same run: power-good's extra edges | 0 | extracted | **2** | **2** | 0 | open: PG falls once when MF first fires |
+| *project:* the model's own PCE at 1.2 V out | >= 70 % | model | 90.4 % | 91.4 % | 88.4 % | met |
 | *project:* planted faults (start-up open, a tie segment left out, C1 returned from LA: on pce and on the model's PCE, FBO and VREFC swapped) | caught | | 5 of 5 | | | met |
+
+After the amplitude rises into the clamp, by a step at 100 uA or a ramp from zero at 1 kohm,
+the comparator lets MF go and the rail settles under the clamp at every corner (`rise_step`,
+`rise_ramp`). At 1 kohm MF's first firing still takes VOUT down to 0.66 to 0.8 V, and
+power-good falls and rises once more on the ramp at tt and slow and on `pg_amp`'s step at
+every corner (signoff/pending). A firing presets the clamp's gate on the assumption that it
+stops VOUT's rise; with VOUT fed from a DC source instead, the preset holds the clamp back for
+microseconds (signoff/pending, `ovp_preset_dc_feed`; docs/notes/ovp.md, sections 7 and 8).
 
 The gate bias, from the same run (`pce`; docs/notes/gate-bias.md): V_GB at 1.2 V out is
 0.131 / 0.199 / 0.071 V, within +10 / +3 / -3 mV of the optimum that an ideal bias gives
@@ -148,15 +163,14 @@ copied to model/params) and `make datasheet-plots` (docs/datasheet/*.png; needs
 matplotlib).
 
 `.ci/run` installs what the tests use and calls `make test`. The last clean-clone run on 8
-cores (2026-12-26, the run of the results above) took 28 min 40 s for all of `.ci/run` and
-9,568 s of CPU (user 9,494 + system 74, from the shell's `time`): **over the 8,000 s budget**,
-with the new benches `ovp_trip` (30 samples a corner, and again for its planted fault),
-`mf_steady` and the longer `amp_step` and `clamp_ac`. tools/cpu_sum.py reads 6,361 s of
-ngspice time in the runs' logs, a lower bound. That run ended SIGNOFF FAIL for mbar: besides
-the rows in signoff/pending, amp_step_stress read 3.309 V at tt and 2.4 V with its deck
-settling 15 us; the committed deck settles 20 us (3.246 V there, `signoff sim`), and the
-clean-clone run was not repeated with it. mbar_core gave SIGNOFF PASS; the five planted
-faults were caught.
+cores (2026-12-26, the run of the results above) took 50 min 34 s for all of `.ci/run`
+(`make test` 3,032 s) and 16,655 s of CPU (user 16,542 + system 113, from the shell's
+`time`): **about twice the 8,000 s budget** (signoff/pending, `ci_cpu`); the sign-off of
+mbar alone took 1,923 s for its rows and 1,046 s for its planted faults. tools/cpu_sum.py
+reads 9,915 s of ngspice time in the runs' logs, a lower bound, as the benches that write
+their own data (`clamp_set`, `pg_amp`, `rf_gap`, `rise_step`, `rise_ramp`, `whole`) print
+no time. The run ended SIGNOFF OPEN for mbar, everything that failed being on the pending
+list, and SIGNOFF PASS for mbar_core; the five planted faults were caught.
 While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
 

@@ -33,21 +33,22 @@ unless said. Trim code 10 unless said.
 
 | figure | condition | view, run | tt | slow | fast | limit |
 |---|---|---|---|---|---|---|
-| PCE | 1.2 V out, 1 kohm | extracted, [S] | 89.9 % | 90.8 % | 88.1 % | >= 70 % |
+| PCE | 1.2 V out, 1 kohm | extracted, [S] | 89.9 % | 90.8 % | 88.0 % | >= 70 % |
 | VCE | same | extracted, [S] | 90.7 % | 91.3 % | 90.2 % | >= 80 % |
-| PCE, model | same, the model's own 1.2 V point | model, [S] | 90.5 % | 91.5 % | 88.6 % | |
+| PCE, model | same, the model's own 1.2 V point | model, [S] | 90.4 % | 91.4 % | 88.4 % | |
 | model against transistors | PCE at 1.2 V out | model and extracted, [S] | 0.53 | 0.64 | 0.43 points | <= 3 points |
 | model's self-checking bench | its checks | model, [S] | 0 failures | | | 0 |
 | worst sg13_hv terminal pair | 2.4 V, 100 uA, from RF-on | extracted, [S] | 3.13 V | 3.09 V | 3.15 V | <= 3.3 V |
-| switches' stress through an amplitude step and RF gaps | 1.25 V to 1.8 and 2.4 V, 100 uA | extracted, [S] | 3.31 V (15 us settle); 3.25 V with the committed 20 us | 3.27 V | 3.28 V | <= 3.3 V (project) |
+| switches' stress through an amplitude step and RF gaps | 1.25 V to 1.8 and 2.4 V, 100 uA | extracted, [S] | 3.26 V | 3.27 V | 3.27 V | <= 3.3 V (project) |
+| VOUT after an amplitude rise: change of its 60-cycle mean, the last mean | step 1.25 to 2.4 V at 100 uA; ramp 0 to 2.4 V over 60 us at 1 kohm | extracted, [S] | 0.0001 / 1.06 mV; 1.239 / 1.238 V | 0.094 / 1.11 mV; 1.238 / 1.236 V | 0.0006 / 0.76 mV; 1.240 / 1.239 V | <= 5 mV; <= 1.3 V (project) |
 | clamp level, mean VOUT | 2.4 V, 100 uA | extracted, [S] | 1.239 V | 1.238 V | 1.240 V | <= 1.3 V |
-| quiescent current | VOUT 1.2 V, no RF | extracted, [S] | 8.54 uA | | | <= 20 uA |
+| quiescent current | VOUT 1.2 V, no RF | extracted, [S] | 9.40 uA | | | <= 20 uA |
 | power-good rising threshold | mean +- 3 sigma, 30 samples | schematic, [S] | 1.040 to 1.061 V | 1.040 to 1.061 V | 1.040 to 1.060 V | 1.05 V +- 50 mV |
 | power-good at 1.0 V amplitude | from RF-on | extracted, [S] | 18.1 mV | 21.8 mV | 13.3 mV | <= 0.3 V |
 | power-good when VOUT falls through 0.85 V | RF stopped at 1.8 V, 1 kohm | extracted, [S] | 1.6 mV | 6.6 mV | 0 mV | <= 0.3 V (project) |
-| overvoltage trip, mean - / + 3 sigma | 30 samples, VOUT ramp | extracted, [S] | 1.329 / 1.362 V | 1.333 / 1.367 V | 1.322 / 1.355 V | >= 1.320, <= 1.37 V (project) |
-| overvoltage hysteresis | 30 samples | extracted, [S] | 36 to 47 mV | 38 to 48 mV | 35 to 46 mV | 20 to 80 mV (project) |
-| overvoltage delay, 2.5 mV/ns to 4 mA in MF | 30 samples | extracted, [S] | 48 to 53 ns | 46 to 51 ns | 47 to 52 ns | <= 20 ns (project, open) |
+| overvoltage trip, mean - / + 3 sigma | 30 samples, VOUT ramp | extracted, [S] | 1.327 / 1.360 V | 1.331 / 1.363 V | 1.323 / 1.355 V | >= 1.320, <= 1.37 V (project) |
+| overvoltage hysteresis | 30 samples | extracted, [S] | 31 to 39 mV | 31 to 38 mV | 32 to 40 mV | 20 to 80 mV (project) |
+| overvoltage delay, 2.5 mV/ns to 4 mA in MF | 30 samples | extracted, [S] | 45 to 49 ns | 46 to 50 ns | 38 to 43 ns | <= 20 ns (project, open) |
 | clamp phase margin | light / full shunt current | extracted, [S] | 95.9 / 100.4 deg | 101.8 / 105.7 deg | 88.3 / 93.3 deg | >= 50 deg |
 | core area | | layout, [A] | 60,686 um² | | | |
 
@@ -55,10 +56,14 @@ At 1.0 V amplitude the reference runs at every corner (it starts at VOUT 0.70 V 
 cold, docs/notes/reference.md) and the gate bias gives the window that amplitude needs
 (docs/notes/gate-bias.md). Through an amplitude step from 1.25 V while the clamp is idle,
 and the returns from RF gaps of 2 and 5 us at 100 uA, the overvoltage comparator and its
-shunt MF hold the switches' stress at 3.23 to 3.26 V (project row `amp_step_stress`, [S]).
-At 1 kohm a firing of MF can drain the rail (docs/notes/ovp.md section 6): power-good then
-drops on a step from 1.65 to 1.8 V (tt, slow) and returns late after an RF gap (tt); these
-rows stand open in signoff/pending.
+shunt MF hold the switches' stress at 3.24 to 3.27 V (project row `amp_step_stress`, [S]).
+After the amplitude rises into the clamp, by a step or by a ramp from zero, the comparator
+lets MF go, a preset of the clamp's gate hands the surplus to the clamp, and VOUT settles
+under it at every corner ([S]). At 1 kohm MF's first firing still drains the rail to 0.66
+to 0.8 V: power-good falls and rises once more on the ramp (tt, slow) and on a step from
+1.65 to 1.8 V (every corner); these rows stand open in signoff/pending. The preset assumes
+that a firing stops VOUT's rise; with VOUT fed from a DC source, as a bench with no RF
+does, it holds the clamp back for microseconds (docs/notes/ovp.md, section 7).
 
 ## 2. Efficiency loss budget at 1.2 V out
 
@@ -73,7 +78,7 @@ build/signoff/mbar/spec/model` from [S]:
 
 | loss | tt: transistors, uW (points) | tt: model, uW | slow: transistors, uW (points) | slow: model, uW | fast: transistors, uW (points) | fast: model, uW |
 |---|---:|---:|---:|---:|---:|---:|
-| switch conduction (drain below VSS) | 127.6 (7.98) | 123.2 | 117.6 (7.44) | 112.0 | 140.7 (8.62) | 137.4 |
+| switch conduction (drain below VSS) | 127.7 (7.98) | 123.3 | 117.7 (7.44) | 112.1 | 140.9 (8.63) | 137.6 |
 | reverse conduction (drain above VSS) | 10.5 (0.65) | 9.3 | 8.0 (0.50) | 6.4 | 22.7 (1.39) | 22.5 |
 | gate drive (gate resistors, closed trim switches) | 9.3 (0.58) | 9.2 | 8.8 (0.56) | 8.7 | 10.8 (0.66) | 10.7 |
 | quiescent: reference | 0.4 (0.02) |  | 0.3 (0.02) |  | 0.5 (0.03) |  |
@@ -81,15 +86,15 @@ build/signoff/mbar/spec/model` from [S]:
 | quiescent: clamp OTA (with its IBC leg) | 2.9 (0.18) |  | 2.1 (0.13) |  | 4.2 (0.26) |  |
 | quiescent: power-good (with its IBP leg) | 1.0 (0.07) |  | 0.7 (0.04) |  | 1.5 (0.09) |  |
 | quiescent: dividers | 2.2 (0.14) |  | 1.5 (0.10) |  | 3.5 (0.22) |  |
-| quiescent: overvoltage comparator | 0.6 (0.04) |  | 0.3 (0.02) |  | 1.2 (0.07) |  |
-| *quiescent, all of the above* | 10.2 (0.64) | 10.2 | 7.2 (0.46) | 7.2 | 15.0 (0.92) | 15.1 |
+| quiescent: overvoltage comparator | 1.6 (0.10) |  | 0.9 (0.06) |  | 3.1 (0.19) |  |
+| *quiescent, all of the above* | 11.3 (0.70) | 11.3 | 7.8 (0.49) | 7.7 | 16.9 (1.03) | 16.9 |
 | shunt: coil shunt MX (leakage across LA-LB) | 0.0 (0.00) | 0.0 | 0.0 (0.00) | 0.0 | 0.5 (0.03) | 0.5 |
 | shunt: fast coil shunt MF | 0.0 (0.00) |  | 0.0 (0.00) |  | 0.0 (0.00) |  |
 | shunt: VOUT shunt MS | -0.0 (-0.00) | 0.0 | 0.0 (0.00) | 0.0 | 0.0 (0.00) | 0.0 |
-| other (junctions, capacitors, resampling) | 3.6 (0.22) |  | 3.4 (0.21) |  | 4.0 (0.25) |  |
-| P_in | 1598.6 |  | 1582.0 |  | 1631.4 |  |
-| P_out | 1437.5 |  | 1437.0 |  | 1437.6 |  |
-| **PCE** | **89.92 %** | 90.46 % | **90.83 %** | 91.47 % | **88.12 %** | 88.55 % |
+| other (junctions, capacitors, resampling) | 3.6 (0.23) |  | 3.4 (0.21) |  | 4.0 (0.24) |  |
+| P_in | 1599.8 |  | 1582.7 |  | 1633.6 |  |
+| P_out | 1437.5 |  | 1437.0 |  | 1437.7 |  |
+| **PCE** | **89.86 %** | 90.39 % | **90.79 %** | 91.43 % | **88.01 %** | 88.44 % |
 
 Read with it:
 - The model's quiescent figure is the current into the VOUT pin with no RF, which holds
@@ -97,14 +102,14 @@ Read with it:
   set point, zero here.
 - The transistors' run at fast settled inside the search's 1.200 V +- 5 mV; the coil
   shunt's leakage there follows VOUT within that window, since SG, which gates it,
-  follows VOUT (docs/notes/model.md). The pce bench's own search at fast gave 83.1 % [S].
+  follows VOUT (docs/notes/model.md). The pce bench's own search at fast gave 88.0 % [S].
 - At fast MS and MX together cost 0.03 points (0.5 uW of MX's leakage): the clamp's OTA
   now idles SG near VSS, 80 mV at the pce point at fast, against 0.33 V before, when MX
   alone cost 5.2 points; the plan's bound is 0.3 points (docs/notes/clamp.md). MF, off at
-  idle, costs nothing, and the overvoltage comparator 0.6 uW.
-- Conduction is the main loss at every corner, 7.4 to 8.2 points; the gates' 50 kohm
+  idle, costs nothing, and the overvoltage comparator 1.6 uW at tt.
+- Conduction is the main loss at every corner, 7.4 to 8.6 points; the gates' 50 kohm
   return resistors and the closed trim switches take about 0.6 points, the bias and
-  detector blocks 0.4 to 0.7, of which the gate bias, fed from VOUT, takes 0.15 to 0.23.
+  detector blocks 0.5 to 1.0, of which the gate bias, fed from VOUT, takes 0.15 to 0.23.
 
 ## 3. PCE and VCE against amplitude and load
 
@@ -175,19 +180,20 @@ docs/notes/stress-margins.md).
 | MN2 (switch, LB) | d-g | 3.130 V, 0.170 V | 3.088 V, 0.212 V | 3.155 V, 0.145 V |
 | MX (coil shunt) | d-s | 2.760 V, 0.540 V | 2.740 V, 0.560 V | 2.780 V, 0.520 V |
 | MF (fast coil shunt) | d-s | 2.760 V, 0.540 V | 2.740 V, 0.560 V | 2.780 V, 0.520 V |
-| MS (VOUT shunt, L 0.5 um) | d-s | 1.305 V, 1.995 V | 1.335 V, 1.965 V | 1.310 V, 1.990 V |
-| trim switches, the worst of four | mbar_core ST1A d-g, mbar_core ST1B d-g | 1.307 V, 1.993 V | 1.336 V, 1.964 V | 1.313 V, 1.987 V |
-| the other blocks' devices, the worst | mbar_ovp ILN d-s, mbar_pgood MA g-s | 1.514 V, 1.786 V | 1.636 V, 1.664 V | 1.310 V, 1.990 V |
+| MS (VOUT shunt, L 0.5 um) | d-s | 1.304 V, 1.996 V | 1.360 V, 1.940 V | 1.310 V, 1.990 V |
+| trim switches, the worst of four | mbar_core ST1A d-g, mbar_core ST1B d-g | 1.306 V, 1.994 V | 1.361 V, 1.939 V | 1.313 V, 1.987 V |
+| the other blocks' devices, the worst | mbar_ovp ILN d-s, mbar_pgood MA g-s | 1.304 V, 1.996 V | 1.455 V, 1.845 V | 1.310 V, 1.990 V |
 
 The switches' drain-gate peak, VOUT's ripple peak plus Va (1 + k_eff) less V_GB, is the
 only pair within 0.6 V of the limit; it is settled at the end of the run (it rose under
 0.06 mV over the last 10 us). Other conditions: a load release at 1.8 and 2.4 V, 3.18
-to 3.25 V (`load_step`, [S]); the crossing ff with wcs passives, 3.23 V (`make
-crossings`), and over 30 mismatch samples mean + 3 sigma 3.18 V at fast and 3.26 V at
-ff with wcs passives (`make stress-mismatch`, docs/notes/mismatch.md); an amplitude
-step from 1.25 V with the clamp idle and RF gaps, 3.23 to 3.31 V (`amp_step`, [S]; 3.31 V at tt
-and 2.4 V with the settle shortened to 15 us, section 1). MS's length is 0.5 um, shorter than the 0.6 um at which the kit's process
-specification rates sg13_hv NMOS for 3.3 V; its peak is VOUT's, 1.34 V at most.
+to 3.27 V (`load_step`, [S]); an amplitude step from 1.25 V with the clamp idle and RF
+gaps, 3.24 to 3.27 V (`amp_step`, [S]); on an earlier design (before the PMOS-pair clamp
+and mbar_ovp), the crossing ff with wcs passives, 3.23 V (`make crossings`), and over 30
+mismatch samples mean + 3 sigma 3.18 V at fast and 3.26 V at ff with wcs passives (`make
+stress-mismatch`, docs/notes/mismatch.md). MS's length is 0.5 um, shorter than the 0.6 um
+at which the kit's process specification rates sg13_hv NMOS for 3.3 V; its peak is VOUT's,
+1.36 V at most.
 
 ## 5. Trim settings
 

@@ -65,7 +65,7 @@ matching (section 2).
 What holds: in the step itself VOUT rises at 10 to 20 mV/ns, and `amp_step_stress` is met at
 every corner with CT at 3.75 pF (section 5). A CT of 2.2 pF left it at 3.33 V at tt.
 
-## 5. The final sizes against the step
+## 5. The sizes against the step, before section 7
 
 Runs: `signoff run signoff/mbar.toml` on a clone of the tree (2026-12-26), then the clean-clone
 CI run that README.md names. `amp_step_stress` 3.23 to 3.26 V at every corner and both
@@ -171,12 +171,58 @@ Attempts that were not kept (scratch runs as above, at tt unless named):
    and `clamp_set` at 5 mA went to 4.6 to 5.0 V.
 10. A window of about a microsecond cut by logic (an RC on X1 into a NOR gate): the rows held,
    but 2 to 10 of the 90 `clamp_set` runs stopped with "timestep too small" at the window's
-   edge or at the comparator's release. The high-pass networks, 20 fF of estimated wire on O,
-   and off NMOS devices whose leakage keeps the replica's source and the hold-down node HX
-   from floating (HX floats through a long firing) cleared them (section 8).
+   edge or at the comparator's release. The high-pass networks and off NMOS devices whose
+   leakage keeps the replica's source and the hold-down node HX from floating (HX floats
+   through a long firing) took their place; 20 fF put on O as wire hid the rest, which
+   section 8 found again.
 
 What is left open: on the ramp at 1 kohm, tt and slow, the first firing still collapses the
 tank within 100 ns, faster than the comparator or the detector can let MF go, and VOUT falls
 to 0.66 to 0.8 V before the rail recovers and settles; power-good falls and rises once more
 (`rise_ramp_pg_edges`, in signoff/pending). A lighter first firing would cost the step's
 stress, which needs MF at full strength within tens of nanoseconds.
+
+The preset assumes that a firing stops VOUT's rise, as it does when MF shorts the coil. With
+VOUT fed from a DC source, as in `clamp_set` (5 mA from a 10 ns edge, MF with nothing to
+shunt), the edge fires the comparator and the replica holds SG at its level for as long as
+GR stays high, and GR, high-passed from Q2 at VOUT, rises with VOUT: VOUT went to 4.98 V
+and came back to the set point 33 us later, where the comparator before section 7 let it
+peak at 1.59 V (scratch copy of `clamp_set`'s tt sample 17, both). The rows read the set
+point after it and are met; the item stands in signoff/pending (`ovp_preset_dc_feed`).
+
+## 8. O's wire estimate and the step
+
+Runs: the clean-clone CI of the tree with section 7 (2026-12-26); scratch copies of
+`amp_step` (its first 35 us), `ovp_trip` at nominal, and `clamp_set`'s 90 mismatch decks as
+`signoff sim` writes them, with each variant of mbar_ovp put in.
+
+Seen: `amp_step_stress` 3.352 V at tt and 3.311 V at slow (2.4 V), against 3.23 to 3.26 V
+before section 7.
+
+Cause: 20 fF of estimated wire on O. O must fall about 0.5 V from its idle near the tail to
+the first inverter's trip, through the mirror's current; with 20 fF more on it MF turned on
+11 ns later at tt, after the next half-cycle's charge had lifted VOUT from 1.32 to 1.48 V.
+On `ovp_trip` at nominal the delay is 51.6 ns with 20 fF, 46.9 ns with 5 fF, 43.8 ns with no
+estimated wire on O, X1 and SXB; the tail's CT at 5 pF instead of 3.75 pF gained 1 ns, and a
+first inverter that trips higher 1 to 2 ns.
+
+Fix: O is a local net between the pair, the mirror and the first inverter, and its estimate
+is now 5 fF, as wire of some 50 um; the step's stress is 3.24 to 3.27 V at every corner and
+both amplitudes with 5 fF and 3.31 V at tt and slow with 10 fF (scratch copies). With 5 or
+10 fF, 1 or 2 of `clamp_set`'s 90 runs stopped with "timestep too small" where a step of
+100 ns ends at the comparator's release (tt only); any change of a few femtofarads on O, X1,
+SXB or D2 moved the failure to other samples, ideal resistors in the high-pass networks
+too (2 of 90), and `rshunt`, `gmin`, `maxord` and `itl4` left the failing samples they were
+tried on failing. `clamp_set` now sets trtol to 1:
+270 runs over three variants (O at 5 and 10 fF, the high-pass resistors ideal) all ran
+through, for about 7 % more CPU.
+
+Results, the clean-clone CI run of this tree that README.md gives (2026-12-26):
+`amp_step_stress` 3.24 to 3.27 V at every corner and both amplitudes; all 90 `clamp_set`
+runs ran, set point at most 1.251 V (100 uA) and 1.259 V (5 mA), mean + 3 sigma; the
+trip 1.323 to 1.363 V (mean less and plus 3 sigma), hysteresis 31 to 40 mV, delay 38 to
+50 ns (open), 1.36 uA at tt; `mf_steady` never fires; `rise_step` settled within 0.1 mV at
+1.238 to 1.241 V, SX at most 5.4 mV, one power-good edge; `rise_ramp` settled within
+1.1 mV, SX at most 6.7 mV, power-good high at the end but with two extra edges at tt and
+slow (open); `pg_drop_low` and `gap_return` (0.81 / 0.88 / 0.90) met, `pg_one_edge` two
+extra edges at every corner (open).
