@@ -223,8 +223,8 @@ stress run of section 4 includes.
 | mbar_div (with FBO's capacitive divider) | 20,800 um² | estimate, [A] |
 | mbar_clamp | 25,100 um² | estimate, [A] |
 | mbar_pgood | 2,700 um² | estimate, [A] |
-| mbar_ovp (with its 3.75 pF tail capacitor and 1.35 pF on SX) | 13,300 um² | estimate, [A] |
-| total | about 159,600 um² | drawn core and estimates |
+| mbar_ovp (with its 3.75 pF tail capacitor, 1.35 pF on SX and the SG preset's 2 pF) | 19,600 um² | estimate, [A] |
+| total | about 165,900 um² | drawn core and estimates |
 
 The estimates are each block's device area (MOS channels and their diffusion, resistors
 with their heads, MIM squares; tools/area.py) times 3.0 for spacing, wells, rings and

@@ -1,7 +1,7 @@
 # Area (datasheet input)
 
-Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-26, with mbar_ovp, MF, the
-PMOS-pair clamp and the FBO tap. Its output, unedited:
+Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-26, with mbar_ovp's SG preset
+and rail detector, MF, the PMOS-pair clamp and the FBO tap. Its output, unedited:
 
 | block | devices | device area (um²) | area (um²) | area from |
 |---|---:|---:|---:|---|
@@ -11,10 +11,10 @@ PMOS-pair clamp and the FBO tap. Its output, unedited:
 | mbar_div | 31 | 6,929 | 20,786 | estimate: device area x 3.0 |
 | mbar_clamp | 11 | 8,363 | 25,089 | estimate: device area x 3.0 |
 | mbar_pgood | 25 | 890 | 2,670 | estimate: device area x 3.0 |
-| mbar_ovp | 23 | 4,439 | 13,317 | estimate: device area x 3.0 |
-| total | 126 | 55,791 | 159,584 | drawn core + estimates |
+| mbar_ovp | 44 | 6,534 | 19,603 | estimate: device area x 3.0 |
+| total | 147 | 57,886 | 165,870 | drawn core + estimates |
 
-Packing factor of the estimates: 3.0. The drawn core's bounding box is 2.71 times its own device area by the same count.
+Packing factor of the estimates: 3.0. The drawn core's bounding box is 2.66 times its own device area by the same count.
 
 **What each figure is.** mbar_core's area is **drawn**: the bounding box of the cell
 mbar_core in build/layout/mbar_core.gds, made by `make layout` from layout/core.tcl (380.0
@@ -24,18 +24,19 @@ areas from its subcircuit in spice/ (MOS channels with their source/drain diffus
 finger, rhigh and rppd with their heads, MIM squares; tools/area.py's docstring gives each
 rule and the kit's figures it uses) times a packing factor of 3.0 for spacing, wells,
 guard rings, dummies and wiring. The factor is a judgement: the one drawn block comes to
-2.71 times its own device area by the same count, and the estimated blocks' small matched
+2.66 times its own device area by the same count, and the estimated blocks' small matched
 devices and long folded resistors pack worse than the core's arrays, so the factor is
 rounded up. Read the estimates as good to perhaps +-50 %. The estimated wire loads
 (cparasitic) have no area and are not counted as devices.
 
-Where the estimates go: mbar_clamp's is mostly its 10 pF Miller capacitor CC, an 81.6 um
-MIM square (6,659 um² of its 8,965 um² of devices), and its 10 Mohm pull-down RPD (0.5 x
-3676 um of rhigh); mbar_gbias's is its 4.0 pF GB capacitor (51.6 um square) and R1's 516 um of rppd;
+Where the estimates go: mbar_clamp's is mostly its 5 pF Miller capacitor CC, a 57.7 um
+MIM square, its 20 Mohm pull-down RPD (0.5 x 7352 um of rhigh) and its 160/2 um pair; mbar_gbias's is its 4.0 pF GB capacitor (51.6 um square) and R1's 516 um of rppd;
 mbar_div's is mostly its two rhigh strings, mbar_pgood's its delay capacitor CBD and
 the comparator's pair and mirror, and mbar_iref's its 20 Mohm start-up resistor RS (0.5 x
-7350 um of rhigh over an n-well), its two 1.5 pF ripple filters and its wide PMOS mirror.
+7350 um of rhigh over an n-well), its two 1.5 pF ripple filters and its wide PMOS mirror;
+mbar_ovp's is its MIM: the tail's 3.75 pF (50 um square), 1.35 pF on SX (30 um square) and
+the SG preset's two 1 pF high-pass capacitors (26 um squares), with their rhigh resistors.
 
-The total, 138,158 um², is the drawn core plus the five estimates. It leaves out what
+The total, 165,870 um², is the drawn core plus the six estimates. It leaves out what
 joins the blocks, since no top level is drawn: their spacing, the wiring between them and
 any pads.
