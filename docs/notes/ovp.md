@@ -210,12 +210,12 @@ Fix: O is a local net between the pair, the mirror and the first inverter, and i
 is now 5 fF, as wire of some 50 um; the step's stress is 3.24 to 3.27 V at every corner and
 both amplitudes with 5 fF and 3.31 V at tt and slow with 10 fF (scratch copies). With 5 or
 10 fF, 1 or 2 of `clamp_set`'s 90 runs stopped with "timestep too small" where a step of
-100 ns ends at the comparator's release (tt only); any change of a few femtofarads on O, X1,
-SXB or D2 moved the failure to other samples, ideal resistors in the high-pass networks
-too (2 of 90), and `rshunt`, `gmin`, `maxord` and `itl4` left the failing samples they were
-tried on failing. `clamp_set` now sets trtol to 1:
-270 runs over three variants (O at 5 and 10 fF, the high-pass resistors ideal) all ran
-through, for about 7 % more CPU.
+100 ns ends at the comparator's release (tt only). A few femtofarads more on O, X1, SXB or
+D2 cleared a failing sample, but at 10 fF on O another sample failed instead, and with ideal
+resistors in the high-pass networks two others; `rshunt`, `gmin`, `maxord` and `itl4` left
+the samples they were tried on failing. `clamp_set` now sets trtol to 1: 270 runs over
+three variants (O at 5 and 10 fF, the high-pass resistors ideal) all ran through, for about
+7 % more CPU.
 
 Results, the clean-clone CI run of this tree that README.md gives (2026-12-26):
 `amp_step_stress` 3.24 to 3.27 V at every corner and both amplitudes; all 90 `clamp_set`
