@@ -162,15 +162,17 @@ docs/notes/area.md), `make model-params` (the model's parameters at tt, slow and
 copied to model/params) and `make datasheet-plots` (docs/datasheet/*.png; needs
 matplotlib).
 
-`.ci/run` installs what the tests use and calls `make test`. The last clean-clone run on 8
-cores (2026-12-26, the run of the results above) took 50 min 34 s for all of `.ci/run`
-(`make test` 3,032 s) and 16,655 s of CPU (user 16,542 + system 113, from the shell's
-`time`): **about twice the 8,000 s budget** (signoff/pending, `ci_cpu`); the sign-off of
-mbar alone took 1,923 s for its rows and 1,046 s for its planted faults. tools/cpu_sum.py
-reads 9,915 s of ngspice time in the runs' logs, a lower bound, as the benches that write
-their own data (`clamp_set`, `pg_amp`, `rf_gap`, `rise_step`, `rise_ramp`, `whole`) print
-no time. The run ended SIGNOFF OPEN for mbar, everything that failed being on the pending
-list, and SIGNOFF PASS for mbar_core; the five planted faults were caught.
+`.ci/run` installs what the tests use and calls `make test`. The clean-clone run of the
+results above (8 cores, 2026-12-26) took 50 min 34 s for all of `.ci/run` (`make test`
+3,032 s) and 16,655 s of CPU (user 16,542 + system 113, from the shell's `time`); a second
+one, on the tree with these documents, gave the same figures in 59 min 48 s and 20,014 s of
+CPU. Both are **over twice the 8,000 s budget** (signoff/pending, `ci_cpu`); the sign-off
+of mbar alone took 1,923 s for its rows and 1,046 s for its planted faults in the first
+run. tools/cpu_sum.py reads 9,915 s of ngspice time in the runs' logs, a lower bound, as
+the benches that write their own data (`clamp_set`, `pg_amp`, `rf_gap`, `rise_step`,
+`rise_ramp`, `whole`) print no time (first run). Both runs ended SIGNOFF OPEN for mbar,
+everything that failed being on the pending list, and SIGNOFF PASS for mbar_core; the five
+planted faults were caught.
 While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
 
