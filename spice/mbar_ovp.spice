@@ -8,7 +8,7 @@ XMPB PB PB VOUT VOUT sg13_hv_pmos w=2u l=2u ng=1
 XMPT T PB VOUT VOUT sg13_hv_pmos w=12u l=2u ng=3     $ tail, six times the bias
 * A fast rise of VOUT lends the pair its current through CT. A fast fall takes it back, and
 * the tail must then recharge CT before the pair can let MF go: hence the tail's size.
-XCT VOUT T cap_cmim w=50u l=50u
+XCT VOUT T cap_cmim w=70u l=70u
 
 * input pair and mirror load
 * O falls when FBO passes VREFC. It idles high, so VOUT's edges push it away from the trip
