@@ -4,7 +4,7 @@ MBAR design review
 The plan of MBAR was reviewed before any circuit existed, then on the first landing, on
 the revision made after the model landed and on the landed design. Each round worked
 concrete failing cases through the design, and the plan was fixed before the work went
-on. This table keeps every finding (R1 to R35, and S1 to S4 from a second reading of the
+on. This table keeps every finding (R1 to R36, and S1 to S4 from a second reading of the
 plan against the specification) with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its status.
 
@@ -139,11 +139,12 @@ in signoff/pending; R17 is open in part (below).
      - high
      - mbar_ovp, a comparator on FBO against VREFC biased from VOUT, drives MF (400/0.6 um
        across LA-LB): up at once, down by a bias-sized current so that the surplus goes
-       back to the load over microseconds (docs/notes/ovp.md, sections 1 to 5).
-     - Bench ``amp_step`` (steps from 1.25 V to 1.8 and 2.4 V at 100 uA, gaps of 2 and
-       5 us), project row amp_step_stress.
-     - Met at every corner and both amplitudes, 3.24 to 3.27 V, in the clean-clone
-       sign-off of 2026-12-26 that README.md gives (docs/notes/ovp.md section 8).
+       back to the load over microseconds (docs/notes/ovp.md, sections 1 to 5 and 9).
+     - Bench ``amp_step`` (steps from 1.25 V to 1.8 and 2.4 V at 100 uA, at 2.4 V landing
+       at seven phases of the RF cycle, gaps of 2 and 5 us), project row amp_step_stress.
+     - Met at every corner and both amplitudes, 3.22 to 3.29 V (at 2.4 V over seven
+       landings of the step in the RF cycle), in the sign-off of 2026-12-27 that README.md
+       gives (docs/notes/ovp.md sections 8 and 9).
    * - S2
      - PCE, VCE and stress can pass on the schematic core and never be held after
        extraction.
@@ -235,7 +236,7 @@ in signoff/pending; R17 is open in part (below).
        ovp_trip_low, ovp_trip_high, ovp_hysteresis, ovp_delay, ovp_current; planted fault
        ovp_swapped.
      - MF never fires in steady state; trip 1.323 to 1.363 V (mean less and plus 3
-       sigma; clean-clone sign-off of 2026-12-26). ovp_delay is open: 38 to 50 ns against 20 ns
+       sigma; sign-off of 2026-12-27). ovp_delay is open: 38 to 48 ns against 20 ns
        (signoff/pending).
    * - R17
      - A 3 us RF gap at 2.4 V and 12 kohm leaves VOUT at 0.49 V, below the reference's
@@ -389,7 +390,7 @@ in signoff/pending; R17 is open in part (below).
      - low
      - No such limit; the fast path carries the slope's stress.
      - amp_step_stress.
-     - No limit was set. amp_step_stress met at every corner, 3.24 to 3.27 V (S1).
+     - No limit was set. amp_step_stress met at every corner, 3.22 to 3.29 V (S1).
    * - R32
      - A reference-fed drop leaves GB high in every gap, and the start at 1.0 V amplitude
        at slow has 4 mV to spare.
@@ -418,3 +419,10 @@ in signoff/pending; R17 is open in part (below).
      - A larger tail, SG preset while firing, a rail detector that lets MF go.
      - rise_step, rise_ramp.
      - Step met at every corner; the 1 kohm ramp settles but PG dips once at tt and slow (pending).
+   * - R36
+     - The amplitude step's stress depends on the RF phase at which it lands; amp_step
+       landed it at one kind phase (3.31 V at another, tt).
+     - high
+     - CT 7.35 pF: MF fires a half-cycle sooner.
+     - amp_step, seven landings at 2.4 V.
+     - Met: 3.29 V at worst.

@@ -43,8 +43,8 @@ the default.
 
 ## Results
 
-Run: `signoff run` on both configurations under `make test`, in a clean clone under
-`.ci/run` on 2026-12-26 (8 cores); tables in build/signoff/mbar/spec/table.md and
+Run: `signoff run` on both configurations under `make test`, in a fresh clone under
+`.ci/run` on 2026-12-27 (8 cores; `amp_step` then ran its six extra landings at 1.8 V too); tables in build/signoff/mbar/spec/table.md and
 build/signoff/core/. **View**: *extracted* means the bench simulates mbar_core's
 extraction from its layout (capacitance only, `make extracted`) with the other blocks as
 schematics (signoff prints these "on the schematic", as not every block is drawn);
@@ -70,7 +70,7 @@ the trim table and the area, each figure with its run.
 | reference start-up (ramps, dips to 0.3 V) | >= 0.9 | schematic | 1.00 | 1.00 | 1.00 | met |
 | whole circuit from RF-on at 1.8 V | works | extracted | yes | yes | yes | met |
 | power-good at 1.0 V amplitude | <= 0.3 V | extracted | 18.1 mV | 21.8 mV | 13.3 mV | met |
-| model PCE against transistors, 1.2 V out | <= 3 points | model, extracted | 0.53 | 0.64 | 0.43 | met |
+| model PCE against transistors, 1.2 V out | <= 3 points | model, extracted | 0.53 | 0.64 | 0.44 | met |
 | model's self-checking Icarus bench: failed checks | 0 | model | 0 | | | met |
 | LU.b, N+ to substrate tie | <= 20 um | layout | 17.47 um | | | met |
 | wide-metal spacing errors | 0 | layout | 0 | | | met |
@@ -83,23 +83,23 @@ the trim table and the area, each figure with its run.
 | *project:* power-good when VOUT falls through 0.85 V after RF stops (`pg_fall`) | <= 0.3 V | extracted | 1.6 mV | 6.6 mV | 0 mV | met |
 | *project:* power-good above VOUT after RF stops (`pg_fall`) | <= 0.05 V | extracted | 8.8 mV | 11.8 mV | 7.4 mV | met |
 | *project:* power-good high before RF stops (`pg_fall`) | >= 1.0 V | extracted | 1.190 V | 1.182 V | 1.190 V | met |
-| *project:* switch stress through a load release, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.24 V | 3.18 V | 3.27 V | met |
-| *project:* switch stress through an amplitude step from 1.25 V and RF gaps of 2 and 5 us, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.26 V | 3.27 V | 3.27 V | met |
+| *project:* switch stress through a load release, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.24 V | 3.18 V | 3.26 V | met |
+| *project:* switch stress through an amplitude step from 1.25 V to 1.8 and 2.4 V (at 2.4 V the worst of seven landings in the RF cycle) and RF gaps of 2 and 5 us | <= 3.3 V | extracted | 3.29 V | 3.26 V | 3.28 V | met |
 | *project:* power-good when VOUT falls through 0.85 V in `amp_step`'s 5 us gap | <= 0.3 V | extracted | 0 V | 0 V | 0 V | met |
 | *project:* MF's firings in steady state, 1.8 V / 1 kohm and 2.4 V / 100 uA (`mf_steady`) | 0 | extracted | 0 | 0 | 0 | met |
 | *project:* overvoltage trip, mean - 3 sigma of 30 samples (`ovp_trip`) | >= 1.320 V | extracted | 1.327 V | 1.331 V | 1.323 V | met |
 | *project:* overvoltage trip, mean + 3 sigma of 30 samples | <= 1.37 V | extracted | 1.360 V | 1.363 V | 1.355 V | met |
-| *project:* overvoltage hysteresis, every sample | 20 to 80 mV | extracted | 31 to 39 mV | 31 to 38 mV | 32 to 40 mV | met |
-| *project:* overvoltage delay at 2.5 mV/ns to MF at 4 mA, every sample | <= 20 ns | extracted | **45 to 49 ns** | **46 to 50 ns** | **38 to 43 ns** | open |
+| *project:* overvoltage hysteresis, every sample | 20 to 80 mV | extracted | 31 to 39 mV | 31 to 39 mV | 32 to 40 mV | met |
+| *project:* overvoltage delay at 2.5 mV/ns to MF at 4 mA, every sample | <= 20 ns | extracted | **44 to 48 ns** | **44 to 48 ns** | **38 to 43 ns** | open |
 | *project:* overvoltage comparator's current at 1.2 V | <= 1.5 uA | extracted | 1.36 uA | | | met |
 | *project:* clamp set point, 100 uA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted |  | 1.251 V (worst) |  | met |
 | *project:* clamp set point, 5 mA, mean + 3 sigma of 30 samples | <= 1.3 V | extracted |  |  | 1.259 V (worst) | met |
-| *project:* after a step from 1.25 to 2.4 V at 100 uA, VOUT's 60-cycle mean settled (`rise_step`) | <= 5 mV | extracted | 0.0001 mV | 0.094 mV | 0.0006 mV | met |
+| *project:* after a step from 1.25 to 2.4 V at 100 uA, VOUT's 60-cycle mean settled (`rise_step`) | <= 5 mV | extracted | 0.0005 mV | 0.24 mV | 0.0006 mV | met |
 | *project:* the same run: VOUT's last 60-cycle mean, SX, power-good's extra edges, PG at the end | <= 1.3 V, <= 0.05 V, 0, >= 1.0 V | extracted | 1.239 V, 4.6 mV, 0, 1.205 V | 1.238 V, 4.1 mV, 0, 1.206 V | 1.240 V, 5.4 mV, 0, 1.204 V | met |
-| *project:* after a ramp from 0 to 2.4 V over 60 us at 1 kohm, VOUT's 60-cycle mean settled (`rise_ramp`) | <= 5 mV | extracted | 1.06 mV | 1.11 mV | 0.76 mV | met |
+| *project:* after a ramp from 0 to 2.4 V over 60 us at 1 kohm, VOUT's 60-cycle mean settled (`rise_ramp`) | <= 5 mV | extracted | 1.05 mV | 1.11 mV | 0.76 mV | met |
 | *project:* the same run: VOUT's last 60-cycle mean, SX, PG at the end | <= 1.3 V, <= 0.05 V, >= 1.0 V | extracted | 1.238 V, 5.9 mV, 1.177 V | 1.236 V, 5.3 mV, 1.177 V | 1.239 V, 6.7 mV, 1.175 V | met |
 | *project:* the same run: power-good's extra edges | 0 | extracted | **2** | **2** | 0 | open: PG falls once when MF first fires |
-| *project:* the model's own PCE at 1.2 V out | >= 70 % | model | 90.4 % | 91.4 % | 88.4 % | met |
+| *project:* the model's own PCE at 1.2 V out | >= 70 % | model | 90.4 % | 91.4 % | 88.5 % | met |
 | *project:* planted faults (start-up open, a tie segment left out, C1 returned from LA: on pce and on the model's PCE, FBO and VREFC swapped) | caught | | 5 of 5 | | | met |
 
 After the amplitude rises into the clamp, by a step at 100 uA or a ramp from zero at 1 kohm,
@@ -162,17 +162,17 @@ docs/notes/area.md), `make model-params` (the model's parameters at tt, slow and
 copied to model/params) and `make datasheet-plots` (docs/datasheet/*.png; needs
 matplotlib).
 
-`.ci/run` installs what the tests use and calls `make test`. The clean-clone run of the
-results above (8 cores, 2026-12-26) took 50 min 34 s for all of `.ci/run` (`make test`
-3,032 s) and 16,655 s of CPU (user 16,542 + system 113, from the shell's `time`); a second
-one, on the tree with these documents, gave the same figures in 59 min 48 s and 20,014 s of
-CPU. Both are **over twice the 8,000 s budget** (signoff/pending, `ci_cpu`); the sign-off
-of mbar alone took 1,923 s for its rows and 1,046 s for its planted faults in the first
-run. tools/cpu_sum.py reads 9,915 s of ngspice time in the runs' logs, a lower bound, as
-the benches that write their own data (`clamp_set`, `pg_amp`, `rf_gap`, `rise_step`,
-`rise_ramp`, `whole`) print no time (first run). Both runs ended SIGNOFF OPEN for mbar,
-everything that failed being on the pending list, and SIGNOFF PASS for mbar_core; the five
-planted faults were caught.
+`.ci/run` installs what the tests use and calls `make test`. The run of the results above
+(8 cores, 2026-12-27) took 1 h 13 min for all of `.ci/run` (`make test` 4,378 s) and
+26,000 s of CPU (user 25,838 + system 163, from the shell's `time`), with `amp_step`'s six
+extra landings at both amplitudes (each of its six runs took 950 to 1,100 s); `amp_step`
+now runs them at 2.4 V only, some 2,000 s less. That is **over three times the 8,000 s
+budget** (signoff/pending, `ci_cpu`); the sign-off of mbar took 3,079 s for its rows and
+1,210 s for its planted faults. tools/cpu_sum.py reads 11,073 s of ngspice time in the
+runs' logs, a lower bound, as the benches that write their own data (`clamp_set`,
+`pg_amp`, `rf_gap`, `rise_step`, `rise_ramp`, `whole`) and, in that run, `amp_step` print no
+time. The run ended SIGNOFF OPEN for mbar, everything that failed being on the pending
+list, and SIGNOFF PASS for mbar_core; the five planted faults were caught.
 While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
 

@@ -15,14 +15,14 @@ switch fed from VOUT, whose drop grows with VOUT (README.md, "MBAR"). Ports: LA 
 - *layout*: the drawn core's GDS.
 
 Runs (2026-12-26 unless named, on the project's root with the kit under `$PDK_ROOT`):
-- **[S]** the sign-off, `make test` (`signoff run signoff/mbar.toml`), in the clean-clone CI
-  run whose times README.md gives;
+- **[S]** the sign-off, `make test` (`signoff run signoff/mbar.toml`), in the `.ci/run` of
+  2026-12-27 whose times README.md gives;
 - **[M]** bench `model` at tt, slow, fast as it runs in [S] (build/signoff/mbar/spec/model);
 - **[C]** `make curves` (docs/notes/curves.md); **[P]** `make datasheet-plots` (the model's
   curves, model/params from `make model-params` on the same tree as [S]);
 - **[T]** `make trim` (docs/notes/trim.md); **[ST]** `signoff sim signoff/mbar.toml stress
   --corner tt,slow,fast`, the stress bench of [S] (docs/notes/stress-margins.md); **[A]** `make area`
-  (docs/notes/area.md).
+  (docs/notes/area.md, 2026-12-27).
 
 Corners: tt 27 C; slow = ss, -40 C, wcs passives; fast = ff, 105 C, bcs passives.
 Amplitudes are the coil's open-circuit amplitude per half-winding, the coil being
@@ -35,20 +35,20 @@ unless said. Trim code 10 unless said.
 |---|---|---|---|---|---|---|
 | PCE | 1.2 V out, 1 kohm | extracted, [S] | 89.9 % | 90.8 % | 88.0 % | >= 70 % |
 | VCE | same | extracted, [S] | 90.7 % | 91.3 % | 90.2 % | >= 80 % |
-| PCE, model | same, the model's own 1.2 V point | model, [S] | 90.4 % | 91.4 % | 88.4 % | |
-| model against transistors | PCE at 1.2 V out | model and extracted, [S] | 0.53 | 0.64 | 0.43 points | <= 3 points |
+| PCE, model | same, the model's own 1.2 V point | model, [S] | 90.4 % | 91.4 % | 88.5 % | |
+| model against transistors | PCE at 1.2 V out | model and extracted, [S] | 0.53 | 0.64 | 0.44 points | <= 3 points |
 | model's self-checking bench | its checks | model, [S] | 0 failures | | | 0 |
 | worst sg13_hv terminal pair | 2.4 V, 100 uA, from RF-on | extracted, [S] | 3.13 V | 3.09 V | 3.15 V | <= 3.3 V |
-| switches' stress through an amplitude step and RF gaps | 1.25 V to 1.8 and 2.4 V, 100 uA | extracted, [S] | 3.26 V | 3.27 V | 3.27 V | <= 3.3 V (project) |
-| VOUT after an amplitude rise: change of its 60-cycle mean, the last mean | step 1.25 to 2.4 V at 100 uA; ramp 0 to 2.4 V over 60 us at 1 kohm | extracted, [S] | 0.0001 / 1.06 mV; 1.239 / 1.238 V | 0.094 / 1.11 mV; 1.238 / 1.236 V | 0.0006 / 0.76 mV; 1.240 / 1.239 V | <= 5 mV; <= 1.3 V (project) |
+| switches' stress through an amplitude step (at 2.4 V the worst of seven landings in the RF cycle) and RF gaps | 1.25 V to 1.8 and 2.4 V, 100 uA | extracted, [S] | 3.29 V | 3.26 V | 3.28 V | <= 3.3 V (project) |
+| VOUT after an amplitude rise: change of its 60-cycle mean, the last mean | step 1.25 to 2.4 V at 100 uA; ramp 0 to 2.4 V over 60 us at 1 kohm | extracted, [S] | 0.0005 / 1.05 mV; 1.239 / 1.238 V | 0.24 / 1.11 mV; 1.238 / 1.236 V | 0.0006 / 0.76 mV; 1.240 / 1.239 V | <= 5 mV; <= 1.3 V (project) |
 | clamp level, mean VOUT | 2.4 V, 100 uA | extracted, [S] | 1.239 V | 1.238 V | 1.240 V | <= 1.3 V |
 | quiescent current | VOUT 1.2 V, no RF | extracted, [S] | 9.40 uA | | | <= 20 uA |
 | power-good rising threshold | mean +- 3 sigma, 30 samples | schematic, [S] | 1.040 to 1.061 V | 1.040 to 1.061 V | 1.040 to 1.060 V | 1.05 V +- 50 mV |
 | power-good at 1.0 V amplitude | from RF-on | extracted, [S] | 18.1 mV | 21.8 mV | 13.3 mV | <= 0.3 V |
 | power-good when VOUT falls through 0.85 V | RF stopped at 1.8 V, 1 kohm | extracted, [S] | 1.6 mV | 6.6 mV | 0 mV | <= 0.3 V (project) |
 | overvoltage trip, mean - / + 3 sigma | 30 samples, VOUT ramp | extracted, [S] | 1.327 / 1.360 V | 1.331 / 1.363 V | 1.323 / 1.355 V | >= 1.320, <= 1.37 V (project) |
-| overvoltage hysteresis | 30 samples | extracted, [S] | 31 to 39 mV | 31 to 38 mV | 32 to 40 mV | 20 to 80 mV (project) |
-| overvoltage delay, 2.5 mV/ns to 4 mA in MF | 30 samples | extracted, [S] | 45 to 49 ns | 46 to 50 ns | 38 to 43 ns | <= 20 ns (project, open) |
+| overvoltage hysteresis | 30 samples | extracted, [S] | 31 to 39 mV | 31 to 39 mV | 32 to 40 mV | 20 to 80 mV (project) |
+| overvoltage delay, 2.5 mV/ns to 4 mA in MF | 30 samples | extracted, [S] | 44 to 48 ns | 44 to 48 ns | 38 to 43 ns | <= 20 ns (project, open) |
 | clamp phase margin | light / full shunt current | extracted, [S] | 95.9 / 100.4 deg | 101.8 / 105.7 deg | 88.3 / 93.3 deg | >= 50 deg |
 | core area | | layout, [A] | 60,686 um² | | | |
 
@@ -56,7 +56,9 @@ At 1.0 V amplitude the reference runs at every corner (it starts at VOUT 0.70 V 
 cold, docs/notes/reference.md) and the gate bias gives the window that amplitude needs
 (docs/notes/gate-bias.md). Through an amplitude step from 1.25 V while the clamp is idle,
 and the returns from RF gaps of 2 and 5 us at 100 uA, the overvoltage comparator and its
-shunt MF hold the switches' stress at 3.24 to 3.27 V (project row `amp_step_stress`, [S]).
+shunt MF hold the switches' stress at 3.22 to 3.29 V, at 2.4 V the worst of the step
+landing at seven phases of the RF cycle (project row `amp_step_stress`, [S]): the phase sets
+how far VOUT climbs before MF turns on (docs/notes/ovp.md, section 9).
 After the amplitude rises into the clamp, by a step or by a ramp from zero, the comparator
 lets MF go, a preset of the clamp's gate hands the surplus to the clamp, and VOUT settles
 under it at every corner ([S]). At 1 kohm MF's first firing still drains the rail to 0.66
@@ -78,8 +80,8 @@ build/signoff/mbar/spec/model` from [S]:
 
 | loss | tt: transistors, uW (points) | tt: model, uW | slow: transistors, uW (points) | slow: model, uW | fast: transistors, uW (points) | fast: model, uW |
 |---|---:|---:|---:|---:|---:|---:|
-| switch conduction (drain below VSS) | 127.7 (7.98) | 123.3 | 117.7 (7.44) | 112.1 | 140.9 (8.63) | 137.6 |
-| reverse conduction (drain above VSS) | 10.5 (0.65) | 9.3 | 8.0 (0.50) | 6.4 | 22.7 (1.39) | 22.5 |
+| switch conduction (drain below VSS) | 127.7 (7.98) | 123.3 | 117.7 (7.44) | 112.1 | 140.9 (8.63) | 137.3 |
+| reverse conduction (drain above VSS) | 10.5 (0.65) | 9.3 | 8.0 (0.50) | 6.4 | 22.7 (1.39) | 22.6 |
 | gate drive (gate resistors, closed trim switches) | 9.3 (0.58) | 9.2 | 8.8 (0.56) | 8.7 | 10.8 (0.66) | 10.7 |
 | quiescent: reference | 0.4 (0.02) |  | 0.3 (0.02) |  | 0.5 (0.03) |  |
 | quiescent: gate bias | 3.1 (0.19) |  | 2.3 (0.15) |  | 4.0 (0.25) |  |
@@ -91,10 +93,10 @@ build/signoff/mbar/spec/model` from [S]:
 | shunt: coil shunt MX (leakage across LA-LB) | 0.0 (0.00) | 0.0 | 0.0 (0.00) | 0.0 | 0.5 (0.03) | 0.5 |
 | shunt: fast coil shunt MF | 0.0 (0.00) |  | 0.0 (0.00) |  | 0.0 (0.00) |  |
 | shunt: VOUT shunt MS | -0.0 (-0.00) | 0.0 | 0.0 (0.00) | 0.0 | 0.0 (0.00) | 0.0 |
-| other (junctions, capacitors, resampling) | 3.6 (0.23) |  | 3.4 (0.21) |  | 4.0 (0.24) |  |
+| other (junctions, capacitors, resampling) | 3.6 (0.23) |  | 3.4 (0.21) |  | 4.0 (0.25) |  |
 | P_in | 1599.8 |  | 1582.7 |  | 1633.6 |  |
-| P_out | 1437.5 |  | 1437.0 |  | 1437.7 |  |
-| **PCE** | **89.86 %** | 90.39 % | **90.79 %** | 91.43 % | **88.01 %** | 88.44 % |
+| P_out | 1437.5 |  | 1437.0 |  | 1437.6 |  |
+| **PCE** | **89.86 %** | 90.39 % | **90.79 %** | 91.43 % | **88.01 %** | 88.45 % |
 
 Read with it:
 - The model's quiescent figure is the current into the VOUT pin with no RF, which holds
@@ -180,20 +182,21 @@ docs/notes/stress-margins.md).
 | MN2 (switch, LB) | d-g | 3.130 V, 0.170 V | 3.088 V, 0.212 V | 3.155 V, 0.145 V |
 | MX (coil shunt) | d-s | 2.760 V, 0.540 V | 2.740 V, 0.560 V | 2.780 V, 0.520 V |
 | MF (fast coil shunt) | d-s | 2.760 V, 0.540 V | 2.740 V, 0.560 V | 2.780 V, 0.520 V |
-| MS (VOUT shunt, L 0.5 um) | d-s | 1.304 V, 1.996 V | 1.360 V, 1.940 V | 1.310 V, 1.990 V |
-| trim switches, the worst of four | mbar_core ST1A d-g, mbar_core ST1B d-g | 1.306 V, 1.994 V | 1.361 V, 1.939 V | 1.313 V, 1.987 V |
-| the other blocks' devices, the worst | mbar_ovp ILN d-s, mbar_pgood MA g-s | 1.304 V, 1.996 V | 1.455 V, 1.845 V | 1.310 V, 1.990 V |
+| MS (VOUT shunt, L 0.5 um) | d-s | 1.304 V, 1.996 V | 1.345 V, 1.955 V | 1.310 V, 1.990 V |
+| trim switches, the worst of four | mbar_core ST1A d-g, mbar_core ST1B d-g | 1.306 V, 1.994 V | 1.345 V, 1.955 V | 1.313 V, 1.987 V |
+| the other blocks' devices, the worst | mbar_ovp MNH d-s, mbar_pgood MA g-s | 1.304 V, 1.996 V | 1.405 V, 1.895 V | 1.310 V, 1.990 V |
 
 The switches' drain-gate peak, VOUT's ripple peak plus Va (1 + k_eff) less V_GB, is the
 only pair within 0.6 V of the limit; it is settled at the end of the run (it rose under
 0.06 mV over the last 10 us). Other conditions: a load release at 1.8 and 2.4 V, 3.18
-to 3.27 V (`load_step`, [S]); an amplitude step from 1.25 V with the clamp idle and RF
-gaps, 3.24 to 3.27 V (`amp_step`, [S]); on an earlier design (before the PMOS-pair clamp
-and mbar_ovp), the crossing ff with wcs passives, 3.23 V (`make crossings`), and over 30
-mismatch samples mean + 3 sigma 3.18 V at fast and 3.26 V at ff with wcs passives (`make
-stress-mismatch`, docs/notes/mismatch.md). MS's length is 0.5 um, shorter than the 0.6 um
+to 3.26 V (`load_step`, [S]); an amplitude step from 1.25 V with the clamp idle and RF
+gaps, 3.22 to 3.29 V, at 2.4 V over seven landings of the step in the RF cycle (`amp_step`,
+[S]); on
+an earlier design (before the PMOS-pair clamp and mbar_ovp), the crossing ff with wcs
+passives, 3.23 V (`make crossings`), and over 30 mismatch samples mean + 3 sigma 3.18 V at
+fast and 3.26 V at ff with wcs passives (`make stress-mismatch`, docs/notes/mismatch.md). MS's length is 0.5 um, shorter than the 0.6 um
 at which the kit's process specification rates sg13_hv NMOS for 3.3 V; its peak is VOUT's,
-1.36 V at most.
+1.35 V at most.
 
 ## 5. Trim settings
 
@@ -223,8 +226,8 @@ stress run of section 4 includes.
 | mbar_div (with FBO's capacitive divider) | 20,800 um² | estimate, [A] |
 | mbar_clamp | 25,100 um² | estimate, [A] |
 | mbar_pgood | 2,700 um² | estimate, [A] |
-| mbar_ovp (with its 3.75 pF tail capacitor, 1.35 pF on SX and the SG preset's 2 pF) | 19,600 um² | estimate, [A] |
-| total | about 165,900 um² | drawn core and estimates |
+| mbar_ovp (with its 7.35 pF tail capacitor, 1.35 pF on SX and the SG preset's 2 pF) | 26,800 um² | estimate, [A] |
+| total | about 173,100 um² | drawn core and estimates |
 
 The estimates are each block's device area (MOS channels and their diffusion, resistors
 with their heads, MIM squares; tools/area.py) times 3.0 for spacing, wells, rings and

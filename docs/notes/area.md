@@ -1,7 +1,7 @@
 # Area (datasheet input)
 
-Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-26, with mbar_ovp's SG preset
-and rail detector, MF, the PMOS-pair clamp and the FBO tap. Its output, unedited:
+Run: `make area` (`make layout`, then `python3 tools/area.py`), 2026-12-27, with mbar_ovp's 7.35 pF
+tail capacitor, SG preset and rail detector, MF, the PMOS-pair clamp and the FBO tap. Its output, unedited:
 
 | block | devices | device area (um²) | area (um²) | area from |
 |---|---:|---:|---:|---|
@@ -11,8 +11,8 @@ and rail detector, MF, the PMOS-pair clamp and the FBO tap. Its output, unedited
 | mbar_div | 31 | 6,929 | 20,786 | estimate: device area x 3.0 |
 | mbar_clamp | 11 | 8,363 | 25,089 | estimate: device area x 3.0 |
 | mbar_pgood | 25 | 890 | 2,670 | estimate: device area x 3.0 |
-| mbar_ovp | 44 | 6,534 | 19,603 | estimate: device area x 3.0 |
-| total | 147 | 57,886 | 165,870 | drawn core + estimates |
+| mbar_ovp | 44 | 8,934 | 26,803 | estimate: device area x 3.0 |
+| total | 147 | 60,286 | 173,070 | drawn core + estimates |
 
 Packing factor of the estimates: 3.0. The drawn core's bounding box is 2.66 times its own device area by the same count.
 
@@ -34,9 +34,9 @@ MIM square, its 20 Mohm pull-down RPD (0.5 x 7352 um of rhigh) and its 160/2 um 
 mbar_div's is mostly its two rhigh strings, mbar_pgood's its delay capacitor CBD and
 the comparator's pair and mirror, and mbar_iref's its 20 Mohm start-up resistor RS (0.5 x
 7350 um of rhigh over an n-well), its two 1.5 pF ripple filters and its wide PMOS mirror;
-mbar_ovp's is its MIM: the tail's 3.75 pF (50 um square), 1.35 pF on SX (30 um square) and
+mbar_ovp's is its MIM: the tail's 7.35 pF (70 um square), 1.35 pF on SX (30 um square) and
 the SG preset's two 1 pF high-pass capacitors (26 um squares), with their rhigh resistors.
 
-The total, 165,870 um², is the drawn core plus the six estimates. It leaves out what
+The total, 173,070 um², is the drawn core plus the six estimates. It leaves out what
 joins the blocks, since no top level is drawn: their spacing, the wiring between them and
 any pads.

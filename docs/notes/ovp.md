@@ -17,7 +17,7 @@ own), 2026-12-25, for sections 1 to 4; the benches themselves as each later sect
 |---|---|
 | FBO string and its capacitive divider | 0.2616 of VOUT at DC and, through 0.66 and 1.9 pF of MIM, at VOUT's edges too |
 | bias | RB (rhigh) into a PMOS diode; tail six times that, about 1 uA at tt |
-| CT, 3.75 pF from VOUT to the tail | a fast rise of VOUT lends the pair its current: 9 uA at 2.5 mV/ns |
+| CT, 7.35 pF from VOUT to the tail | a fast rise of VOUT lends the pair its current: 18 uA at 2.5 mV/ns |
 | pair and mirror (PMOS 40/2, NMOS 16/4) | O falls when FBO passes VREFC; O idles high |
 | hysteresis | while SX is high a tenth of the tail current more leaves O |
 | inverters, SX driver | SX up at once through 40 um of PMOS; down by a bias-sized current over microseconds, then held at VSS |
@@ -62,28 +62,29 @@ Seen: `ovp_trip` gives 50 to 53 ns from the crossing to 4 mA at 2.5 mV/ns, again
 Cause: at 2.5 mV/ns FBO gains 0.66 mV/ns, and the pair's 0.34 uA plus CT's 9 uA must swing O
 by some 0.3 V through 0.15 pF of pair and mirror; the pair cannot shrink without losing its
 matching (section 2).
-What holds: in the step itself VOUT rises at 10 to 20 mV/ns, and `amp_step_stress` is met at
-every corner with CT at 3.75 pF (section 5). A CT of 2.2 pF left it at 3.33 V at tt.
+What it costs: in the step itself VOUT climbs some 60 mV each RF half-cycle near the trip, and
+the delay decides which half-cycle MF catches (section 9). A CT of 2.2 pF instead of 3.75 pF
+left the step at 3.33 V at tt.
 
 ## 5. The sizes against the step, before section 7
 
 Runs: `signoff run signoff/mbar.toml` on a clone of the tree (2026-12-26), then the clean-clone
-CI run that README.md names. `amp_step_stress` 3.23 to 3.26 V at every corner and both
-amplitudes; MF never fires in `mf_steady` (ripple peak 1.301 to 1.310 V at 2.4 V and 100 uA);
-the trip's 30-sample spread is 1.322 to 1.367 V (mean less and plus 3 sigma, fast and slow),
-sigma 5.6 to 5.7 mV; hysteresis 35 to 48 mV; 0.50 uA at tt.
+CI run of that tree. `amp_step`, its step landing after 20 us only, 3.23 to 3.26 V at every
+corner and both amplitudes (other phases go higher, section 9); MF never fires in
+`mf_steady` (ripple peak 1.301 to 1.310 V at 2.4 V and 100 uA); the trip's 30-sample
+spread is 1.322 to 1.367 V (mean less and plus 3 sigma, fast and slow), sigma 5.6 to 5.7 mV;
+hysteresis 35 to 48 mV; 0.50 uA at tt.
 The upper trip row's 1.37 V: with FBO's upper segments lengthened so that the trip sat near
 1.37 V at slow, `amp_step` gave 3.297 V (slow, 2.4 V), 3.283 V (slow, 1.8 V) and 3.282 V (tt,
 2.4 V) with MF at 400 um (scratch copies of the bench, 2026-12-26).
 
 ## 5b. The step's settle and the CPU budget
 
-Seen: to bring the sign-off under its CPU budget the last clean-clone run had `amp_step`
-settle for 15 us at 1.25 V instead of 20 us; amp_step_stress then read 3.309 V at tt and
-2.4 V (3.23 to 3.28 V elsewhere). Cause: V_GB and SG are still settling at 15 us, and the
-step starts from a lower V_GB. Fix: the deck settles for 20 us again; `signoff sim
-signoff/mbar.toml amp_step --corner tt --at vdd=2.4` on the final tree gives 3.246 V. The
-clean-clone run was not repeated with it.
+Seen: with `amp_step` settling 15 us at 1.25 V instead of 20 us, a clean-clone run read
+3.309 V at tt and 2.4 V (3.23 to 3.28 V elsewhere). It was put down to V_GB and SG still
+settling, and the deck went back to 20 us. That cause was wrong: at tt the state after 15
+and after 20 us is the same to the millivolt, and the step had landed at another phase of
+the RF cycle (section 9).
 
 ## 6. MF at 1 kohm: the rail drained, and the comparator held below 1 V (open)
 
@@ -207,8 +208,8 @@ estimated wire on O, X1 and SXB; the tail's CT at 5 pF instead of 3.75 pF gained
 first inverter that trips higher 1 to 2 ns.
 
 Fix: O is a local net between the pair, the mirror and the first inverter, and its estimate
-is now 5 fF, as wire of some 50 um; the step's stress is 3.24 to 3.27 V at every corner and
-both amplitudes with 5 fF and 3.31 V at tt and slow with 10 fF (scratch copies). With 5 or
+is now 5 fF, as wire of some 50 um; the step after 20 us gave 3.24 to 3.27 V at every corner
+and both amplitudes with 5 fF and 3.31 V at tt and slow with 10 fF (scratch copies). With 5 or
 10 fF, 1 or 2 of `clamp_set`'s 90 runs stopped with "timestep too small" where a step of
 100 ns ends at the comparator's release (tt only). A few femtofarads more on O, X1, SXB or
 D2 cleared a failing sample, but at 10 fF on O another sample failed instead, and with ideal
@@ -217,8 +218,8 @@ the samples they were tried on failing. `clamp_set` now sets trtol to 1: 270 run
 three variants (O at 5 and 10 fF, the high-pass resistors ideal) all ran through, for about
 7 % more CPU.
 
-Results, the clean-clone CI run of this tree that README.md gives (2026-12-26):
-`amp_step_stress` 3.24 to 3.27 V at every corner and both amplitudes; all 90 `clamp_set`
+Results, the clean-clone CI run of that tree (2026-12-26): `amp_step`, its step after
+20 us, 3.24 to 3.27 V at every corner and both amplitudes; all 90 `clamp_set`
 runs ran, set point at most 1.251 V (100 uA) and 1.259 V (5 mA), mean + 3 sigma; the
 trip 1.323 to 1.363 V (mean less and plus 3 sigma), hysteresis 31 to 40 mV, delay 38 to
 50 ns (open), 1.36 uA at tt; `mf_steady` never fires; `rise_step` settled within 0.1 mV at
@@ -226,3 +227,56 @@ trip 1.323 to 1.363 V (mean less and plus 3 sigma), hysteresis 31 to 40 mV, dela
 1.1 mV, SX at most 6.7 mV, power-good high at the end but with two extra edges at tt and
 slow (open); `pg_drop_low` and `gap_return` (0.81 / 0.88 / 0.90) met, `pg_one_edge` two
 extra edges at every corner (open).
+
+## 9. The step's stress depended on where in the RF cycle it landed
+
+Runs: scratch decks of the step alone, as `signoff sim` writes `amp_step`'s (whole `mbar`,
+extracted core, 100 uA), the step from 1.25 to 2.4 V landing after 15 us and run 1.5 us past
+it, at phases T/24 apart over half an RF period (T = 73.7 ns); then `amp_step` itself, with
+the phase runs below, in the sign-off run named at the end.
+
+Seen: with the step after 15 us instead of 20 us, 3.309 V at tt (section 5b). Over twelve
+phases the worst was 3.316 V at tt; over six, 3.298 V at fast and 3.287 V at slow. The
+pattern repeats every half period, one switch taking the other's place.
+
+Cause: near the trip VOUT climbs some 60 mV each half-cycle, in a jump of a few nanoseconds
+at a coil end's peak, and sags below the trip between jumps, so FBO stands above VREFC for
+about 10 ns at each peak. Each jump also lifts the tail through CT; while the mirror's diode
+is still charging, the pair's share into O pushes O back up by as much as 0.5 V and undoes
+its fall. MF came 35 to 70 ns after VOUT first crossed the trip, and the phase decided which
+half-cycle it caught: at the worst VOUT reached 1.47 V, a coil end 2.94 V and the opposite
+gate -0.36 V. The reference was not the cause at 1 kohm: through 1 ohm the worst phase gave
+3.316 V, the same, through 10 kohm 3.320 V.
+
+Fix: CT of 7.35 pF (70 x 70 um of MIM) instead of 3.75 pF. On each rising jump the pair gets
+twice the current, and at the phases where MF fell just late O reaches the trip one half-
+cycle sooner. Twelve phases at 2.4 V: the worst 3.297 V at tt, 3.290 V at fast, 3.264 V at
+slow; six phases at 1.8 V and tt, 3.253 V. The worst phases that remain peak on the half-
+cycle before any firing of a comparator this slow could act: CT of 10 pF gave the same
+worst. `ovp_trip` at nominal: trip and hysteresis unchanged, delay 45.7 / 46.2 / 41.6 ns (tt
+/ slow / fast) against 46.9 / 48.5 / 41.3 ns.
+
+Attempts that were not kept (scratch, tt, at the worst phase or over six):
+1. The first inverter's PMOS at 6 and 12 um instead of 2 um, to trip higher, and the
+   second inverter's NMOS at 6 um: 3.308, 3.309 and 3.318 V against 3.316 V.
+2. 96 fF of MIM from the tail to the mirror's diode, so that the mirror answers the jump:
+   3.320 V.
+3. A diode-connected NMOS on O (0.3/10, 0.5/4 and 1/4 um), to hold O's idle near the
+   trip: the trip fell by 12 to 123 mV and the delay grew to 54 to 64 ns at tt.
+4. CT of 5.4 pF: 3.303 V over six phases.
+
+The bench: `amp_step` runs its profile, then, at 2.4 V, the step alone six times, each after
+15 us at 1.25 V and T/12 later than the last; amp_step_stress reads the worst of the seven.
+At 1.8 V it keeps the profile's one landing. The six more at 1.8 V were run once, in the
+sign-off below: 3.227 to 3.253 / 3.200 to 3.224 / 3.245 to 3.268 V (tt / slow / fast)
+against the one landing's 3.241 / 3.219 / 3.267 V; they took some 650 s a corner, and CI
+is already over its CPU budget (signoff/pending, `ci_cpu`).
+
+Results, `.ci/run` on a clone of the tree with CT at 7.35 pF and the phase runs at both
+amplitudes (2026-12-27): at 2.4 V the seven landings gave 3.210 to 3.290 V at tt, 3.185 to
+3.264 V at slow and 3.202 to 3.279 V at fast, the landing after 20 us 3.237 / 3.197 /
+3.246 V; `ovp_delay` 38 to 48 ns (open); the trip, hysteresis and current, `mf_steady`,
+`clamp_set`, `load_step`, `rf_gap`, `pg_amp`'s drop and both rise benches met as before,
+`rise_step` settled within 0.25 mV; the extra power-good edges of `pg_one_edge` and
+`rise_ramp_pg_edges` unchanged (open). The doubled CT takes the tail twice as long to
+recharge after VOUT falls (section 7); the rise benches above are where that would show.
