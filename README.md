@@ -44,10 +44,11 @@ the default.
 ## Results
 
 Run: `signoff run` on both configurations under `make test`, in a fresh clone under
-`.ci/run` on 2026-12-27 (8 cores; `amp_step` then ran its six extra landings at 1.8 V too); tables in build/signoff/mbar/spec/table.md and
-build/signoff/core/. **View**: *extracted* means the bench simulates mbar_core's
-extraction from its layout (capacitance only, `make extracted`) with the other blocks as
-schematics (signoff prints these "on the schematic", as not every block is drawn);
+`.ci/run` on 2026-12-27 (8 cores; `amp_step` then ran its six extra landings at 1.8 V
+too); tables in build/signoff/mbar/spec/table.md and build/signoff/core/. **View**:
+*extracted* means the bench simulates mbar_core's extraction from its layout (capacitance
+only, `make extracted`) with the other blocks as schematics (signoff prints these "on the
+schematic", as not every block is drawn);
 *schematic* means the bench holds no mbar_core; *layout* means the drawn core's GDS;
 *model* means the real-number model, model/mbar.sv, with the parameters that bench model
 measures on the blocks (mbar_core extracted) at the same corner. Corners: tt 27 C;
@@ -87,8 +88,8 @@ the trim table and the area, each figure with its run.
 | *project:* switch stress through an amplitude step from 1.25 V to 1.8 and 2.4 V (at 2.4 V the worst of seven landings in the RF cycle) and RF gaps of 2 and 5 us | <= 3.3 V | extracted | 3.29 V | 3.26 V | 3.28 V | met |
 | *project:* power-good when VOUT falls through 0.85 V in `amp_step`'s 5 us gap | <= 0.3 V | extracted | 0 V | 0 V | 0 V | met |
 | *project:* MF's firings in steady state, 1.8 V / 1 kohm and 2.4 V / 100 uA (`mf_steady`) | 0 | extracted | 0 | 0 | 0 | met |
-| *project:* overvoltage trip, mean - 3 sigma of 30 samples (`ovp_trip`) | >= 1.320 V | extracted | 1.327 V | 1.331 V | 1.323 V | met |
-| *project:* overvoltage trip, mean + 3 sigma of 30 samples | <= 1.37 V | extracted | 1.360 V | 1.363 V | 1.355 V | met |
+| *project:* overvoltage trip, mean - 3 sigma of 30 samples (`ovp_trip`) | >= 1.320 V | extracted | 1.326 V | 1.331 V | 1.323 V | met |
+| *project:* overvoltage trip, mean + 3 sigma of 30 samples | <= 1.37 V | extracted | 1.359 V | 1.363 V | 1.355 V | met |
 | *project:* overvoltage hysteresis, every sample | 20 to 80 mV | extracted | 31 to 39 mV | 31 to 39 mV | 32 to 40 mV | met |
 | *project:* overvoltage delay at 2.5 mV/ns to MF at 4 mA, every sample | <= 20 ns | extracted | **44 to 48 ns** | **44 to 48 ns** | **38 to 43 ns** | open |
 | *project:* overvoltage comparator's current at 1.2 V | <= 1.5 uA | extracted | 1.36 uA | | | met |

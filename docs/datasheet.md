@@ -46,7 +46,7 @@ unless said. Trim code 10 unless said.
 | power-good rising threshold | mean +- 3 sigma, 30 samples | schematic, [S] | 1.040 to 1.061 V | 1.040 to 1.061 V | 1.040 to 1.060 V | 1.05 V +- 50 mV |
 | power-good at 1.0 V amplitude | from RF-on | extracted, [S] | 18.1 mV | 21.8 mV | 13.3 mV | <= 0.3 V |
 | power-good when VOUT falls through 0.85 V | RF stopped at 1.8 V, 1 kohm | extracted, [S] | 1.6 mV | 6.6 mV | 0 mV | <= 0.3 V (project) |
-| overvoltage trip, mean - / + 3 sigma | 30 samples, VOUT ramp | extracted, [S] | 1.327 / 1.360 V | 1.331 / 1.363 V | 1.323 / 1.355 V | >= 1.320, <= 1.37 V (project) |
+| overvoltage trip, mean - / + 3 sigma | 30 samples, VOUT ramp | extracted, [S] | 1.326 / 1.359 V | 1.331 / 1.363 V | 1.323 / 1.355 V | >= 1.320, <= 1.37 V (project) |
 | overvoltage hysteresis | 30 samples | extracted, [S] | 31 to 39 mV | 31 to 39 mV | 32 to 40 mV | 20 to 80 mV (project) |
 | overvoltage delay, 2.5 mV/ns to 4 mA in MF | 30 samples | extracted, [S] | 44 to 48 ns | 44 to 48 ns | 38 to 43 ns | <= 20 ns (project, open) |
 | clamp phase margin | light / full shunt current | extracted, [S] | 95.9 / 100.4 deg | 101.8 / 105.7 deg | 88.3 / 93.3 deg | >= 50 deg |
@@ -188,15 +188,14 @@ docs/notes/stress-margins.md).
 
 The switches' drain-gate peak, VOUT's ripple peak plus Va (1 + k_eff) less V_GB, is the
 only pair within 0.6 V of the limit; it is settled at the end of the run (it rose under
-0.06 mV over the last 10 us). Other conditions: a load release at 1.8 and 2.4 V, 3.18
-to 3.26 V (`load_step`, [S]); an amplitude step from 1.25 V with the clamp idle and RF
-gaps, 3.22 to 3.29 V, at 2.4 V over seven landings of the step in the RF cycle (`amp_step`,
-[S]); on
-an earlier design (before the PMOS-pair clamp and mbar_ovp), the crossing ff with wcs
-passives, 3.23 V (`make crossings`), and over 30 mismatch samples mean + 3 sigma 3.18 V at
-fast and 3.26 V at ff with wcs passives (`make stress-mismatch`, docs/notes/mismatch.md). MS's length is 0.5 um, shorter than the 0.6 um
-at which the kit's process specification rates sg13_hv NMOS for 3.3 V; its peak is VOUT's,
-1.35 V at most.
+0.06 mV over the last 10 us). Other conditions: a load release at 1.8 and 2.4 V, 3.18 to
+3.26 V (`load_step`, [S]); an amplitude step from 1.25 V with the clamp idle and RF gaps,
+3.22 to 3.29 V, at 2.4 V over seven landings of the step in the RF cycle (`amp_step`,
+[S]); on an earlier design (before the PMOS-pair clamp and mbar_ovp), the crossing ff with
+wcs passives, 3.23 V (`make crossings`), and over 30 mismatch samples mean + 3 sigma 3.18
+V at fast and 3.26 V at ff with wcs passives (`make stress-mismatch`,
+docs/notes/mismatch.md). MS's length is 0.5 um, shorter than the 0.6 um at which the kit's
+process specification rates sg13_hv NMOS for 3.3 V; its peak is VOUT's, 1.35 V at most.
 
 ## 5. Trim settings
 
