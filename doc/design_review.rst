@@ -420,9 +420,9 @@ in signoff/pending; R17 is open in part (below).
      - rise_step, rise_ramp.
      - Step met at every corner; the 1 kohm ramp settles but PG dips once at tt and slow (pending).
    * - R36
-     - The amplitude step's stress depends on the RF phase at which it lands; amp_step
-       landed it at one kind phase (3.31 V at another, tt).
+     - The step's stress depends on the RF phase where it lands; amp_step landed it at one
+       kind phase (3.31 V elsewhere).
      - high
      - CT 7.35 pF: MF fires a half-cycle sooner.
-     - amp_step, seven landings at 2.4 V.
+     - amp_step at 2.4 V.
      - Met: 3.29 V at worst.

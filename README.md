@@ -43,9 +43,9 @@ the default.
 
 ## Results
 
-Run: `signoff run` on both configurations under `make test`, in a fresh clone under
-`.ci/run` on 2026-12-27 (8 cores; `amp_step` then ran its six extra landings at 1.8 V
-too); tables in build/signoff/mbar/spec/table.md and build/signoff/core/. **View**:
+Run: `signoff run` on both configurations under `make test`, in a clean clone under
+`.ci/run` on 2026-12-27 (8 cores); tables in build/signoff/mbar/spec/table.md and
+build/signoff/core/. **View**:
 *extracted* means the bench simulates mbar_core's extraction from its layout (capacitance
 only, `make extracted`) with the other blocks as schematics (signoff prints these "on the
 schematic", as not every block is drawn);
@@ -163,17 +163,17 @@ docs/notes/area.md), `make model-params` (the model's parameters at tt, slow and
 copied to model/params) and `make datasheet-plots` (docs/datasheet/*.png; needs
 matplotlib).
 
-`.ci/run` installs what the tests use and calls `make test`. The run of the results above
-(8 cores, 2026-12-27) took 1 h 13 min for all of `.ci/run` (`make test` 4,378 s) and
-26,000 s of CPU (user 25,838 + system 163, from the shell's `time`), with `amp_step`'s six
-extra landings at both amplitudes (each of its six runs took 950 to 1,100 s); `amp_step`
-now runs them at 2.4 V only, some 2,000 s less. That is **over three times the 8,000 s
-budget** (signoff/pending, `ci_cpu`); the sign-off of mbar took 3,079 s for its rows and
-1,210 s for its planted faults. tools/cpu_sum.py reads 11,073 s of ngspice time in the
-runs' logs, a lower bound, as the benches that write their own data (`clamp_set`,
-`pg_amp`, `rf_gap`, `rise_step`, `rise_ramp`, `whole`) and, in that run, `amp_step` print no
-time. The run ended SIGNOFF OPEN for mbar, everything that failed being on the pending
-list, and SIGNOFF PASS for mbar_core; the five planted faults were caught.
+`.ci/run` installs what the tests use and calls `make test`. The clean-clone run of the
+results above (8 cores, 2026-12-27) took 1 h 05 min for all of `.ci/run` (`make test`
+3,910 s) and 22,300 s of CPU (user 22,153 + system 147, from the shell's `time`): **over
+2.7 times the 8,000 s budget** (signoff/pending, `ci_cpu`). The sign-off of mbar took
+2,531 s for its rows and 1,304 s for its planted faults; `amp_step` alone took 3,802 s of
+CPU, its runs at 2.4 V, with their six extra landings in the RF cycle, 855 to 1,011 s each.
+tools/cpu_sum.py reads 13,918 s of ngspice time in the runs' logs, a lower bound, as the
+benches that write their own data (`clamp_set`, `pg_amp`, `rf_gap`, `rise_step`,
+`rise_ramp`, `whole`) print no time. The run ended SIGNOFF OPEN for mbar, everything that
+failed being on the pending list, and SIGNOFF PASS for mbar_core; the five planted faults
+were caught.
 While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
 

@@ -257,8 +257,9 @@ worst. `ovp_trip` at nominal: trip and hysteresis unchanged, delay 45.7 / 46.2 /
 / slow / fast) against 46.9 / 48.5 / 41.3 ns.
 
 Attempts that were not kept (scratch, tt, at the worst phase or over six):
-1. The first inverter's PMOS at 6 and 12 um instead of 2 um, to trip higher, and the
-   second inverter's NMOS at 6 um: 3.308, 3.309 and 3.318 V against 3.316 V.
+1. The first inverter's PMOS at 6 um instead of 2 um, to trip higher: 3.308 V against
+   3.316 V; with the second inverter's NMOS at 6 um too, 3.309 V; the PMOS at 12 um,
+   3.318 V.
 2. 96 fF of MIM from the tail to the mirror's diode, so that the mirror answers the jump:
    3.320 V.
 3. A diode-connected NMOS on O (0.3/10, 0.5/4 and 1/4 um), to hold O's idle near the

@@ -1,6 +1,6 @@
 # Device stress margins, per device (datasheet input)
 
-Run: the sign-off of a clone of the tree (`.ci/run`, `make test`, 2026-12-27, the run whose
+Run: the sign-off of a clean clone (`.ci/run`, `make test`, 2026-12-27, the run whose
 times README.md gives): bench stress writes `stress_devices.csv` in each corner's folder,
 build/signoff/mbar/spec/stress/CORNER_vdd_2.4/ (mbar.measure.stress_by_device, not
 committed), and `python3 tools/stress_margins.py` on the three folders typed the tables
