@@ -136,11 +136,17 @@ trim:
 # model-params: the real-number model's parameters at tt, slow and fast, measured on the
 # blocks by bench model (signoff/parts/model.toml), copied to model/params/, where the
 # model's self-checking bench (tt) and the datasheet's curves read them. The files are
-# generated: each names the bench and corner that wrote it.
+# generated: each names the bench and corner that wrote it. The same run judges the files
+# it replaces (row model_shipped_pce), so each corner's file is copied even when a row
+# missed, and the target fails at the end if the run or a copy did.
 model-params: all
-	set -o pipefail; $(SIGNOFF) sim signoff/mbar.toml model --corner tt,slow,fast --out build/sweeps/model \
-	  2>&1 | tee build/sweeps/model.log
-	for c in tt slow fast; do cp build/sweeps/model/spec/model/$$c/params.txt model/params/$$c.txt; done
+	@mkdir -p build/sweeps
+	@set -o pipefail; fail=0; \
+	$(SIGNOFF) sim signoff/mbar.toml model --corner tt,slow,fast --out build/sweeps/model \
+	  2>&1 | tee build/sweeps/model.log || fail=1; \
+	for c in tt slow fast; do \
+	  cp build/sweeps/model/spec/model/$$c/params.txt model/params/$$c.txt || fail=1; done; \
+	exit $$fail
 
 # datasheet-plots: docs/datasheet/*.png, the datasheet's curves: the transistors' points of
 # make curves (build/sweeps/curves) with the model's curves (model/params) over them, and

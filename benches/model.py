@@ -39,8 +39,13 @@ until VOUT is 1.200 V +- 5 mV. Where the model or the transistors cannot make 1.
 at 3.0 V, their PCE at 1.2 V out is 0, as the pce bench has it (the planted fault
 c1_from_la).
 
+Shipped: the same model point with the committed parameter file of the corner
+(model/params/CORNER.txt, the one an integrator takes; missing, the bench fails).
+
 Figures: pce_model_pct (the model's PCE; project row model_pce_min), pce_tr_pct,
-pce_error_pts = |pce_model_pct - pce_tr_pct| (row model_pce), vce_model_pct, vce_tr_pct,
+pce_error_pts = |pce_model_pct - pce_tr_pct| (row model_pce), pce_shipped_pct,
+shipped_error_pts = |pce_shipped_pct - pce_tr_pct| (project row model_shipped_pce),
+vce_model_pct, vce_tr_pct,
 va_open_model_v, va_open_tr_v, the parameters, and each loss in uW:
   model_*_uw  cond, rev, gate, quiescent, coil_shunt, clamp (model/mbar.sv section 3)
   tr_*_uw     the same on the transistors, from the switches' channel currents (split by
@@ -362,6 +367,14 @@ def write_params(params, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def shipped():
+    """The committed parameter file of this corner, model/params/CORNER.txt."""
+    path = ROOT / "model/params" / f"{rf.env('SIGNOFF_CORNER')}.txt"
+    if not path.is_file():
+        raise BenchFailed(f"no committed model parameters for this corner: {path}")
+    return path
+
+
 def model_args():
     """The model's plusargs at the pce point: VOUT, the deck's load (benches/rf.py, load)
     and the highest amplitude that pce searches."""
@@ -472,6 +485,10 @@ def main():
         print("pce_model_pct = 0")
         print(f"model_reach_vout_v = {m['vout_reach_v']:.4f}")
 
+    ms = run_model(shipped(), folder / "icarus_shipped", *model_args())
+    pce_shipped = ms["pce_pct"] if "vout_reach_v" not in ms else 0.0
+    print(f"pce_shipped_pct = {pce_shipped:.3f}")
+
     va, got, loss, runs = transistors(m["va_open_v"] if reached else pce.TOP)
     print(f"tr_runs = {runs}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -479,6 +496,7 @@ def main():
     if got is None:
         print("pce_tr_pct = 0")
         print(f"pce_error_pts = {pce_model:.3f}")
+        print(f"shipped_error_pts = {pce_shipped:.3f}")
         return
     print(f"pce_tr_pct = {got['pce_pct']:.3f}")
     print(f"vce_tr_pct = {got['vce_pct']:.3f}")
@@ -489,6 +507,7 @@ def main():
     for k, p in loss.items():
         print(f"tr_{k}_uw = {p * 1e6:.3f}")
     print(f"pce_error_pts = {abs(pce_model - got['pce_pct']):.3f}")
+    print(f"shipped_error_pts = {abs(pce_shipped - got['pce_pct']):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 """Short tests of the real-number model's measuring code: the EKV fit (mbar/model_fit.py),
 the gates' Fourier gain, the out-of-reach rule of the pce search, the probed hierarchy of
-bench model, and the self-checking bench's wrapper (benches/model_tb.py), with one run of
-the bench under a planted wrong expectation."""
+bench model and the parameter file that it runs as shipped, and the self-checking bench's
+wrapper (benches/model_tb.py), with one run of the bench under a planted wrong
+expectation."""
 
 import re
 import shutil
@@ -11,7 +12,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import model_tb
+from benches import model as bench_model
+from benches import model_tb, rf
 from mbar import measure, model_fit
 from mbar.model_fit import FitError
 
@@ -146,6 +148,23 @@ def instances(path, subckt):
 def test_probed_hierarchy_is_mbar():
     assert instances(ROOT / "benches/mbar_probed.sp", "mbar_probed") == \
         instances(ROOT / "spice/mbar.spice", "mbar")
+
+
+# --- the shipped parameter files ---------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_shipped_parameters_are_the_corners_file(corner, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    assert bench_model.shipped() == ROOT / "model" / "params" / f"{corner}.txt"
+
+
+def test_shipped_parameters_missing_fail(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_nofile")
+    with pytest.raises(bench_model.BenchFailed):
+        bench_model.shipped()
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(rf.RunFailed):
+        bench_model.shipped()
 
 
 # --- the self-checking bench's wrapper -----------------------------------------------------------
