@@ -58,6 +58,8 @@ module mbar #(
   localparam integer NPH = 256;                 // phase points in one RF cycle
   localparam real TOL_V = 1e-6;                 // the solutions' bracket, V
   localparam real RIPPLE_TOL = 1e-4;            // V, the ripple's fixed point
+  localparam integer RIPPLE_STEPS = 400;        // at most, to reach it
+  localparam real MIX_MIN = 0.03125;            // the least share of a new ripple taken
   localparam real C_MIN = 100e-12;              // F, the least load capacitance
   localparam integer NPAR = 38;                // parameters in the file
 
@@ -277,7 +279,7 @@ module mbar #(
   // sigma V_ds (drain-induced barrier lowering, which sets its leakage at 2 va). Below
   // its set point the clamp OTA holds SG at its low end, sg_v at VOUT = 1.2 V, which falls
   // with VOUT (sg_tab; spice/mbar_clamp.spice, headroom). The Miller capacitor CC carries
-  // VOUT's ripple onto SG, sg_ripple of it (about 0.9), and MX's leakage, exponential in
+  // VOUT's ripple onto SG, sg_ripple of it, and MX's leakage, exponential in
   // SG, follows it.
   // VOUT is not flat within the cycle: the load capacitor takes the switches' current
   // pulses less the DC, so VOUT(t) = v + r(t), with
@@ -512,9 +514,9 @@ module mbar #(
     n_v = x;
   endtask
 
-  // r from the switches' current of the last cycle, half mixed into the old one; returns
-  // how far the new r lies from the old, V
-  function automatic real ripple_step(input real idc);
+  // r from the switches' current of the last cycle, a share mix of it taken into the old
+  // one; returns how far the new r lies from the old, V
+  function automatic real ripple_step(input real idc, input real mix);
     integer j;
     real acc, mean, moved, d;
     real r_new[0:NPH-1];
@@ -530,23 +532,32 @@ module mbar #(
       d = r_new[j] - mean - rip[j];
       if (d < 0) d = -d;
       if (d > moved) moved = d;
-      rip[j] = 0.5 * (rip[j] + r_new[j] - mean);
+      rip[j] = rip[j] + mix * (r_new[j] - mean - rip[j]);
     end
     return moved;
   endfunction
 
   task automatic settle();
-    real x, g;
+    real x, g, mix, moved, last;
     integer k;
     va_oc_s = va_oc;
     r_load_s = r_load;
     c_load_s = c_load;
-    for (k = 0; k < 40; k++) begin
+    mix = 0.5;
+    last = 0.0;
+    for (k = 0; k < RIPPLE_STEPS; k++) begin
       solve_point();
       cycle(s_va, s_x);
-      if (s_x == 0 || ripple_step(c_idc) < RIPPLE_TOL) break;
+      if (s_x == 0) break;
+      moved = ripple_step(c_idc, mix);
+      if (moved < RIPPLE_TOL) break;
+      // a step that moved r more than the last: the switches' conductance over c_load
+      // is high enough that the iteration overshoots, so take less of each new ripple
+      if (k > 0 && moved > last && mix > MIX_MIN) mix = mix / 2;
+      last = moved;
     end
-    if (k == 40) $warning("mbar model: VOUT's ripple did not settle within 40 steps");
+    if (k == RIPPLE_STEPS)
+      $warning("mbar model: VOUT's ripple did not settle within %0d steps", RIPPLE_STEPS);
     if (s_x == 0) for (k = 0; k < NPH; k++) rip[k] = 0.0;
     solve_point();
     x = s_x;

@@ -1,8 +1,8 @@
 """Short tests of the real-number model's measuring code: the EKV fit (mbar/model_fit.py),
 the gates' Fourier gain, the out-of-reach rule of the pce search, the probed hierarchy of
-bench model and the parameter file that it runs as shipped, and the self-checking bench's
-wrapper (benches/model_tb.py), with one run of the bench under a planted wrong
-expectation."""
+bench model and the parameter file that it runs as shipped, the model's ripple at the
+least load capacitance, and the self-checking bench's wrapper (benches/model_tb.py), with
+one run of the bench under a planted wrong expectation."""
 
 import re
 import shutil
@@ -165,6 +165,18 @@ def test_shipped_parameters_missing_fail(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(rf.RunFailed):
         bench_model.shipped()
+
+
+# --- the model's ripple at the least load capacitance ------------------------------------------
+
+def test_ripple_settles_at_the_least_load_capacitance(tmp_path):
+    """slow, 2.4 V into 500 ohm || 100 pF: the hardest point found for the ripple's fixed
+    point."""
+    got = bench_model.run_model(ROOT / "model/params/slow.txt", tmp_path, "+va=2.4",
+                                "+rload=500", "+cload=100e-12")
+    assert "did not settle" not in (tmp_path / "model.log").read_text()
+    assert got["vout_v"] == pytest.approx(1.24, abs=0.01)
+    assert got["pout_uw"] == pytest.approx(got["vout_v"] ** 2 / 500.0 * 1e6, rel=1e-4)
 
 
 # --- the self-checking bench's wrapper -----------------------------------------------------------

@@ -107,6 +107,18 @@ section 3).
   own drain) and it reaches 1.12 / 1.12 / 1.04 V at 3.0 V (tt / slow / fast; the
   transistors 0.59 / 0.63 / 0.99 V): PCE 0 at 1.2 V out, and row model_pce_min fails at
   every corner (`signoff sim signoff/mbar.toml model` on a patched copy, 2026-12-25).
+- **The ripple's fixed point diverged at small load capacitance.** Each step took half of
+  the new ripple; where the switches' conductance over c_load is high, a mode of the
+  ripple grew by about 10 % a step, so VOUT's ripple did not settle within the 40 steps
+  and the next point started from a wrong ripple. With model/params from the current
+  design the search for 1.2 V out into 500 ohm || 200 pF at tt then failed
+  (tests/test_load.py), and at 100 pF the model warned at 1.9 and 2.4 V and gave PCE up
+  to 17 points off. A step that moves the ripple more than the last now halves the share
+  taken, down to 1/32, within at most 400 steps: 135 points (tt, slow, fast; 500 ohm,
+  1 and 12 kohm; 100, 200 and 400 pF; 1.0 to 2.4 V; scratch runs of model/mbar_point.sv)
+  gave no warning, the same figures as before at 400 pF, and different ones only where
+  the old model had warned. tests/test_model.py holds the hardest point, slow, 2.4 V into
+  500 ohm || 100 pF.
 - **Icarus.** `table` is a keyword; a function cannot take an unpacked real array; `case`
   on strings does not run; string literals cannot be joined across lines.
 
