@@ -4,7 +4,7 @@ MBAR design review
 The plan of MBAR was reviewed before any circuit existed, then on the first landing, on
 the revision made after the model landed and on the landed design. Each round worked
 concrete failing cases through the design, and the plan was fixed before the work went
-on. This table keeps every finding (R1 to R36, and S1 to S4 from a second reading of the
+on. This table keeps every finding (R1 to R37, and S1 to S4 from a second reading of the
 plan against the specification) with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its status.
 
@@ -411,7 +411,8 @@ in signoff/pending; R17 is open in part (below).
      - low
      - make curves with runs long enough to settle at slow, before and after the change.
      - make curves, docs/notes/curves.md.
-     - Open: not run; signoff/pending curves_baseline.
+     - Open: runs not lengthened; slow still unsettled at 1.0 and 1.8 to 2.4 V;
+       signoff/pending curves_baseline.
    * - R35
      - After an amplitude rise into the clamp, MF's firing parks VOUT below the
        comparator's range and the rail cycles.
@@ -426,3 +427,10 @@ in signoff/pending; R17 is open in part (below).
      - CT 7.35 pF: MF fires a half-cycle sooner.
      - amp_step at 2.4 V.
      - Met: 3.29 V at worst.
+   * - R37
+     - Shipped model/params predated the PMOS-pair clamp: 84.0 % at fast against the
+       transistors' 88.0 %; no row judged them.
+     - medium
+     - make model-params again; row model_shipped_pce.
+     - model, three corners.
+     - Met: 0.64 points at worst.

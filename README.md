@@ -72,6 +72,7 @@ the trim table and the area, each figure with its run.
 | whole circuit from RF-on at 1.8 V | works | extracted | yes | yes | yes | met |
 | power-good at 1.0 V amplitude | <= 0.3 V | extracted | 18.1 mV | 21.8 mV | 13.3 mV | met |
 | model PCE against transistors, 1.2 V out | <= 3 points | model, extracted | 0.53 | 0.64 | 0.44 | met |
+| *project:* the same with the committed model/params (`model_shipped_pce`; bench model alone, 2026-12-27) | <= 3 points | model, extracted | 0.53 | 0.64 | 0.44 | met |
 | model's self-checking Icarus bench: failed checks | 0 | model | 0 | | | met |
 | LU.b, N+ to substrate tie | <= 20 um | layout | 17.47 um | | | met |
 | wide-metal spacing errors | 0 | layout | 0 | | | met |
@@ -125,17 +126,18 @@ at ff with wcs passives, while V_GB's mean - 3 sigma there, 0.049 and 0.007 V, m
 plan's 0.05 V floor (pending); `make crossings`, the blocks at slow and fast with
 amplitude 1.0 V and with transistors against passives (ss with bcs, ff with wcs): every
 row met, power-good at 1.0 V included; stress 3.23 V at ff with wcs passives, the worst
-(docs/notes/crossings.md); `make curves`, PCE and VCE against the open-circuit amplitude
-1.0 to 2.4 V at tt, slow and fast, code 10: PCE 87.1 / 88.3 / 89.3 / 90.0 % at tt from
-1.0 to 1.6 V, 24 % at 2.4 V where the clamp takes the surplus; the points at 1.0 and
-1.2 V at slow are not settled in their 30 us runs, GB still falling (docs/notes/curves.md);
-`make trim`, pce at each trim code and corner on the reference-fed gate bias
+(docs/notes/crossings.md); `make trim`, pce at each trim code and corner on the reference-fed gate bias
 (docs/notes/trim.md, not run again); `make mismatch`, PCE at typical over ten samples, was
 likewise not run again on this gate bias (docs/notes/mismatch.md, section 3). A corner's parameters trim1 and trim0 set the code of
 benches pce, curves and model (benches/rf.py, trim_code); the other benches were not
-changed to read it. Against those curves the model lies within 0.9 points of PCE and 1.3
-points of VCE from 1.0 to 1.6 V at every corner, and reads PCE up to 2.8 points low in
-the clamp (docs/datasheet.md, section 3; docs/notes/model.md).
+changed to read it. `make curves`, run on the current design (2026-12-27), gives PCE and
+VCE against the open-circuit amplitude 1.0 to 2.4 V at tt, slow and fast, code 10: PCE
+87.0 / 88.2 / 89.0 / 89.8 % at tt from 1.0 to 1.6 V, 24 % at 2.4 V where the clamp takes
+the surplus; at slow the points at 1.0 V and from 1.8 V are not settled in their 30 us
+runs, GB still falling (docs/notes/curves.md). Against those curves the model, with the
+committed model/params, lies within 0.9 points of PCE and 1.3 points of VCE from 1.0 to
+1.6 V at every corner, and reads PCE up to 3.1 points low in the clamp (docs/datasheet.md,
+section 3; docs/notes/model.md).
 
 What is not met or not built is listed, with its reason, in `signoff/pending`, which CI
 prints. The design notes (`docs/notes/`) keep each design failure with its cause and

@@ -18,8 +18,11 @@ Runs (2026-12-26 unless named, on the project's root with the kit under `$PDK_RO
 - **[S]** the sign-off, `make test` (`signoff run signoff/mbar.toml`), in the `.ci/run` of
   2026-12-27 whose times README.md gives;
 - **[M]** bench `model` at tt, slow, fast as it runs in [S] (build/signoff/mbar/spec/model);
-- **[C]** `make curves` (docs/notes/curves.md); **[P]** `make datasheet-plots` (the model's
-  curves, model/params from `make model-params` on the same tree as [S]);
+- **[C]** `make curves` on the current design, 2026-12-27 (docs/notes/curves.md); **[MP]**
+  `make model-params`, 2026-12-27, which wrote model/params (the same parameters as bench
+  model measured in [S]); **[M2]** `signoff sim signoff/mbar.toml model --corner tt,slow,fast -j 3`
+  on the committed model/params, 2026-12-27; **[P]** `make datasheet-plots` (the model's
+  curves from model/params);
 - **[T]** `make trim` (docs/notes/trim.md); **[ST]** `signoff sim signoff/mbar.toml stress
   --corner tt,slow,fast`, the stress bench of [S] (docs/notes/stress-margins.md); **[A]** `make area`
   (docs/notes/area.md, 2026-12-27).
@@ -37,6 +40,7 @@ unless said. Trim code 10 unless said.
 | VCE | same | extracted, [S] | 90.7 % | 91.3 % | 90.2 % | >= 80 % |
 | PCE, model | same, the model's own 1.2 V point | model, [S] | 90.4 % | 91.4 % | 88.5 % | |
 | model against transistors | PCE at 1.2 V out | model and extracted, [S] | 0.53 | 0.64 | 0.44 points | <= 3 points |
+| the same, committed model/params | PCE at 1.2 V out | model and extracted, [M2] | 0.53 | 0.64 | 0.44 points | <= 3 points (project) |
 | model's self-checking bench | its checks | model, [S] | 0 failures | | | 0 |
 | worst sg13_hv terminal pair | 2.4 V, 100 uA, from RF-on | extracted, [S] | 3.13 V | 3.09 V | 3.15 V | <= 3.3 V |
 | switches' stress through an amplitude step (at 2.4 V the worst of seven landings in the RF cycle) and RF gaps | 1.25 V to 1.8 and 2.4 V, 100 uA | extracted, [S] | 3.29 V | 3.26 V | 3.28 V | <= 3.3 V (project) |
@@ -117,39 +121,34 @@ Read with it:
 
 ![PCE and VCE against amplitude](datasheet/pce_amplitude.png)
 
-Points: the transistors (extracted), [C], 30 us RF-on runs at each amplitude, settled.
-Lines: the model, [P], the settled point at each amplitude (0.05 V steps). The model's
-parameters in model/params are [M]'s, copied from the sign-off run as `make model-params`
-copies them. The same figures in numbers, transistors / model:
+Points: the transistors (extracted), [C], on the current design, 30 us RF-on runs at
+each amplitude, settled. Lines: the model, [P], the settled point at each amplitude
+(0.05 V steps), with the committed model/params (`make model-params`, [MP]). The same
+figures in numbers, transistors / model:
 
 | Va open V | tt: PCE % | tt: VCE % | slow: PCE % | slow: VCE % | fast: PCE % | fast: VCE % |
 |---|---|---|---|---|---|---|
-| 1.0 | 87.1 / 87.9 | 89.2 / 87.9 | no figure / 89.2 | no figure / 88.7 | 84.8 / 85.3 | 85.9 / 86.0 |
-| 1.2 | 88.3 / 89.1 | 89.6 / 89.6 | no figure / 89.4 | no figure / 90.7 | 86.6 / 86.8 | 88.0 / 88.1 |
-| 1.4 | 89.3 / 89.9 | 90.3 / 90.2 | 89.9 / 90.8 | 91.3 / 91.1 | 87.4 / 87.5 | 89.3 / 89.3 |
-| 1.6 | 90.0 / 90.6 | 90.7 / 90.7 | 90.9 / 91.6 | 91.3 / 91.3 | 85.0 / 84.6 | 90.1 / 90.1 |
-| 1.8 | 58.7 / 56.0 | 90.5 / 90.9 | 58.4 / 55.6 | 91.0 / 91.5 | 58.7 / 55.9 | 90.0 / 90.3 |
-| 2.0 | 39.9 / 38.2 | 89.9 / 90.9 | 39.7 / 38.1 | 90.5 / 91.5 | 40.0 / 38.2 | 89.4 / 90.3 |
-| 2.2 | 30.1 / 29.0 | 89.3 / 90.9 | 30.0 / 29.0 | 89.9 / 91.5 | 30.2 / 29.0 | 88.7 / 90.3 |
-| 2.4 | 24.1 / 23.4 | 88.7 / 90.9 | 24.0 / 23.4 | 89.3 / 91.5 | 24.1 / 23.4 | 88.0 / 90.4 |
+| 1.0 | 87.0 / 87.8 | 89.2 / 87.9 | no figure / 89.1 | no figure / 88.6 | 84.6 / 85.3 | 85.9 / 86.0 |
+| 1.2 | 88.2 / 88.9 | 89.6 / 89.6 | 88.4 / 89.3 | 91.5 / 90.7 | 86.3 / 86.9 | 88.0 / 88.1 |
+| 1.4 | 89.0 / 89.7 | 90.3 / 90.2 | 89.9 / 90.7 | 91.3 / 91.1 | 87.1 / 87.9 | 89.3 / 89.3 |
+| 1.6 | 89.8 / 90.4 | 90.7 / 90.7 | 90.8 / 91.5 | 91.3 / 91.3 | 88.0 / 88.5 | 90.1 / 90.1 |
+| 1.8 | 58.9 / 55.9 | 90.5 / 90.9 | no figure / 55.3 | no figure / 91.5 | 59.8 / 56.6 | 90.1 / 90.3 |
+| 2.0 | 40.0 / 38.2 | 89.9 / 90.9 | no figure / 38.0 | no figure / 91.5 | 40.4 / 38.5 | 89.4 / 90.4 |
+| 2.2 | 30.2 / 29.0 | 89.2 / 90.9 | no figure / 28.9 | no figure / 91.5 | 30.4 / 29.2 | 88.6 / 90.4 |
+| 2.4 | 24.1 / 23.4 | 88.6 / 90.9 | no figure / 23.4 | no figure / 91.5 | 24.3 / 23.5 | 88.0 / 90.4 |
 
-- Up to 1.6 V the rectifier sets VOUT and PCE rises with it, from 87.1 % at 1.0 V to
-  90.0 % at 1.6 V at tt. The gate bias follows VOUT (at tt V_GB is 0.29 V at VOUT
-  0.74 V and 0.13 V at 1.2 V), which keeps PCE high at the low amplitudes: with the
-  earlier, reference-fed gate bias it was 83 % at tt at 1.0 and 1.2 V
-  (docs/notes/curves.md). From 1.8 V the clamp holds VOUT at 1.24 V and its coil shunt
-  takes the surplus, so PCE falls, about as 1/(Va open - Va), while VCE stays near 90 %.
-- At fast PCE falls from 87.4 % at 1.4 V to 85.0 % at 1.6 V: VOUT rises from 1.03 to
-  1.18 V and SG, the coil shunt's gate, with it (from about 0.18 to 0.31 V, the bias
-  run's table in model/params/fast.txt), and the shunt's leakage grows exponentially.
-  The model, whose SG follows VOUT by that table, shows the same (84.5 %).
-- The model lies within 0.9 points of the transistors' PCE and 1.3 points of their VCE
-  from 1.0 to 1.6 V at every point with a figure, and reads PCE up to 2.8 points low and
-  VCE up to 2.4 points high in the clamp (1.8 to 2.4 V), where its clamp takes the
-  surplus as an in-phase current across the tank (docs/notes/model.md).
-- Slow at 1.0 and 1.2 V: the transistors' runs did not settle. GB was still falling at
-  the end of the 30 us run, by 1.4 and 2.9 mV over its last 10 us against the bench's
-  1 mV (docs/notes/curves.md, the failure).
+- Up to 1.6 V the rectifier sets VOUT and PCE rises with it, from 87.0 % at 1.0 V to
+  89.8 % at 1.6 V at tt and from 84.6 to 88.0 % at fast. The gate bias follows VOUT (at
+  tt V_GB is 0.29 V at VOUT 0.74 V and 0.13 V at 1.19 V), which keeps PCE high at the
+  low amplitudes. From 1.8 V the clamp holds VOUT at 1.24 V and its coil shunt takes the
+  surplus, so PCE falls, about as 1/(Va open - Va), while VCE stays near 90 %.
+- The model reads PCE 0.5 to 0.9 points above the transistors and VCE within 1.3 points
+  from 1.0 to 1.6 V at every point with a figure, and PCE up to 3.1 points low and VCE up
+  to 2.4 points high in the clamp (1.8 to 2.4 V), where its clamp takes the surplus as an
+  in-phase current across the tank (docs/notes/model.md).
+- Slow at 1.0 V and from 1.8 V: the transistors' runs did not settle. GB was still
+  falling at the end of the 30 us run, by 1.2 to 2.4 mV over its last 10 us against the
+  bench's 1 mV (docs/notes/curves.md, the failure).
 
 ![PCE and VCE at 1.2 V out against load](datasheet/pce_load.png)
 
@@ -158,16 +157,16 @@ the amplitude is searched for 1.2 V out, as bench pce does on the transistors.
 
 | load ohm | tt: Va open V, PCE %, VCE % | slow: Va open V, PCE %, VCE % | fast: Va open V, PCE %, VCE % |
 |---|---|---|---|
-| 500 | 1.884, 89.1, 87.1 | 1.873, 90.0, 87.8 | 1.932, 81.9, 86.6 |
-| 1000 | 1.588, 90.6, 90.6 | 1.579, 91.6, 91.2 | 1.613, 84.0, 90.1 |
-| 2000 | 1.430, 90.5, 93.0 | 1.422, 91.8, 93.6 | 1.448, 82.7, 92.5 |
-| 5000 | 1.327, 86.8, 95.1 | 1.320, 89.2, 95.6 | 1.343, 74.8, 94.4 |
-| 12000 | 1.283, 77.5, 96.2 | 1.276, 81.6, 96.6 | 1.300, 59.6, 95.4 |
+| 500 | 1.885, 89.0, 87.1 | 1.874, 89.9, 87.8 | 1.897, 87.8, 86.6 |
+| 1000 | 1.589, 90.4, 90.6 | 1.580, 91.4, 91.2 | 1.600, 88.5, 90.1 |
+| 2000 | 1.431, 90.1, 93.0 | 1.423, 91.6, 93.5 | 1.442, 86.8, 92.5 |
+| 5000 | 1.328, 86.0, 95.1 | 1.321, 88.6, 95.5 | 1.340, 79.3, 94.4 |
+| 12000 | 1.284, 75.9, 96.2 | 1.278, 80.5, 96.6 | 1.298, 64.7, 95.4 |
 
-At light load the fixed losses weigh more: at fast, the coil shunt's leakage (86 uW at
-the 1.2 V, 1 kohm point of bench model) against 120 uW delivered at 12 kohm leaves 59 %.
-The model is checked against the transistors only at 1 kohm (bench model, [C]); its
-figures at other loads are the model's.
+At light load the fixed losses weigh more: at fast, 12 kohm, reverse conduction takes
+26 uW, the quiescent current 17 uW, conduction 13 uW and the gates 10 uW against 120 uW
+delivered, which leaves 65 %. The model is checked against the transistors only at
+1 kohm (bench model, [C]); its figures at other loads are the model's.
 
 ## 4. Device stress margins
 
@@ -246,8 +245,10 @@ f0 of benches/coil.sp; the rectifier's input susceptance detuning it), each swit
 EKV channel over one RF cycle with its gate a sine about the gate bias, VOUT's ripple in
 the cycle, the gate resistors' and trim switches' loss, the coil shunt's leakage at SG,
 the quiescent current, the clamp taking the surplus across the tank, power-good's two
-thresholds. It agrees with the transistors within 0.7 points of PCE at 1.2 V out ([M],
-row model_pce) and within 0.9 points from 1.0 to 1.6 V (section 3); its self-checking
+thresholds. It agrees with the transistors within 0.7 points of PCE at 1.2 V out with
+the parameters that each run measures ([M], row model_pce) and with the committed files
+that an integrator takes ([M2], row model_shipped_pce), and within 0.9 points from 1.0 to
+1.6 V (section 3); its self-checking
 bench model/mbar_tb.sv runs 258 checks with no failure (row model_bench, [S]). What it
 does not hold (start-up, the tank's harmonics, the gate's shape away from the pce point)
 is listed in docs/notes/model.md.

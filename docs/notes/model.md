@@ -4,7 +4,9 @@ What it is: model/mbar.sv, a cycle-averaged SystemVerilog model of VOUT, PCE, VC
 power-good against the coil's open-circuit amplitude and the load (R || C); its
 parameters measured on the blocks at each corner by bench `model` (benches/model.py), which
 also runs the transistors at the model's pce point and prints both PCEs (locked row
-`model_pce`, at most 3 points apart) and the loss budget of both; its self-checking bench
+`model_pce`, at most 3 points apart) and the loss budget of both, and runs the model
+again with the committed model/params/CORNER.txt, written by `make model-params` (row
+`model_shipped_pce`, at most 3 points from the same transistors); its self-checking bench
 model/mbar_tb.sv (bench `model_tb`, locked row `model_bench`, 0 failures). Runs below are
 `signoff sim signoff/mbar.toml model --corner tt,slow,fast`, 2026-12-25, on the extracted
 core (other blocks schematic); figures are model / transistors / difference in points.
@@ -126,7 +128,8 @@ section 3).
 
 - **The clamp**'s current across the tank is taken in phase with the coil and sized by
   the loop's DC resistance at VOUT; MX's real current is neither. In the clamp PCE reads
-  up to 3.0 points low and VCE up to 2.3 points high against the transistors.
+  up to 3.1 points low and VCE up to 2.4 points high against the transistors
+  (docs/datasheet.md, section 3).
 - **The gate's shape** is fitted at the pce point's amplitude; elsewhere the compression
   differs.
 - **Time:** VOUT follows its settled point with the small-signal time constant; the
