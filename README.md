@@ -166,16 +166,16 @@ copied to model/params) and `make datasheet-plots` (docs/datasheet/*.png; needs
 matplotlib).
 
 `.ci/run` installs what the tests use and calls `make test`. The clean-clone run of the
-results above (8 cores, 2026-12-27) took 1 h 05 min for all of `.ci/run` (`make test`
-3,910 s) and 22,300 s of CPU (user 22,153 + system 147, from the shell's `time`): **over
-2.7 times the 8,000 s budget** (signoff/pending, `ci_cpu`). The sign-off of mbar took
-2,531 s for its rows and 1,304 s for its planted faults; `amp_step` alone took 3,802 s of
-CPU, its runs at 2.4 V, with their six extra landings in the RF cycle, 855 to 1,011 s each.
-tools/cpu_sum.py reads 13,918 s of ngspice time in the runs' logs, a lower bound, as the
-benches that write their own data (`clamp_set`, `pg_amp`, `rf_gap`, `rise_step`,
-`rise_ramp`, `whole`) print no time. The run ended SIGNOFF OPEN for mbar, everything that
-failed being on the pending list, and SIGNOFF PASS for mbar_core; the five planted faults
-were caught.
+results above (70da3e9, 8 cores, 2026-12-27) took 1 h 07 min for all of `.ci/run`
+(`make test` 4,009 s) and 23,635 s of CPU (user 23,477 + system 157, from GNU time):
+**nearly 3 times the 8,000 s budget** (signoff/pending, `ci_cpu`). The sign-off of mbar
+took 2,709 s for its rows and 1,206 s for its planted faults; `amp_step` alone took
+4,205 s of CPU, its runs at 2.4 V, with their six extra landings in the RF cycle, 960 to
+1,132 s each. tools/cpu_sum.py reads 14,891 s of ngspice time in the runs' logs, a lower
+bound, as the benches that write their own data (`clamp_set`, `pg_amp`, `rf_gap`,
+`rise_step`, `rise_ramp`, `whole`) print no time. The run ended SIGNOFF OPEN for mbar,
+everything that failed being on the pending list, and SIGNOFF PASS for mbar_core; the
+five planted faults were caught.
 While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
 

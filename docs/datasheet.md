@@ -19,8 +19,8 @@ Runs (2026-12-26 unless named, on the project's root with the kit under `$PDK_RO
   2026-12-27 whose times README.md gives;
 - **[M]** bench `model` at tt, slow, fast as it runs in [S] (build/signoff/mbar/spec/model);
 - **[C]** `make curves` on the current design, 2026-12-27 (docs/notes/curves.md); **[MP]**
-  `make model-params`, 2026-12-27, which wrote model/params (the same parameters as bench
-  model measured in [S]); **[M2]** `signoff sim signoff/mbar.toml model --corner tt,slow,fast -j 3`
+  `make model-params`, 2026-12-27, which wrote model/params (identical to the parameters that
+  bench model measured in the clean-clone sign-off runs of b241cc7 and 70da3e9); **[M2]** `signoff sim signoff/mbar.toml model --corner tt,slow,fast -j 3`
   on the committed model/params, 2026-12-27; **[P]** `make datasheet-plots` (the model's
   curves from model/params);
 - **[T]** `make trim` (docs/notes/trim.md); **[ST]** `signoff sim signoff/mbar.toml stress

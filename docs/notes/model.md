@@ -114,7 +114,8 @@ section 3).
   ripple grew by about 10 % a step, so VOUT's ripple did not settle within the 40 steps
   and the next point started from a wrong ripple. With model/params from the current
   design the search for 1.2 V out into 500 ohm || 200 pF at tt then failed
-  (tests/test_load.py), and at 100 pF the model warned at 1.9 and 2.4 V and gave PCE up
+  (tests/test_load.py); at 100 pF the model warned at 28 of 45 points (500 ohm and
+  1 kohm, every amplitude from 1.0 to 2.4 V) and at 200 pF at 6 of 45, and gave PCE up
   to 17 points off. A step that moves the ripple more than the last now halves the share
   taken, down to 1/32, within at most 400 steps: 135 points (tt, slow, fast; 500 ohm,
   1 and 12 kohm; 100, 200 and 400 pF; 1.0 to 2.4 V; scratch runs of model/mbar_point.sv)
