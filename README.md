@@ -38,8 +38,8 @@ that the clamp takes the surplus over when the comparator lets its shunt go.
 
 Ports of `mbar` (spice/mbar.spice): LA LB VOUT VSS VREFC VREFP TRIM1 TRIM0 PG. VREFC
 (0.35 V) and VREFP (0.875 V) come from the PMU and must be valid before RF-on, from a
-supply that does not depend on VOUT. TRIM1:0 are static, tied to VOUT or VSS; code 10 is
-the default.
+supply that does not depend on VOUT, each through a source impedance of at most 1 kohm,
+as in every bench. TRIM1:0 are static, tied to VOUT or VSS; code 10 is the default.
 
 ## Results
 

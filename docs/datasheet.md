@@ -30,7 +30,7 @@ Runs (2026-12-26 unless named, on the project's root with the kit under `$PDK_RO
 Corners: tt 27 C; slow = ss, -40 C, wcs passives; fast = ff, 105 C, bcs passives.
 Amplitudes are the coil's open-circuit amplitude per half-winding, the coil being
 benches/coil.sp (Q 20 with its 50 ohm source, tuned at 13.56 MHz). Load 1 kohm || 400 pF
-unless said. Trim code 10 unless said.
+unless said. Trim code 10 unless said. VREFC and VREFP through 1 kohm.
 
 ## 1. Main figures
 
