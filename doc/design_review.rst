@@ -4,7 +4,7 @@ MBAR design review
 The plan of MBAR was reviewed before any circuit existed, then on the first landing, on
 the revision made after the model landed and on the landed design. Each round worked
 concrete failing cases through the design, and the plan was fixed before the work went
-on. This table keeps every finding (R1 to R37, and S1 to S4 from a second reading of the
+on. This table keeps every finding (R1 to R38, and S1 to S4 from a second reading of the
 plan against the specification) with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its status.
 
@@ -142,9 +142,10 @@ in signoff/pending; R17 is open in part (below).
        back to the load over microseconds (docs/notes/ovp.md, sections 1 to 5 and 9).
      - Bench ``amp_step`` (steps from 1.25 V to 1.8 and 2.4 V at 100 uA, at 2.4 V landing
        at seven phases of the RF cycle, gaps of 2 and 5 us), project row amp_step_stress.
-     - Met at every corner and both amplitudes, 3.22 to 3.29 V (at 2.4 V over seven
+     - Met at the three corners and both amplitudes, 3.22 to 3.29 V (at 2.4 V over seven
        landings of the step in the RF cycle), in the sign-off of 2026-12-27 that README.md
-       gives (docs/notes/ovp.md sections 8 and 9).
+       gives (docs/notes/ovp.md sections 8 and 9); open at 105 C with typical and slow
+       transistors (R38).
    * - S2
      - PCE, VCE and stress can pass on the schematic core and never be held after
        extraction.
@@ -390,7 +391,7 @@ in signoff/pending; R17 is open in part (below).
      - low
      - No such limit; the fast path carries the slope's stress.
      - amp_step_stress.
-     - No limit was set. amp_step_stress met at every corner, 3.22 to 3.29 V (S1).
+     - No limit was set. amp_step_stress met at the three corners, 3.22 to 3.29 V (S1).
    * - R32
      - A reference-fed drop leaves GB high in every gap, and the start at 1.0 V amplitude
        at slow has 4 mV to spare.
@@ -426,7 +427,7 @@ in signoff/pending; R17 is open in part (below).
      - high
      - CT 7.35 pF: MF fires a half-cycle sooner.
      - amp_step at 2.4 V.
-     - Met: 3.29 V at worst.
+     - Met at the three corners: 3.29 V at worst; open at 105 C (R38).
    * - R37
      - Shipped model/params predated the PMOS-pair clamp: 84.0 % at fast against the
        transistors' 88.0 %; no row judged them.
@@ -434,3 +435,10 @@ in signoff/pending; R17 is open in part (below).
      - make model-params again; row model_shipped_pce.
      - model, three corners.
      - Met: 0.64 points at worst.
+   * - R38
+     - The step at 105 C with typical and slow transistors: 3.32 and 3.39 V.
+     - high
+     - None kept: three attempts left it above 3.3 V or broke a row (docs/notes/ovp.md,
+       section 10).
+     - amp_step_stress_hot.
+     - Open (signoff/pending).

@@ -87,6 +87,7 @@ the trim table and the area, each figure with its run.
 | *project:* power-good high before RF stops (`pg_fall`) | >= 1.0 V | extracted | 1.190 V | 1.182 V | 1.190 V | met |
 | *project:* switch stress through a load release, 1.8 and 2.4 V | <= 3.3 V | extracted | 3.24 V | 3.18 V | 3.26 V | met |
 | *project:* switch stress through an amplitude step from 1.25 V to 1.8 and 2.4 V (at 2.4 V the worst of seven landings in the RF cycle) and RF gaps of 2 and 5 us | <= 3.3 V | extracted | 3.29 V | 3.26 V | 3.28 V | met |
+| *project:* the same at 2.4 V and 105 C with typical and slow transistors (`amp_step_stress_hot`; fast is at 105 C in the row above; `signoff sim signoff/mbar.toml amp_step --corner tt,slow --at vdd=2.4 --at temp=105`, 2026-12-27) | <= 3.3 V | extracted | **3.32 V** | **3.39 V** | | open: the switches pass 3.3 V |
 | *project:* power-good when VOUT falls through 0.85 V in `amp_step`'s 5 us gap | <= 0.3 V | extracted | 0 V | 0 V | 0 V | met |
 | *project:* MF's firings in steady state, 1.8 V / 1 kohm and 2.4 V / 100 uA (`mf_steady`) | 0 | extracted | 0 | 0 | 0 | met |
 | *project:* overvoltage trip, mean - 3 sigma of 30 samples (`ovp_trip`) | >= 1.320 V | extracted | 1.326 V | 1.331 V | 1.323 V | met |
@@ -111,6 +112,12 @@ power-good falls and rises once more on the ramp at tt and slow and on `pg_amp`'
 every corner (signoff/pending). A firing presets the clamp's gate on the assumption that it
 stops VOUT's rise; with VOUT fed from a DC source instead, the preset holds the clamp back for
 microseconds (signoff/pending, `ovp_preset_dc_feed`; docs/notes/ovp.md, sections 7 and 8).
+
+At 105 C with typical and slow transistors the switches pass 3.3 V on the amplitude step
+from 1.25 to 2.4 V (`amp_step_stress_hot` in the table, signoff/pending). Slow transistors
+let VOUT climb furthest before MF turns on, and the gate bias, which follows the switch's
+threshold, stands lowest when hot. Three attempts on the overvoltage path left it above
+3.3 V at some landing or broke another row (docs/notes/ovp.md, section 10).
 
 The gate bias, from the same run (`pce`; docs/notes/gate-bias.md): V_GB at 1.2 V out is
 0.131 / 0.199 / 0.071 V, within +10 / +3 / -3 mV of the optimum that an ideal bias gives
@@ -171,7 +178,8 @@ results above (70da3e9, 8 cores, 2026-12-27) took 1 h 07 min for all of `.ci/run
 **nearly 3 times the 8,000 s budget** (signoff/pending, `ci_cpu`). The sign-off of mbar
 took 2,709 s for its rows and 1,206 s for its planted faults; `amp_step` alone took
 4,205 s of CPU, its runs at 2.4 V, with their six extra landings in the RF cycle, 960 to
-1,132 s each. tools/cpu_sum.py reads 14,891 s of ngspice time in the runs' logs, a lower
+1,132 s each; `amp_step_stress_hot`, added since, runs it twice more at 2.4 V, some
+1,440 s each. tools/cpu_sum.py reads 14,891 s of ngspice time in the runs' logs, a lower
 bound, as the benches that write their own data (`clamp_set`, `pg_amp`, `rf_gap`,
 `rise_step`, `rise_ramp`, `whole`) print no time. The run ended SIGNOFF OPEN for mbar,
 everything that failed being on the pending list, and SIGNOFF PASS for mbar_core; the

@@ -23,6 +23,8 @@ Runs (2026-12-26 unless named, on the project's root with the kit under `$PDK_RO
   bench model measured in the clean-clone sign-off runs of b241cc7 and 70da3e9); **[M2]** `signoff sim signoff/mbar.toml model --corner tt,slow,fast -j 3`
   on the committed model/params, 2026-12-27; **[P]** `make datasheet-plots` (the model's
   curves from model/params);
+- **[H]** `signoff sim signoff/mbar.toml amp_step --corner tt,slow --at vdd=2.4 --at temp=105`
+  on the design of [S], 2026-12-27, the runs of the project row `amp_step_stress_hot`;
 - **[T]** `make trim` (docs/notes/trim.md); **[ST]** `signoff sim signoff/mbar.toml stress
   --corner tt,slow,fast`, the stress bench of [S] (docs/notes/stress-margins.md); **[A]** `make area`
   (docs/notes/area.md, 2026-12-27).
@@ -44,6 +46,7 @@ unless said. Trim code 10 unless said. VREFC and VREFP through 1 kohm.
 | model's self-checking bench | its checks | model, [S] | 0 failures | | | 0 |
 | worst sg13_hv terminal pair | 2.4 V, 100 uA, from RF-on | extracted, [S] | 3.13 V | 3.09 V | 3.15 V | <= 3.3 V |
 | switches' stress through an amplitude step (at 2.4 V the worst of seven landings in the RF cycle) and RF gaps | 1.25 V to 1.8 and 2.4 V, 100 uA | extracted, [S] | 3.29 V | 3.26 V | 3.28 V | <= 3.3 V (project) |
+| the same at 105 C with typical and slow transistors | 1.25 V to 2.4 V, 100 uA | extracted, [H] | **3.32 V** | **3.39 V** | | <= 3.3 V (project, open) |
 | VOUT after an amplitude rise: change of its 60-cycle mean, the last mean | step 1.25 to 2.4 V at 100 uA; ramp 0 to 2.4 V over 60 us at 1 kohm | extracted, [S] | 0.0005 / 1.05 mV; 1.239 / 1.238 V | 0.24 / 1.11 mV; 1.238 / 1.236 V | 0.0006 / 0.76 mV; 1.240 / 1.239 V | <= 5 mV; <= 1.3 V (project) |
 | clamp level, mean VOUT | 2.4 V, 100 uA | extracted, [S] | 1.239 V | 1.238 V | 1.240 V | <= 1.3 V |
 | quiescent current | VOUT 1.2 V, no RF | extracted, [S] | 9.40 uA | | | <= 20 uA |
@@ -62,7 +65,10 @@ cold, docs/notes/reference.md) and the gate bias gives the window that amplitude
 and the returns from RF gaps of 2 and 5 us at 100 uA, the overvoltage comparator and its
 shunt MF hold the switches' stress at 3.22 to 3.29 V, at 2.4 V the worst of the step
 landing at seven phases of the RF cycle (project row `amp_step_stress`, [S]): the phase sets
-how far VOUT climbs before MF turns on (docs/notes/ovp.md, section 9).
+how far VOUT climbs before MF turns on (docs/notes/ovp.md, section 9). At 105 C with typical
+and slow transistors the switches pass 3.3 V on the step (the table, [H]): VOUT climbs
+furthest with slow transistors and the gate bias stands lowest when hot (docs/notes/ovp.md,
+section 10; signoff/pending).
 After the amplitude rises into the clamp, by a step or by a ramp from zero, the comparator
 lets MF go, a preset of the clamp's gate hands the surplus to the clamp, and VOUT settles
 under it at every corner ([S]). At 1 kohm MF's first firing still drains the rail to 0.66
@@ -190,7 +196,8 @@ only pair within 0.6 V of the limit; it is settled at the end of the run (it ros
 0.06 mV over the last 10 us). Other conditions: a load release at 1.8 and 2.4 V, 3.18 to
 3.26 V (`load_step`, [S]); an amplitude step from 1.25 V with the clamp idle and RF gaps,
 3.22 to 3.29 V, at 2.4 V over seven landings of the step in the RF cycle (`amp_step`,
-[S]); on an earlier design (before the PMOS-pair clamp and mbar_ovp), the crossing ff with
+[S]), and 3.32 and 3.39 V at 105 C with typical and slow transistors, over the limit
+([H]); on an earlier design (before the PMOS-pair clamp and mbar_ovp), the crossing ff with
 wcs passives, 3.23 V (`make crossings`), and over 30 mismatch samples mean + 3 sigma 3.18
 V at fast and 3.26 V at ff with wcs passives (`make stress-mismatch`,
 docs/notes/mismatch.md). MS's length is 0.5 um, shorter than the 0.6 um at which the kit's

@@ -281,3 +281,65 @@ amplitudes (2026-12-27): at 2.4 V the seven landings gave 3.210 to 3.290 V at tt
 `rise_step` settled within 0.25 mV; the extra power-good edges of `pg_one_edge` and
 `rise_ramp_pg_edges` unchanged (open). The doubled CT takes the tail twice as long to
 recharge after VOUT falls (section 7); the rise benches above are where that would show.
+
+## 10. At 105 C with typical and slow transistors the step passes 3.3 V (open)
+
+Runs: `signoff sim signoff/mbar.toml amp_step --corner tt,slow --at vdd=2.4 --at temp=105`
+on the design of section 9 (2026-12-27), the bench that the row `amp_step_stress_hot` now
+runs in `make test`; scratch decks of the step alone as in section 9, landing k after 15 us
++ k T/24, with each variant below put into the cells that `signoff sim` writes; `ovp_trip`
+at tt without mismatch and, for attempt 3, over its 30 samples at every corner; `mf_steady`
+at tt.
+
+Seen: at 2.4 V and 105 C, `amp_step` gives 3.322 V with typical transistors (the landing
+after 20 us 3.272 V, the six others 3.245 to 3.322 V) and 3.389 V with slow transistors and
+wcs passives (the landing after 20 us; the six others 3.322 to 3.383 V), against 3.3 V. VOUT
+peaks at 1.419 / 1.475 V. The three corners of the limits file stay at 3.29 V at worst.
+
+Cause: two effects add up, and the limits file's corners each carry only one. VOUT's peak
+before MF turns on is highest where the comparator is slow, with slow transistors, hot or
+cold. The gate's trough is deepest when hot, where GB follows the switch's threshold down:
+0.092 V at tt 105 C and 0.112 V at ss 105 C before the step (`amp_step`), against 0.151 V at
+tt 27 C and 0.227 V at ss -40 C (scratch decks, mean over 14.5 to 15 us). Near the trip VOUT
+jumps some 80 mV at each coil end's peak and falls back within 10 ns, so its peak stands
+about 95 mV above its mean over the half-cycle. At ss 105 C, landing 2 of the twelve, FBO's
+mean over a half-cycle first stands above VREFC (by 6.7 mV, after -5.7 mV in the half-cycle
+before) in the half-cycle whose peak is 1.448 V, and that half-cycle gives 3.330 V. So with
+the trip where `ovp_trip_low` holds it, a comparator that acts on VOUT's mean cannot stop
+it; MF would have to fire in the half-cycle before, when FBO stands above VREFC only during
+the jump, by 18 mV at most.
+
+Attempts, none kept (scratch decks; ss 105 C unless named, each figure the worst of the
+landings run):
+1. A rate term on the tap: a MIM capacitor and rhigh in series from VOUT to FBO, so that a
+   rise faster than the string's 1 us reaches FBO with a larger share, the series resistor
+   keeping the ripple's jumps out. 0.5 pF and 30 kohm: 3.325 V over twelve landings at ss
+   105 C (four above 3.3 V), 3.256 V over twelve at tt 105 C; the steady ripple's FBO peak
+   at 2.4 V unchanged (0.3429 V against 0.3431 V); on `ovp_trip` the trip fell 2.7 mV, where
+   the fast corner's mean - 3 sigma has 3 mV to spare, the hysteresis 5 mV and the delay 10
+   ns, and MF fired on the bench's rise of VOUT from 0 to 1.2 V in 1 us and still sank 8.6
+   mA at 4 to 5 us, where the design does not fire. 1 pF with 15 or 30 kohm gave 3.287 and
+   3.288 V at landing 6, where 0.5 pF gave 3.288 V. 2 pF and 15 kohm: 3.224 and 3.264 V at
+   the two landings run, but the trip fell to 1.308 V with the release above it.
+2. The same rate term returned to VREFC: 0.5 or 1 pF from VOUT to a node held at VREFC by
+   150 or 300 kohm, and 0.5 or 1 Mohm from it to FBO, so that the term fades within 150 ns
+   and a slow ramp sees none of it. 3.288 V at landing 6 with each, and with 0.5 pF and 300
+   kohm 3.339 V (1 Mohm) and 3.327 V (0.5 Mohm) over landings 1 to 4; the trip 1.7 to 2.6 mV
+   lower and MF again on at the bench's start (7.6 to 8.2 mA). The resistor to VREFC also
+   cuts FBO's gain from VOUT to 0.6 to 0.75 of the string's, which would spread the
+   comparator's offset that much wider in VOUT (worked out from the network, not run over
+   mismatch).
+3. A faster mirror: the pole at its diode, by estimate some 0.3 pF against 1/gm of about 90
+   kohm, is the slowest node of the pair. NMOS 16/2 um instead of 16/4 um: 3.330 V at
+   landing 2 and 3.349 V at landing 6 (3.330 and 3.383 V before), the delay at tt 38.1 ns
+   against 45.7 ns; 8/2 um: 3.330 and 3.302 V, the delay 28.7 to 39.3 ns over 30 samples at
+   every corner, but the trip's mean - 3 sigma 1.316 V at fast against 1.320 V
+   (`ovp_trip_low`). Landing 2 did not move: there the comparator's speed is not what sets
+   the peak.
+
+Left: V_GB higher when hot would lift the trough, but it stands within 3 mV of the PCE
+optimum at fast and 104 mV above the window line there (`gbias_line`, open); a lower trip is
+held by `ovp_trip_low`. The clamp does not reach it either: at ss 105 C, landing 2, SG stood
+at 0.28 V at most before the firing, lifted mostly by VOUT through the OTA's 5 pF Miller
+capacitor, below where MX conducts; the OTA's 2 uA tail slews it at about 0.3 mV/ns
+(estimate). The row stands in signoff/pending with the figures above.

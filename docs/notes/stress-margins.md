@@ -26,9 +26,10 @@ its own rating at 0.5 um is not stated in the documents read for this note (its 
 
 **Not this table's condition:** the project's row `amp_step_stress`, the switches through
 an amplitude step from 1.25 V to 1.8 and 2.4 V while the clamp is idle (at 2.4 V landing at
-seven phases of the RF cycle) and through RF gaps of 2 and 5 us, 3.22 to 3.29 V at every corner
-(met, the same run), and the load release (`load_step`, 1.8 and 2.4 V), 3.18 to 3.26 V
-(met, the same run); `make crossings` gave
+seven phases of the RF cycle) and through RF gaps of 2 and 5 us, 3.22 to 3.29 V at the
+three corners (met, the same run) and 3.32 / 3.39 V at 105 C with tt / ss transistors, over
+3.3 V (docs/notes/ovp.md, section 10), and the load release (`load_step`, 1.8 and 2.4 V),
+3.18 to 3.26 V (met, the same run); `make crossings` gave
 3.23 V at ff with wcs passives on an earlier design (docs/notes/crossings.md). These
 tables do not cover those cases, and the datasheet's stress margins hold only for the
 condition above.
