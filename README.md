@@ -174,15 +174,19 @@ matplotlib).
 
 `.ci/run` installs what the tests use and calls `make test`. The clean-clone run of the
 results above (70da3e9, 8 cores, 2026-12-27) took 1 h 07 min for all of `.ci/run`
-(`make test` 4,009 s) and 23,635 s of CPU (user 23,477 + system 157, from GNU time):
-**nearly 3 times the 8,000 s budget** (signoff/pending, `ci_cpu`). The sign-off of mbar
-took 2,709 s for its rows and 1,206 s for its planted faults; `amp_step` alone took
-4,205 s of CPU, its runs at 2.4 V, with their six extra landings in the RF cycle, 960 to
-1,132 s each; `amp_step_stress_hot`, added since, runs it twice more at 2.4 V, some
-1,440 s each. tools/cpu_sum.py reads 14,891 s of ngspice time in the runs' logs, a lower
-bound, as the benches that write their own data (`clamp_set`, `pg_amp`, `rf_gap`,
-`rise_step`, `rise_ramp`, `whole`) print no time. The run ended SIGNOFF OPEN for mbar,
-everything that failed being on the pending list, and SIGNOFF PASS for mbar_core; the
+(`make test` 4,009 s) and 23,635 s of CPU (user 23,477 + system 157, from GNU time). The
+clean-clone run of 650808f (8 cores, 2026-12-27), the same circuit with the row
+`amp_step_stress_hot` added, took 1 h 31 min (`make test` 5,446 s) and 31,143 s of CPU
+(user 30,943 + system 200): **nearly 4 times the 8,000 s budget** (signoff/pending,
+`ci_cpu`). In it the sign-off of mbar took 3,638 s for its rows and 1,698 s for its planted
+faults; `amp_step` alone took 6,366 s of CPU, its runs at 2.4 V, with their six extra
+landings in the RF cycle, 969 to 1,222 s each, the two at 105 C 989 and 990 s. The same
+benches ran slower than in the run of 70da3e9: the planted faults' rerun of `ovp_trip` took
+983 s against 680 s and of `model` 1,325 s against 912 s, with no change to those benches
+or the blocks they simulate. tools/cpu_sum.py reads 20,095 s of ngspice time in the runs'
+logs, a lower bound, as the benches that write their own data (`clamp_set`, `pg_amp`,
+`rf_gap`, `rise_step`, `rise_ramp`, `whole`) print no time. The run ended SIGNOFF OPEN for
+mbar, everything that failed being on the pending list, and SIGNOFF PASS for mbar_core; the
 five planted faults were caught.
 While designing, run one bench at one corner:
 `signoff sim signoff/mbar.toml BENCH --corner tt`.
